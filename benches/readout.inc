@@ -1,0 +1,43 @@
+* Caber bench readout
+
+* One channel. The wait buffer's rise delay is 1 us less the 12 ns that the rest of the path adds
+* (7 ns of gates and latch, half of the 10 ns ACK edge), so ACK crosses vdd/2 1 us after the request.
+* The bridges use one threshold, vdd/2, so they never pass an unknown state to the logic.
+.subckt caber_readout_channel VDD VSS REQ_ON REQ_OFF ACK hold=100u
+
+* requests at vdd/2
+asense [%vd(REQ_ON VSS) %vd(REQ_OFF VSS)] [on off] caber_readout_sense
+aany [on off] request caber_readout_or
+
+* ACK held from t = 0
+vhold hold_level VSS pwl(0 {vdd} {hold} {vdd} {hold+10n} 0)
+ahold [%vd(hold_level VSS)] [held] caber_readout_sense
+
+* answer cycle
+* A new cycle starts only after the 3 us timer has cleared, so the latch never sees set and reset together.
+astart [request ~busy ~done ~held] start caber_readout_and
+aone one caber_readout_one
+abusy start done one NULL NULL busy NULL caber_readout_latch
+await busy waited caber_readout_wait
+aend waited done caber_readout_width
+
+* ACK drive
+apulse [waited ~done] pulse caber_readout_and
+aack [held pulse] ack_bit caber_readout_or
+adrive [ack_bit] [%vd(ack_drive VSS)] caber_readout_drive
+rack ack_drive ACK 1k
+
+.model caber_readout_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model caber_readout_or d_or (rise_delay=1n fall_delay=1n)
+.model caber_readout_and d_and (rise_delay=1n fall_delay=1n)
+.model caber_readout_one d_pullup
+.model caber_readout_latch d_srlatch (sr_delay=1n enable_delay=1n rise_delay=1n fall_delay=1n ic=0)
+.model caber_readout_wait d_buffer (rise_delay=988n fall_delay=1n)
+.model caber_readout_width d_buffer (rise_delay=2u fall_delay=1n)
+.model caber_readout_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n)
+.ends caber_readout_channel
+
+.subckt caber_readout VDD VSS REQ_ON_RG REQ_OFF_RG REQ_ON_BG REQ_OFF_BG ACK_RG ACK_BG hold=100u
+xrg VDD VSS REQ_ON_RG REQ_OFF_RG ACK_RG caber_readout_channel hold={hold}
+xbg VDD VSS REQ_ON_BG REQ_OFF_BG ACK_BG caber_readout_channel hold={hold}
+.ends caber_readout

@@ -1,0 +1,137 @@
+Design review of the Caber plan
+===============================
+
+The plan was read, before any design work, by reviewers who had only the specification and the
+plan, and who worked concrete cases through it. The table keeps each failing case, how severe it
+was, what the plan changed, and what now covers it. A case covered by a part that is not built
+yet names that part's key in ``signoff/pending``. The numbers in the cases are hand calculations
+from the kit's model files, made when the plan was read; the figures that cover them come from
+the benches named.
+
+Entries 1 to 13 come from the first review of the plan. Entry 14 comes from a second reading of
+the plan and the specification, which found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 1.5x red step at 1 nA raises the amplifier output by about 90 mV. With the ON load
+       above I_DIFF the comparator called OFF trips, so every up step reports OFF and wafer
+       sort fails in its first phase.
+     - high
+     - The ON comparator's load is below I_DIFF and the OFF comparator's above it. The sign
+       chain is written out in the channel's netlist.
+     - ``step_1n``: each step's first request must be of the expected kind (``wrong_first``,
+       a row of the project's own, and ``latency_ms``); ``test_mode``; wafer sort is pending
+       under ``wafer-sort``.
+   * - 2
+     - The comparators rest at opposite levels. With one inverter on each, one request rests
+       asserted, the readout resets every 3 us and the steady benches count thousands of
+       requests.
+     - medium
+     - ON takes one inverter and OFF takes two, so both requests rest low.
+     - ``steady_20p``, ``steady_200n``, ``supply``.
+   * - 3
+     - ngspice's default gmin of 1e-12 S puts about 1 pA across the reset switch's junction on
+       the floating amplifier input, and the output drifts about 100 mV/ms.
+     - high
+     - gmin is 1e-15 S in the configuration's ``[spice]`` options, and every bench starts
+       with ACK asserted.
+     - Every steady and quiet row; the ``drift_mv`` figure of ``step_20p``, ``step_200n``
+       and ``channel``.
+   * - 4
+     - One minimum diffusion leaks about 70 fA at 70 C. On one unit of C_F the amplifier
+       output reaches the threshold within 8 ms of steady light at ff_hot.
+     - high
+     - A complementary reset switch with equal input-side diffusions, so the N+ and P+
+       leakages cancel; C_F of two units and inputs of 24 units.
+     - ``steady_20p`` and ``steady_200n`` at ff_hot; ``drift_mv``.
+   * - 5
+     - A minimum pfet reset switch releases 0.3 to 0.65 fC at ff, a 23 to 39 mV output step,
+       which moves OFF to about 0.06 in log ratio where a 1.05x step plus drift fires it.
+     - high
+     - Complementary switch, whose channel charges partly cancel, and C_F of two units.
+     - ``quiet_1n``; the ``release_step_mv`` figure at every corner.
+   * - 6
+     - A cascode line made by a same-size diode leaves the amplifier's input device no
+       drain-source voltage, so the receptor loop rails at every corner.
+     - high
+     - Cascode lines come from replica stacks, current-source lines from 16 repeated replicas
+       at 16 times the current. The channel amplifier's cascode line is a long pfet diode at
+       ten times its current, because a replica stack leaves that input device no
+       drain-source voltage at reset, when its output sits at its gate.
+     - Every receptor row; ``loop`` prints the cascode source voltages ``vcas_p`` and
+       ``vcas_n``.
+   * - 7
+     - The receptor's least damping is about the square root of n·C_M/C_PD and does not depend
+       on bias. With only overlap capacitance as C_M it is 0.07 to 0.14, and a three-point
+       loop bench can miss the dip.
+     - high
+     - An explicit compensation capacitor from each receptor output to its node. The loop
+       bench takes three points a decade from 20 pA to 200 nA.
+     - ``receptor_stability``.
+   * - 8
+     - The bench junctions and the feedback overlaps differ, so the P and N receptors settle
+       1.7 to 4 times apart, and a 2x common step shows 0.14 to 0.33 in log ratio in transit.
+     - high
+     - Junctions of about 40 fF each at bias; equal C_M dominates both time constants.
+     - ``common_2x``, ``common_10x``; ``loop`` prints ``tau_p_us`` and ``tau_n_us``.
+   * - 9
+     - The chain gain left out the amplifier's finite-gain loss, so a 60 mV threshold meant
+       0.24 to 0.28 in log ratio, and the far threshold reached the worst effective 1.5x step
+       at 20 pA and ff_hot.
+     - medium
+     - Amplifier open-loop gain of at least 250, and I_DIFF/I_ON set from the measured chain
+       gain.
+     - ``fire_20p`` at ff_hot; ``quiet_1n``; ``gain_open`` of the ``channel`` bench.
+   * - 10
+     - A 10 um by 10 um green junction leaks about 13.6 pA at 70 C, so a 1.5x green step at
+       20 pA is seen as only about 1.3x. A bench that steps only red and blue hides it.
+     - medium
+     - The green junction is 6 um by 6 um, and the step benches step every junction up and
+       down.
+     - ``fire_20p``, ``fire_200n``.
+   * - 11
+     - Threshold sigma at 0 C is about 0.26 of its mean, over the 0.25 row, and 24 samples
+       scatter sigma by 15 %.
+     - high
+     - Aim at 0.17: pfet_01v8 amplifier and comparator inputs of at least 2 um², NMOS loads
+       of at least 4 um², bias lines from 16 replicas.
+     - ``threshold_sigma_rg``, ``threshold_sigma_bg``.
+   * - 12
+     - Wafer sort resets before the receptors leave the dark state, so both channels fire
+       during settling, and a 1.5x step gives two ONs, so a phase that ends at its first
+       event leaves a late OFF in the next phase.
+     - high
+     - The sequencer holds ACK from TEST's rise for five time constants at ss_cold, waits for
+       a quiet window, uses fixed SEL dwells, and accepts one to three requests of the
+       expected kind in each phase.
+     - Pending under ``sequencer`` and ``wafer-sort``; ``test_mode`` shows the kinds in order
+       on the transistor pixel.
+   * - 13
+     - CI time: 117 runs of 2 minutes on 7 free cores, with extraction and faults, is about
+       38 minutes, and a 1 MHz co-simulation clock forces 2,000 timepoints a millisecond.
+     - medium
+     - A CPU table in the plan, threshold ramps within 20 ms, corner runs of at most
+       2.5 minutes, and a 100 kHz sequencer clock.
+     - The CI log's time and each bench's ``minutes``.
+   * - 14
+     - Shot noise of the photocurrent and of the feedback device gives n·kT/C_M at each
+       receptor output: with one MIM unit as C_M, 0.023 in log ratio per receptor and 0.032
+       for a channel's two, only four sigma from the near-side threshold margin of 0.13.
+       ngspice's transient is silent, so the steady benches cannot show the false requests.
+       The case held: the ``noise`` bench, run once outside CI with C_M cut to one unit, gave
+       0.036 at tt and 0.050 at ff_hot.
+     - high
+     - C_M is eight MIM units on both receptor types. Four, as first proposed, left 0.028 at
+       ff_hot, where the dark current lowers the slope per e-fold of photocurrent. The
+       followers run at 5 nA and 10 nA, which narrows the noise bandwidth. The noise bench
+       estimates the noise from ``.noise`` with the photocurrent's shot noise added.
+     - ``receptor_noise``, a row of the project's own on ``noise.ln_rms`` at 0.0217, six sigma
+       inside the 0.13 margin.

@@ -1,0 +1,127 @@
+# Caber
+
+Caber is a colour-opponent temporal-contrast pixel for an event-based machine-vision sensor in
+SKY130. It has two event channels, red/green and blue/green. A channel raises REQ_ON or REQ_OFF
+when its photocurrent ratio has moved by about 1.2x since the channel was last acknowledged, and
+stays silent when only brightness moves. It runs from 1.62 V to 1.98 V and from 0 C to 70 C and
+draws about 0.5 uA.
+
+Each photodiode node is held by a logarithmic photoreceptor: red and blue by P-type receptors
+whose output falls by n·U_T per e-fold of light, green by an N-type receptor whose output rises
+by the same amount. Source followers buffer the receptors. In each channel one P follower and the
+green N follower drive 24-unit MIM capacitors onto the floating input of a cascoded differencing
+amplifier with a 2-unit feedback capacitor, so a common change of light cancels and a change of
+ratio is amplified about twelve times. Two comparators, replicas of the amplifier's input and
+load with their own load bias, turn a rise of the amplifier output into ON and a fall into OFF.
+The readout's acknowledge closes a complementary reset switch across the amplifier. A test
+injector mirrors bench currents into the three nodes for wafer sort in the dark.
+
+```
+ PD_R ──[receptor P]──[follower P]──C_P──┐
+                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
+ PD_G ──[receptor N]──[follower N]──C_N──┘                                  ACK_RG ──┘
+                           └────────C_N──┐
+                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
+ PD_B ──[receptor P]──[follower P]──C_P──┘                                  ACK_BG ──┘
+ TEST, SEL_R, SEL_B, IBASE, ISTEP ──[injector]── into PD_R, PD_G, PD_B
+```
+
+## Results
+
+Every figure below comes from the transistor schematic with junction areas and estimated wire
+loads, run with `signoff sim signoff/caber.toml BENCH --corner CORNER` (the benches and corners
+that `signoff run signoff/caber.toml` runs in CI). Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). Nothing here is extracted from a layout yet, and the
+model does not exist yet.
+
+| Row | Bench figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt_cycles, function_cycles | swing.missed_cycles | 0 | 0 | 0 | 0 |
+| function_tt_excess, function_excess | swing.rg_minus_bg | ≥ 1 | 55 | 48 | 60 |
+| fire_1n | step_1n.latency_ms, worst | ≤ 1 ms | 0.0088 | 0.0091 | 0.0077 |
+| quiet_1n | small_1n.events | 0 | 0 | 0 | 0 |
+| fire_20p | step_20p.latency_ms, worst | ≤ 20 ms | 0.12 | 0.19 | 0.16 |
+| steady_20p | step_20p.steady_events | 0 | 0 | 0 | 0 |
+| fire_200n | step_200n.latency_ms, worst | ≤ 20 ms | 0.0041 | 0.0046 | 0.0037 |
+| steady_200n | step_200n.steady_events | 0 | 0 | 0 | 0 |
+| common_2x | common_1n.events_2x | 0 | 0 | 0 | 0 |
+| common_10x (stretch) | common_1n.events_10x | 0 | 0 | 0 | 0 |
+| latency_20p (stretch) | step_20p.latency_ms, worst | ≤ 5 ms | 0.12 | 0.19 | 0.16 |
+| receptor_stability | loop.receptor_pm_deg, least | ≥ 45° | 63.7 | 65.6 | 63.2 |
+| amplifier_stability | loop.amplifier_pm_deg | ≥ 45° | 114.8 | 114.1 | 114.4 |
+| supply | supply.idd_ua | ≤ 3 uA (tt) | 0.51 | 0.50 | 0.54 |
+| injector_leak | leak.leak_pa, worst | ≤ 2 pA (ff_hot) | 0.044 | 0.0099 | 0.22 |
+| threshold_sigma_rg | threshold.on_rg_ln, sigma/mean | ≤ 0.25 | 0.081 to 0.096 over 0, 27, 70 C, 24 samples each | | |
+| threshold_sigma_bg | threshold.on_bg_ln, sigma/mean | ≤ 0.25 | 0.086 to 0.104 over 0, 27, 70 C, 24 samples each | | |
+
+The project adds rows of its own: each step's first request is of the expected kind
+(`wrong_first` is 0 on step_1n, step_20p and step_200n at every corner), the test-mode bench
+sees R/G ON, R/G OFF, B/G ON, B/G OFF in that order at every corner, and the front end's noise
+(`noise.ln_rms`, a `.noise` estimate, since ngspice's transient is silent) is at most 0.0213 in
+log ratio at ff_hot against 0.0217.
+
+Other figures the benches print, from the same runs:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Mean ON threshold in log ratio (threshold, 27 C, 24 samples) | 0.16 | | |
+| Receptor time constants at 1 nA, P / N (loop), us | 2.64 / 2.50 | 2.95 / 2.80 | 2.45 / 2.29 |
+| Cascode source voltages, P / N (loop), V | 1.34 / 0.50 | 1.02 / 0.55 | 1.71 / 0.43 |
+| Amplifier output step at reset release (step_20p), mV | 6.1 | 6.0 | 1.8 |
+| Amplifier output drift over 20 ms at 20 pA (step_20p), mV | 0.18 | −0.27 | 7.9 |
+
+The main curve is `doc/plots/swing.png`, made by `make demo` from the swing bench at tt.
+
+![Swing bench](doc/plots/swing.png)
+
+## Open items
+
+Not built yet: the Verilog-A model and its agreement row, the wafer-sort sequencer with its bench,
+reset test and OpenROAD flow, the wafer-sort bench, the layout and its drawn configuration, and
+the four planted faults. Each is a row of `signoff/pending`, which `make test` prints.
+
+## Ports
+
+| Port | Kind | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| PD_R, PD_G, PD_B | analog | photodiode nodes (red and blue junctions push current in, green pulls it out) |
+| VB_PRP, VB_CASP | bias | P receptor load and cascode gate lines |
+| VB_PRN, VB_CASN | bias | N receptor load and cascode gate lines |
+| VB_SFP, VB_SFN | bias | follower current-source gate lines |
+| VB_DIFF, VB_CASD | bias | amplifier load and cascode gate lines |
+| VB_ON, VB_OFF | bias | comparator load gate lines, which set the thresholds |
+| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier |
+| REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG | output | requests, active high until acknowledged |
+| TEST, SEL_R, SEL_B | input | test mode and step select |
+| IBASE, ISTEP | current input | wafer-sort base and step currents |
+
+Bias lines are gate lines, as an array's bias generator drives them. The benches make them in
+`benches/bias.inc` from 16 repeated replicas of each pixel device on a supply of their own.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a file; `caber_pixel` is the top |
+| `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
+| `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | pytest tests of the scripts |
+| `doc/` | design review, design failures, plots |
+
+## Set-up and test
+
+The kit is SKY130 under `$PDK_ROOT`, with ngspice, and the sign-off command `signoff`, which the
+project needs and does not contain. Then:
+
+```
+python3 -m pip install pytest matplotlib numpy
+make test
+```
+
+`make test` runs the pytest tests and then `signoff run` on every configuration in `signoff/`,
+and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is
+where the first cut stands. `.ci/run` does the same in CI, installing the Python packages in a
+virtual environment of its own.
