@@ -1,0 +1,760 @@
+# Caber pixel layout, drawn in batch by `make layout`.
+#
+# Every device is a cell from the kit's generators, each in its own guard ring. Devices
+# stand in two rows (front ends and injector below, the two channels above). Each row has
+# a channel of horizontal metal2 lanes above it (drains and sources, rings) and one below
+# it (gates); each terminal reaches its net's lane by a straight metal1 stub and one via1.
+# A net on both sides of a row crosses it by a metal1 riser in a free column. Metal3
+# bridges join the lanes of the two rows. The MIM arrays sit over the transistors: metal3
+# bottom plates, metal4 top plates, and every plate reaches metal2 through a via2 tab
+# outside its MIMs.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir [file join $out cells]
+
+addpath [file join $out cells]
+drc off
+snap internal
+cellname rename (UNNAMED) caber_pixel
+load caber_pixel
+
+# ---------------------------------------------------------------- drawing primitives
+
+# box values are in internal units of 5 nm
+proc u {v} { expr {round($v * 200.0)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+# via1 at a lane crossing: metal1 stub runs vertically, metal2 lane horizontally
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+
+# metal2 to metal3, with pads big enough for the area rules
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square m2 $x $y 0.185
+    square m3 $x $y 0.25
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.25
+    square m4 $x $y 0.25
+}
+
+# ---------------------------------------------------------------- generated devices
+
+set gap 1.4        ;# between device rings
+set pitch 0.6      ;# lane pitch
+set lanew 0.3      ;# lane width
+set stubw 0.26     ;# metal1 stub width
+
+# Generate a device once for each size, save it, and read its contacts back from the
+# saved cell: source and drain contact columns, the gate contact and the ring's left
+# metal1 column. Coordinates in the .mag file are 5 nm units.
+proc devcell {type w l} {
+    global DEV out
+    set key "$type/$w/$l"
+    if {[info exists DEV($key)]} { return $DEV($key) }
+    set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+        [list w $w l $l nf 1 topc 0 botc 1 viagl 100]]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
+    load $cell
+    save [file join $out cells $cell]
+    load caber_pixel
+    set f [open [file join $out cells $cell.mag]]
+    set text [read $f]
+    close $f
+    set layer ""
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    set sd {}; set gate {}; set vial {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} { continue }
+        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * 0.005}] }
+        if {$x1 < $bx1} { set bx1 $x1 }
+        if {$y1 < $by1} { set by1 $y1 }
+        if {$x2 > $bx2} { set bx2 $x2 }
+        if {$y2 > $by2} { set by2 $y2 }
+        switch -- $layer {
+            ndiffc - pdiffc { lappend sd [list $x1 $y1 $x2 $y2] }
+            polycont { lappend gate [list $x1 $y1 $x2 $y2] }
+            viali { lappend vial [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    # source/drain columns: left and right of the gate
+    set left {}; set right {}
+    foreach r $sd {
+        lassign $r x1 y1 x2 y2
+        if {($x1 + $x2) < 0} { lappend left $r } else { lappend right $r }
+    }
+    proc span {rs} {
+        set a 1e9; set b -1e9; set c 1e9; set d -1e9
+        foreach r $rs { lassign $r x1 y1 x2 y2
+            set a [expr {min($a,$x1)}]; set c [expr {min($c,$y1)}]
+            set b [expr {max($b,$x2)}]; set d [expr {max($d,$y2)}] }
+        return [list $a $c $b $d]
+    }
+    lassign [span $left] lx1 ly1 lx2 ly2
+    lassign [span $right] rx1 ry1 rx2 ry2
+    lassign [span $gate] gx1 gy1 gx2 gy2
+    # ring contact column: the leftmost viali
+    set ringx 1e9
+    foreach r $vial { lassign $r x1 y1 x2 y2; if {$x1 < $ringx} { set ringx $x1; set ringw [expr {$x2-$x1}] } }
+    set rx [expr {$ringx + $ringw / 2.0}]
+    # does the gate contact carry a viali (metal1) of its own?
+    set gm1 0
+    foreach r $vial { lassign $r x1 y1 x2 y2
+        if {$x1 >= $gx1 - 0.01 && $x2 <= $gx2 + 0.01 && $y1 >= $gy1 - 0.01 && $y2 <= $gy2 + 0.01} { set gm1 1 } }
+    set d [dict create cell $cell bbox [list $bx1 $by1 $bx2 $by2] \
+        dx [expr {($lx1+$lx2)/2.0}] dy [expr {($ly1+$ly2)/2.0}] \
+        sx [expr {($rx1+$rx2)/2.0}] sy [expr {($ry1+$ry2)/2.0}] \
+        gx [expr {($gx1+$gx2)/2.0}] gy [expr {($gy1+$gy2)/2.0}] gm1 $gm1 \
+        bx $rx by 0.0]
+    set DEV($key) $d
+    return $d
+}
+
+# cap_mim_m3_1 unit, 2 um x 2 um; its geometry about its origin (from the generator):
+# MIM x -1.73..0.27, metal3 +-1.93 x +-1.2, top metal4 pad x -1.535..0.075, y +-0.805,
+# bottom-plate via3 column (metal4) x 1.43..1.91, y +-1.14.
+set MIM [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 2 l 2}]]
+load caber_pixel
+
+proc unit {x y s} {
+    global MIM
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$s > 0} { getcell $MIM child 0 0 } else { getcell $MIM child 0 0 h }
+}
+
+# ---------------------------------------------------------------- rows of devices
+#
+# Items, left to right:
+#   {d NAME TYPE W L DRAIN GATE SOURCE}  a device; nfets' rings go to VSS, pfets' to VDD
+#   {r NET}                               a riser of NET through the row
+#   {f NAME}                              a free column, remembered as FREE(NAME)
+#   {c NAME}                              two free columns for a MIM block's risers
+#   {m}                                   mark: MARK(row) sets the origin for anchors
+#   {a NAME OFFSET}                       a free column at MARK + OFFSET
+#   {s WIDTH}                             space
+# Terminals go to TERM(row,side) as {net x y}; side is top (drains, sources, rings) or
+# bottom (gates). With mirror M, every x becomes M - x (devices keep their orientation).
+
+proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
+
+proc row {name y0 items {mirror ""} {netmap {}}} {
+    global gap TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX
+    set MIRROR $mirror
+    set cx 0.0
+    set prevdev 0
+    set top $y0
+    foreach it $items {
+        set it [string map $netmap $it]
+        switch -- [lindex $it 0] {
+            d {
+                lassign $it - dname type w l dn gn sn
+                set d [devcell $type $w $l]
+                lassign [dict get $d bbox] bx1 by1 bx2 by2
+                set wd [expr {$bx2 - $bx1}]
+                set cxm [mx [expr {$cx + $wd / 2.0}]]
+                set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
+                set oy [expr {$y0 - $by1}]
+                box values [u $ox] [u $oy] [u $ox] [u $oy]
+                getcell [dict get $d cell] child 0 0
+                set top [expr {max($top, $oy + $by2)}]
+                set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
+                lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx]}] [expr {$oy + [dict get $d dy]}]]
+                lappend TERM($name,top) [list $sn [expr {$ox + [dict get $d sx]}] [expr {$oy + [dict get $d sy]}]]
+                lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
+                set gxx [expr {$ox + [dict get $d gx]}]
+                set gyy [expr {$oy + [dict get $d gy]}]
+                lappend TERM($name,bottom) [list $gn $gxx $gyy]
+                if {![dict get $d gm1]} {
+                    square viali $gxx $gyy 0.085
+                }
+                set cx [expr {$cx + $wd + $gap}]
+                set prevdev 1
+            }
+            r - f - a {
+                if {[lindex $it 0] eq "a"} {
+                    set want [expr {$MARK($name) + [lindex $it 2]}]
+                    if {$want < $cx - 0.7 - 0.001} { error "anchor [lindex $it 1] in $name at $want passed ($cx)" }
+                    set x $want
+                    set cx [expr {$want + 0.7}]
+                } elseif {$prevdev} {
+                    set x [expr {$cx - 0.7}]
+                } else {
+                    set cx [expr {$cx + 0.8}]
+                    set x [expr {$cx - 0.7}]
+                }
+                set prevdev 0
+                set x [mx $x]
+                if {[lindex $it 0] eq "r"} {
+                    lappend RISE($name) [list [lindex $it 1] $x]
+                } else {
+                    set FREE([lindex $it 1]) $x
+                }
+            }
+            c {
+                # two free columns 4.23 um apart: a MIM block's top-plate stack and its tab
+                if {$prevdev} { set x [expr {$cx - 0.7}] } else { set cx [expr {$cx + 0.8}]; set x [expr {$cx - 0.7}] }
+                set FREE([lindex $it 1],top) [mx $x]
+                set FREE([lindex $it 1],bottom) [mx [expr {$x + 4.23}]]
+                set cx [expr {$x + 4.23 + 0.7 + $gap}]
+                set prevdev 1
+            }
+            m { set MARK($name) [expr {$cx - 1.5}] }
+            s { set cx [expr {$cx + [lindex $it 1]}] }
+        }
+    }
+    set ROWTOP($name) $top
+    set ROWBOT($name) $y0
+    set XMAX($name) $cx
+    set MIRROR ""
+}
+
+# ---------------------------------------------------------------- lanes
+#
+# lanes ROW SIDE {lane lane ...}: each lane is a list of nets whose spans do not overlap.
+# EXCL(ROW,SIDE) lists heights that lanes must keep 0.6 um from (via2 tabs under arrays).
+
+proc lanes {rowname side table} {
+    global LANE ROWTOP ROWBOT pitch EXCL
+    set k 0
+    if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
+    set excl {}
+    if {[info exists EXCL($rowname,$side)]} { set excl $EXCL($rowname,$side) }
+    foreach lane $table {
+        while 1 {
+            set ok 1
+            foreach e $excl { if {abs($y - $e) < 0.6} { set ok 0 } }
+            if {$ok} break
+            set y [expr {$y + $dir * 0.05}]
+        }
+        foreach net $lane {
+            if {[info exists LANE($rowname,$side,$net)]} { error "net $net twice in $rowname $side" }
+            set LANE($rowname,$side,$net) $y
+        }
+        set y [expr {$y + $dir * $pitch}]
+    }
+    return $y
+}
+
+proc laney {rowname side net} {
+    global LANE
+    if {![info exists LANE($rowname,$side,$net)]} { error "no lane for $net in $rowname $side" }
+    return $LANE($rowname,$side,$net)
+}
+
+# A touch extends a lane's span to x.
+proc touch {rowname side net x} {
+    global SPAN
+    set k "$rowname,$side,$net"
+    if {![info exists SPAN($k)]} { set SPAN($k) [list $x $x]; return }
+    lassign $SPAN($k) a b
+    set SPAN($k) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+
+# stubs from every terminal to its lane
+proc stubs {rowname} {
+    global TERM stubw
+    foreach side {top bottom} {
+        foreach t $TERM($rowname,$side) {
+            lassign $t net x y
+            set ly [laney $rowname $side $net]
+            if {$side eq "top"} { rect m1 [expr {$x-$stubw/2}] $y [expr {$x+$stubw/2}] [expr {$ly+0.16}] } \
+            else { rect m1 [expr {$x-$stubw/2}] [expr {$ly-0.16}] [expr {$x+$stubw/2}] $y }
+            via1 $x $ly
+            touch $rowname $side $net $x
+        }
+    }
+}
+
+# metal1 riser at x joining lanes (ROW SIDE NET triples) and extra heights (tabs)
+proc riser {net x lanes {extra {}}} {
+    global stubw
+    set ys $extra
+    foreach y $extra { via1 $x $y }
+    foreach l $lanes {
+        lassign $l rowname side
+        set ly [laney $rowname $side $net]
+        lappend ys $ly
+        via1 $x $ly
+        touch $rowname $side $net $x
+    }
+    set ys [lsort -real $ys]
+    rect m1 [expr {$x-$stubw/2}] [expr {[lindex $ys 0]-0.16}] [expr {$x+$stubw/2}] [expr {[lindex $ys end]+0.16}]
+}
+
+# metal3 bridge at x between two lanes of NET
+proc bridge {net x a b} {
+    lassign $a ra sa
+    lassign $b rb sb
+    set ya [laney $ra $sa $net]
+    set yb [laney $rb $sb $net]
+    via2 $x $ya
+    via2 $x $yb
+    rect m3 [expr {$x-0.2}] $ya [expr {$x+0.2}] $yb
+    touch $ra $sa $net $x
+    touch $rb $sb $net $x
+}
+
+# draw every lane over its span; check that nets sharing a lane keep apart
+proc draw_lanes {} {
+    global SPAN LANE lanew
+    set byy {}
+    foreach k [array names SPAN] {
+        if {![info exists LANE($k)]} { error "lane missing for $k" }
+        lassign $SPAN($k) a b
+        set y $LANE($k)
+        set a [expr {$a - 0.25}]; set b [expr {$b + 0.25}]
+        rect m2 $a [expr {$y-$lanew/2}] $b [expr {$y+$lanew/2}]
+        lappend byy [list [format %.3f $y] $a $b $k]
+    }
+    set byy [lsort -index 0 -real $byy]
+    set bad {}
+    foreach p $byy {
+        foreach q $byy {
+            if {[lindex $p 3] eq [lindex $q 3]} continue
+            if {[lindex $p 0] != [lindex $q 0]} continue
+            if {[lindex $p 1] < [lindex $q 2] + 0.3 && [lindex $q 1] < [lindex $p 2] + 0.3} {
+                lappend bad "[lindex $p 3] [format %.1f [lindex $p 1]]..[format %.1f [lindex $p 2]] / [lindex $q 3] [format %.1f [lindex $q 1]]..[format %.1f [lindex $q 2]]"
+            }
+        }
+    }
+    if {[llength $bad]} { error "lanes overlap:\n[join $bad \n]" }
+}
+
+# ---------------------------------------------------------------- MIM blocks
+
+# Block of nx x ny units, all tops on TOPNET and all bottoms on BOTNET: one metal3 plate,
+# top pads joined by metal4 columns and a bus in the gap between the first two rows that
+# leaves on the left to a stack at x0 - 3.43. The bottom plate's via2 tab sits between
+# the first unit's MIM and its via3 column. Returns {xstack ystack xtab ytab}.
+proc mimblock {x0 y0 nx ny} {
+    set xs {}
+    for {set c 0} {$c < $nx} {incr c} { lappend xs [expr {$x0 + $c * 3.8}] }
+    for {set r 0} {$r < $ny} {incr r} {
+        foreach x $xs { unit $x [expr {$y0 + $r * 3.6}] 1 }
+    }
+    set ytop [expr {$y0 + ($ny - 1) * 3.6}]
+    rect m3 [expr {$x0 - 1.93}] [expr {$y0 - 1.2}] [expr {[lindex $xs end] + 1.93}] [expr {$ytop + 1.2}]
+    foreach x $xs { rect m4 [expr {$x - 0.98}] [expr {$y0 - 0.8}] [expr {$x - 0.48}] [expr {$ytop + 0.8}] }
+    set yb [expr {$ny > 1 ? $y0 + 1.8 : $y0 - 1.8}]
+    if {$ny == 1} {
+        foreach x $xs { rect m4 [expr {$x - 0.98}] $yb [expr {$x - 0.48}] $y0 }
+    }
+    set xst [expr {$x0 - 3.43}]
+    rect m4 $xst [expr {$yb - 0.2}] [expr {[lindex $xs end] - 0.48}] [expr {$yb + 0.2}]
+    via3 $xst $yb
+    via2 $xst $yb
+    set xt [expr {$x0 + 0.8}]
+    via2 $xt $y0
+    return [list $xst $yb $xt $y0]
+}
+
+# Channel array: 12 x 7 units, rows of plates mirrored about the centre row, a dummy ring.
+# s = 1 draws it as listed, s = -1 mirrored about x0. Column offsets: 3.8 um between units
+# of one plate, 5.1 um between plates (1.2 um between bottom plates, capm.2b).
+set COLS {0 5.1 8.9 14.0 17.8 22.9 26.7 31.8 35.6 40.7 44.5 49.6}
+proc plate {r c} {
+    if {$r == 0 || $r == 6 || $c == 0 || $c == 11} { return D }
+    switch -- $r {
+        1 - 5 { return P }
+        2 - 4 { return N }
+    }
+    return [lindex {- P P N N F F N N P P -} $c]
+}
+
+proc chanarray {x0 y0 s} {
+    global COLS
+    set X {}
+    foreach o $COLS { lappend X [expr {$x0 + $s * $o}] }
+    set Y {}
+    for {set r 0} {$r < 7} {incr r} { lappend Y [expr {$y0 + $r * 3.6}] }
+    for {set r 0} {$r < 7} {incr r} {
+        for {set c 0} {$c < 12} {incr c} {
+            set x [lindex $X $c]; set y [lindex $Y $r]
+            unit $x $y $s
+            if {[plate $r $c] eq "D"} {
+                # dummy: top pad joined to its bottom-plate column, both on VSS
+                rect m4 [expr {$x - $s * 1.535}] [expr {$y - 0.805}] [expr {$x + $s * 1.91}] [expr {$y + 0.805}]
+            }
+        }
+    }
+    # dummy ring plate
+    set xl [expr {[lindex $X 0] - 1.93}]; set xr [expr {[lindex $X 11] + $s * 1.93}]
+    set xl2 [expr {[lindex $X 0] + $s * 1.93}]; set xr2 [expr {[lindex $X 11] - $s * 1.93}]
+    set yb [expr {[lindex $Y 0] - 1.2}]; set yt [expr {[lindex $Y 6] + 1.2}]
+    if {$s < 0} { set xl [expr {[lindex $X 0] + 1.93}] }
+    rect m3 $xl $yb $xr [expr {[lindex $Y 0] + 1.2}]
+    rect m3 $xl [expr {[lindex $Y 6] - 1.2}] $xr $yt
+    rect m3 $xl $yb $xl2 $yt
+    rect m3 $xr2 $yb $xr $yt
+    # plates of rows 1 to 5: runs of like units share one plate
+    for {set r 1} {$r <= 5} {incr r} {
+        set c 1
+        while {$c <= 10} {
+            set p [plate $r $c]; set e $c
+            while {$e < 10 && [plate $r [expr {$e + 1}]] eq $p} { incr e }
+            rect m3 [expr {[lindex $X $c] - $s * 1.93}] [expr {[lindex $Y $r] - 1.2}] \
+                [expr {[lindex $X $e] + $s * 1.93}] [expr {[lindex $Y $r] + 1.2}]
+            set c [expr {$e + 1}]
+        }
+    }
+    # top plates: a metal4 column on each active column, a bus between rows 3 and 4
+    for {set c 1} {$c <= 10} {incr c} {
+        set x [lindex $X $c]
+        rect m4 [expr {$x - $s * 0.98}] [expr {[lindex $Y 1] - 0.8}] [expr {$x - $s * 0.48}] [expr {[lindex $Y 5] + 0.8}]
+    }
+    set ybus [expr {[lindex $Y 3] + 1.8}]
+    set xex [expr {[lindex $X 11] + $s * 3.43}]
+    rect m4 [expr {[lindex $X 1] - $s * 0.98}] [expr {$ybus - 0.2}] $xex [expr {$ybus + 0.2}]
+    via3 $xex $ybus
+    via2 $xex $ybus
+    # via2 tabs: x of each riser and the rows it taps
+    set taps [list \
+        VSS [expr {[lindex $X 0] + $s * 0.8}] {3} \
+        P [expr {[lindex $X 1] + $s * 0.8}] {1 3 5} \
+        N [expr {[lindex $X 3] + $s * 0.8}] {2 3 4} \
+        F [expr {[lindex $X 5] + $s * 0.8}] {3} \
+        N [expr {[lindex $X 7] + $s * 0.8}] {2 3 4} \
+        P [expr {[lindex $X 9] + $s * 0.8}] {1 3 5}]
+    set res {}
+    foreach {net x rows} $taps {
+        set ys {}
+        foreach r $rows { via2 $x [lindex $Y $r]; lappend ys [lindex $Y $r] }
+        lappend res [list $net $x $ys]
+    }
+    return [list $res $xex $ybus $Y]
+}
+
+# ---------------------------------------------------------------- floorplan
+#
+# Lower row F: the three front ends (receptor, C_M block above it, follower) and the
+# injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
+# right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
+
+proc frontend_p {c} {
+    set C [string toupper $c]
+    return [list \
+        [list c cm_$c] \
+        [list d ${c}_load nfet_01v8 4 4 receptor_$c VB_PRP VSS] \
+        [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
+        [list d ${c}_input pfet_01v8 8 0.15 ${c}_cas PD_$C VDD] \
+        [list r PD_$C] \
+        [list d ${c}_feedback pfet_01v8 32 0.22 VSS receptor_$c PD_$C] \
+        [list r receptor_$c] \
+        [list d ${c}_follower pfet_01v8_lvt 4 0.5 VSS receptor_$c follower_$c] \
+        [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
+        [list f bridge_$c] [list s 2]]
+}
+
+set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
+    {c cm_g}
+    {d g_input nfet_01v8 2 0.5 g_cas PD_G VSS}
+    {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
+    {d g_load pfet_01v8 1 4 receptor_g VB_PRN VDD}
+    {r PD_G}
+    {d g_feedback nfet_01v8 1 1 VDD receptor_g PD_G}
+    {r receptor_g}
+    {d g_follower nfet_01v8 2 2 VDD receptor_g follower_g}
+    {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
+    {f bridge_g}
+    {c settle}
+    {s 6}
+} [frontend_p b] {
+    {d red_switch pfet_01v8 0.42 2 PD_R test_bar red_mid}
+    {d green_switch nfet_01v8 0.42 2 PD_G TEST green_mid}
+    {d blue_switch pfet_01v8 0.42 2 PD_B test_bar blue_mid}
+    {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
+    {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
+    {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
+    {d red_mirror pfet_01v8 1 4 red_mid base_pgate VDD}
+    {d red_step_mirror pfet_01v8 1 4 red_mid red_step_gate VDD}
+    {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
+    {d blue_mirror pfet_01v8 1 4 blue_mid base_pgate VDD}
+    {d blue_step_mirror pfet_01v8 1 4 blue_mid blue_step_gate VDD}
+    {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
+    {d red_step_clamp pfet_01v8 0.42 1 red_step_gate step_r VDD}
+    {r red_step_gate}
+    {d blue_step_pass pfet_01v8 0.42 1 blue_step_gate step_b_bar step_pgate}
+    {d blue_step_clamp pfet_01v8 0.42 1 blue_step_gate step_b VDD}
+    {r blue_step_gate}
+    {d base_pdiode pfet_01v8 1 4 base_pgate base_pgate VDD}
+    {r base_pgate}
+    {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
+    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
+    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
+    {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
+    {r step_pgate}
+    {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
+    {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
+    {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
+    {d base_diode nfet_01v8 1 4 base_low base_low VSS}
+    {r base_low}
+    {d base_cascode_diode nfet_01v8 1 1 IBASE IBASE base_low}
+    {r IBASE}
+    {d base_pass nfet_01v8 0.42 1 base_gate TEST base_low}
+    {d base_clamp nfet_01v8 0.42 1 base_gate test_bar VSS}
+    {r base_gate}
+    {d step_diode nfet_01v8 1 4 step_low step_low VSS}
+    {r step_low}
+    {d step_cascode_diode nfet_01v8 1 1 ISTEP ISTEP step_low}
+    {r ISTEP}
+    {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
+    {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
+    {r step_gate}
+    {d red_step_inv_p pfet_01v8 0.42 0.5 step_r step_r_bar VDD}
+    {d red_step_inv_n nfet_01v8 0.42 0.5 step_r step_r_bar VSS}
+    {r step_r}
+    {d nand_r_p1 pfet_01v8 0.42 0.5 step_r_bar TEST VDD}
+    {d nand_r_p2 pfet_01v8 0.42 0.5 step_r_bar SEL_R VDD}
+    {d nand_r_n1 nfet_01v8 0.42 0.5 step_r_bar TEST nand_r_mid}
+    {d nand_r_n2 nfet_01v8 0.42 0.5 nand_r_mid SEL_R VSS}
+    {r step_r_bar}
+    {d blue_step_inv_p pfet_01v8 0.42 0.5 step_b step_b_bar VDD}
+    {d blue_step_inv_n nfet_01v8 0.42 0.5 step_b step_b_bar VSS}
+    {r step_b}
+    {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
+    {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
+    {d nand_b_n1 nfet_01v8 0.42 0.5 step_b_bar TEST nand_b_mid}
+    {d nand_b_n2 nfet_01v8 0.42 0.5 nand_b_mid SEL_B VSS}
+    {r step_b_bar}
+    {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
+    {d test_inv_n nfet_01v8 0.42 0.5 test_bar TEST VSS}
+    {r test_bar}
+}]
+
+# channel R/G; channel B/G is its mirror image with these names
+set rowC {
+    {r VSS} {r VDD}
+    {d ack_p pfet_01v8 0.42 0.15 ack_bar_rg ACK_RG VDD}
+    {d ack_n nfet_01v8 0.42 0.15 ack_bar_rg ACK_RG VSS}
+    {r ack_bar_rg}
+    {d on_driver_p pfet_01v8 0.42 1 REQ_ON_RG on_stage_rg VDD}
+    {d on_driver_n nfet_01v8 0.42 1 REQ_ON_RG on_stage_rg VSS}
+    {r on_stage_rg}
+    {d off_driver_p pfet_01v8 0.42 0.15 REQ_OFF_RG off_bar_rg VDD}
+    {d off_driver_n nfet_01v8 0.42 0.15 REQ_OFF_RG off_bar_rg VSS}
+    {r off_bar_rg}
+    {d off_first_p pfet_01v8 0.42 1 off_bar_rg off_stage_rg VDD}
+    {d off_first_n nfet_01v8 0.42 1 off_bar_rg off_stage_rg VSS}
+    {r off_stage_rg}
+    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
+    {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
+    {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
+    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
+    {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
+    {d off_load nfet_01v8 1 16 off_load_rg VB_OFF VSS}
+    {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
+    {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
+    {m}
+    {a ring_rg 0.8}
+    {d cascode_1 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
+    {a p1_rg 5.9}
+    {d reset_n nfet_01v8 0.42 0.15 summing_rg ACK_RG amplifier_rg}
+    {d reset_p pfet_01v8 0.42 0.15 summing_rg ack_bar_rg amplifier_rg}
+    {a n1_rg 14.8}
+    {d on_input pfet_01v8 2 1 on_tap_rg amplifier_rg VDD}
+    {d input_1 pfet_01v8 2 1 amplifier_tap_rg summing_rg VDD}
+    {a f_rg 23.7}
+    {d input_2 pfet_01v8 2 1 amplifier_tap_rg summing_rg VDD}
+    {d off_input pfet_01v8 2 1 off_tap_rg amplifier_rg VDD}
+    {a n2_rg 32.6}
+    {d cascode_2 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
+    {d load_upper_1 nfet_01v8 4 0.5 amplifier_rg VB_DIFF load_1_rg}
+    {a p2_rg 41.5}
+    {d load_upper_2 nfet_01v8 4 0.5 amplifier_rg VB_DIFF load_2_rg}
+    {a exit_rg 53.03}
+}
+set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
+
+# ---- row F and its lanes
+row F 0.0 $rowF
+set EXCL(F,top) {}
+lanes F top {
+    VSS VDD
+    {r_cas g_cas b_cas base_low}
+    {receptor_r receptor_g receptor_b step_low}
+    {follower_r follower_g follower_b nand_r_mid nand_b_mid}
+    {PD_R step_r}
+    {PD_G step_b}
+    {PD_B step_r_bar}
+    {red_mid base_gate}
+    {green_mid step_gate}
+    {blue_mid IBASE}
+    {red_step_gate ISTEP}
+    {blue_step_gate step_b_bar}
+    step_pgate
+    base_pgate
+    {base_turn_mid step_turn_mid}
+    test_bar
+}
+set ybotF [lanes F bottom {
+    {PD_R PD_G PD_B base_low}
+    {receptor_r receptor_g receptor_b step_low}
+    VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
+    base_pgate base_gate step_gate red_step_gate blue_step_gate step_pgate
+    step_r step_b step_r_bar step_b_bar
+    IBASE ISTEP test_bar TEST SEL_R SEL_B
+}]
+set ytopF [expr {[laney F top test_bar] + 0.6}]
+puts "row F: width $XMAX(F), top $ROWTOP(F)"
+
+# ---- row C, mirrored about the pixel's centre line
+set nCbot 16
+set yC [expr {$ytopF + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+row C $yC $rowC
+set X0 $MARK(C)
+set M [expr {2.0 * ($X0 + 53.03 + 1.5)}]
+row C $yC $rowC $M $bgmap
+set Y0 [expr {$yC + 1.2}]
+puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
+lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
+lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
+set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
+lanes C top {
+    VSS
+    {on_load_rg on_load_bg}
+    {off_load_rg off_load_bg}
+    {REQ_ON_RG REQ_ON_BG}
+    {REQ_OFF_RG REQ_OFF_BG}
+    {ack_bar_rg ack_bar_bg}
+    {off_bar_rg off_bar_bg}
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    {amplifier_tap_rg amplifier_tap_bg}
+    {amplifier_rg amplifier_bg}
+    VDD
+    {summing_rg summing_bg}
+}
+lanes C bottom {
+    {summing_rg summing_bg}
+    VSS
+    {amplifier_rg amplifier_bg}
+    {ACK_RG ACK_BG}
+    {ack_bar_rg ack_bar_bg}
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {off_bar_rg off_bar_bg}
+    VDD VB_CASD VB_DIFF VB_ON VB_OFF
+    follower_r follower_g follower_b
+}
+
+# ---------------------------------------------------------------- wiring
+
+stubs F
+stubs C
+foreach rowname {F C} {
+    foreach r $RISE($rowname) {
+        lassign $r net x
+        riser $net $x [list [list $rowname top] [list $rowname bottom]]
+    }
+}
+
+# array taps: plates to the input lanes, C_F to the amplifier, the ring to VSS
+foreach {taps ch in_p} [list $tapsrg rg follower_r $tapsbg bg follower_b] {
+    foreach t $taps {
+        lassign $t p x ys
+        switch -- $p {
+            VSS { riser VSS $x {{C top}} $ys }
+            P { riser $in_p $x {{C bottom}} $ys }
+            N { riser follower_g $x {{C bottom}} $ys }
+            F { riser amplifier_$ch $x {{C top} {C bottom}} $ys }
+        }
+    }
+}
+riser summing_rg $xexrg {{C top} {C bottom}} [list $ybus]
+riser summing_bg $xexbg {{C top} {C bottom}} [list $ybus]
+
+# C_M blocks over the front ends: top plates on PD, bottom plates on the receptor output
+set ycm [expr {$ROWTOP(F) - 1.0 - 1.2 - 3.6}]
+foreach c {r g b} {
+    set C [string toupper $c]
+    lassign [mimblock [expr {$FREE(cm_$c,top) + 3.43}] $ycm 4 2] xs ys xt yt
+    riser PD_$C $xs {{F top}} [list $ys]
+    riser receptor_$c $xt {{F top}} [list $yt]
+}
+# settle units of the N receptor: top plates on its output, bottom plates on VSS
+lassign [mimblock [expr {$FREE(settle,top) + 3.43}] $ycm 1 2] xs ys xt yt
+riser receptor_g $xs {{F top}} [list $ys]
+riser VSS $xt {{F top}} [list $yt]
+
+# metal3 bridges between the rows
+bridge VSS $FREE(bridge_vss) {F top} {C bottom}
+bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
+foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
+
+# supplies and biases edge to edge; ports at the edges
+set XL -0.25
+set XR [expr {$M + 0.25}]
+foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bottom VDD}
+           {F bottom VB_SFP} {F bottom VB_SFN} {F bottom VB_PRP} {F bottom VB_CASP}
+           {F bottom VB_PRN} {F bottom VB_CASN} {C bottom VB_CASD} {C bottom VB_DIFF}
+           {C bottom VB_ON} {C bottom VB_OFF}} {
+    lassign $k r s n
+    touch $r $s $n $XL
+    touch $r $s $n $XR
+}
+foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {F bottom TEST} {F bottom SEL_R}
+           {F bottom SEL_B} {F bottom IBASE} {F bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+
+draw_lanes
+
+# photodiode ports: each PD riser runs on to the pixel's lower edge
+set yedge [expr {$ybotF + $pitch - 0.8}]
+foreach r $RISE(F) {
+    lassign $r net x
+    if {[string match PD_* $net]} {
+        rect m1 [expr {$x - $stubw / 2}] $yedge [expr {$x + $stubw / 2}] [laney F bottom $net]
+        box values [u [expr {$x - 0.13}]] [u $yedge] [u [expr {$x + 0.13}]] [u [expr {$yedge + 0.3}]]
+        label $net c m1
+    }
+}
+
+proc portlabel {rowname side net x} {
+    set y [laney $rowname $side $net]
+    box values [u [expr {$x - 0.25}]] [u [expr {$y - 0.15}]] [u [expr {$x + 0.25}]] [u [expr {$y + 0.15}]]
+    label $net c m2
+}
+foreach n {VDD VSS} { portlabel C top $n $XL }
+foreach n {VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN} { portlabel F bottom $n $XL }
+foreach n {VB_CASD VB_DIFF VB_ON VB_OFF ACK_RG} { portlabel C bottom $n $XL }
+foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
+foreach n {ACK_BG} { portlabel C bottom $n $XR }
+foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
+foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel F bottom $n $XR }
+
+# ---------------------------------------------------------------- check and write
+
+select top cell
+set bb [box values]
+puts [format "caber_pixel: %.2f x %.2f um" [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}] [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]]
+if {[info exists env(CABER_DRC)]} {
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "magic drc: [drc count total]"
+    drc listall why
+}
+gds write [file join $out caber_pixel.gds]
+quit -noprompt
