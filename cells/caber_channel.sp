@@ -8,78 +8,80 @@ xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 
 .subckt caber_channel VDD VSS IN_P IN_N VB_DIFF VB_CASD VB_ON VB_OFF ACK REQ_ON REQ_OFF
 
 * Capacitor array, cap_mim_m3_1 units of the kit's minimum 2 um x 2 um in a 5 x 10
-* common-centroid block
-* (P = C_P, N = C_N, F = C_F) inside a ring of dummies. The top plate (c0, capm reached
-* through via3 from metal4) of every active unit is on the summing node, because the
-* metal3 bottom plate carries the larger parasitic to the substrate and the wiring below.
+* common-centroid block (P = C_P, N = C_N, F = C_F) inside a ring of dummies, as drawn.
+* Like units touch along an edge and each run of them shares one metal3 bottom plate:
+* rows 1, 2, 4 and 5 are a plate each, and row 3 holds two-unit runs with C_F at the
+* centre. Rows mirror about row 3, and row 3 about its centre. The top plate (c0, capm
+* reached through via3 from metal4) of every active unit is on the summing node, because
+* the metal3 bottom plate carries the larger parasitic to the substrate and the wiring below.
 *
-*   row 1  P N P N P N P N P N
-*   row 2  N P N P N P N P N P
-*   row 3  P N P N F F N P N P
-*   row 4  P N P N P N P N P N
-*   row 5  N P N P N P N P N P
+*   row 1  P P P P P P P P P P
+*   row 2  N N N N N N N N N N
+*   row 3  P P N N F F N N P P
+*   row 4  N N N N N N N N N N
+*   row 5  P P P P P P P P P P
 *
 * C_P and C_N are trimmed by moving a unit's bottom plate between IN_P and IN_N, or by
 * taking a ring dummy into either array.
 
 * row 1
 xunit_1_01 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_1_02 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_1_02 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_1_03 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_1_04 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_1_04 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_1_05 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_1_06 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_1_06 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_1_07 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_1_08 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_1_08 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_1_09 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_1_10 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_1_10 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * row 2
 xunit_2_01 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_2_02 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_2_02 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_2_03 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_2_04 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_2_04 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_2_05 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_2_06 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_2_06 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_2_07 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_2_08 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_2_08 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_2_09 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_2_10 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_2_10 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * row 3, C_F in the centre
 xunit_3_01 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_3_02 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_3_03 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_3_02 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_3_03 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_3_04 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_3_05 summing amplifier sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_3_06 summing amplifier sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_3_07 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_3_08 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_3_09 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_3_08 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_3_09 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_3_10 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * row 4
-xunit_4_01 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_4_01 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_4_02 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_4_03 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_4_03 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_4_04 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_4_05 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_4_05 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_4_06 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_4_07 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_4_07 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_4_08 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_4_09 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_4_09 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_4_10 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * row 5
-xunit_5_01 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_5_01 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_5_02 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_5_03 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_5_03 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_5_04 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_5_05 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_5_05 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_5_06 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_5_07 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_5_07 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_5_08 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_5_09 summing IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_5_09 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit_5_10 summing IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * dummy ring, both plates on VSS so it loads no signal

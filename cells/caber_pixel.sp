@@ -19,16 +19,4 @@ xchannel_bg VDD VSS follower_b follower_g VB_DIFF VB_CASD VB_ON VB_OFF ACK_BG RE
 * test injector
 xinjector VDD VSS IBASE ISTEP TEST SEL_R SEL_B PD_R PD_G PD_B caber_injector
 
-* Estimated wire loads, at about 0.1 fF per um of minimum metal over field: 20 um from each
-* junction to its receptor, 30 um from a receptor to its follower, 40 um from each follower
-* to its channel, 80 um for the green follower that reaches both channels.
-cwire_pd_r PD_R VSS 2f
-cwire_pd_g PD_G VSS 2f
-cwire_pd_b PD_B VSS 2f
-cwire_receptor_r receptor_r VSS 3f
-cwire_receptor_g receptor_g VSS 3f
-cwire_receptor_b receptor_b VSS 3f
-cwire_follower_r follower_r VSS 4f
-cwire_follower_g follower_g VSS 8f
-cwire_follower_b follower_b VSS 4f
 .ends caber_pixel
