@@ -68,7 +68,7 @@ proc devcell {type w l} {
     set key "$type/$w/$l"
     if {[info exists DEV($key)]} { return $DEV($key) }
     set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf 1 topc 0 botc 1 viagl 100]]
+        [list w $w l $l nf 1 topc 0 botc 1 viagl 100 polycov 50]]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
     load $cell
     save [file join $out cells $cell]
@@ -586,13 +586,14 @@ set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follo
 row F 0.0 $rowF
 set EXCL(F,top) {}
 lanes F top {
-    VSS VDD
+    {PD_R step_r}
+    VSS
+    {PD_G step_b}
+    VDD
+    {PD_B step_r_bar}
     {r_cas g_cas b_cas base_low}
     {receptor_r receptor_g receptor_b step_low}
     {follower_r follower_g follower_b nand_r_mid nand_b_mid}
-    {PD_R step_r}
-    {PD_G step_b}
-    {PD_B step_r_bar}
     {red_mid base_gate}
     {green_mid step_gate}
     {blue_mid IBASE}
@@ -627,6 +628,7 @@ lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
 lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
 set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
 lanes C top {
+    {summing_rg summing_bg}
     VSS
     {on_load_rg on_load_bg}
     {off_load_rg off_load_bg}
@@ -643,7 +645,6 @@ lanes C top {
     {amplifier_tap_rg amplifier_tap_bg}
     {amplifier_rg amplifier_bg}
     VDD
-    {summing_rg summing_bg}
 }
 lanes C bottom {
     {summing_rg summing_bg}
@@ -718,6 +719,10 @@ foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {F bottom TEST
            {F bottom SEL_B} {F bottom IBASE} {F bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
+if {[info exists env(CABER_LANES)]} {
+    foreach k [lsort [array names LANE]] { puts [format "lane %-28s %8.3f  span %s" $k $LANE($k) [expr {[info exists SPAN($k)] ? $SPAN($k) : "-"}]] }
+    puts "array rows $Yrows bus $ybus"
+}
 
 # photodiode ports: each PD riser runs on to the pixel's lower edge
 set yedge [expr {$ybotF + $pitch - 0.8}]
