@@ -3,12 +3,30 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs demo test pytest signoff clean
+.PHONY: all configs layout plot-layout demo test pytest signoff clean
 
-all: configs
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+GDS := build/layout/caber_pixel.gds
+
+all: configs layout
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# The pixel's GDS, drawn by one Magic script in batch. The old GDS goes first, so that a
+# script error, after which Magic still exits cleanly, leaves no GDS behind.
+layout: $(GDS)
+
+$(GDS): layout/caber_pixel.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caber_pixel.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	    status=$$?; grep -E '^caber_pixel:|Error' build/layout/magic.log; \
+	    test $$status -eq 0 -a -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+plot-layout: layout
+	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
 
 demo:
 	signoff sim signoff/caber.toml swing --corner tt
@@ -20,7 +38,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration is run whole; the open items follow.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -447,6 +447,7 @@ proc chanarray {x0 y0 s} {
 # injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
 # right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
 
+# The 32 um feedback pfet is drawn as four 8 um devices side by side, in parallel.
 proc frontend_p {c} {
     set C [string toupper $c]
     return [list \
@@ -455,7 +456,10 @@ proc frontend_p {c} {
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
         [list d ${c}_input pfet_01v8 8 0.15 ${c}_cas PD_$C VDD] \
         [list r PD_$C] \
-        [list d ${c}_feedback pfet_01v8 32 0.22 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 4 0.5 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
