@@ -624,7 +624,8 @@ set nCbot 16
 set yC [expr {$ytopF + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 set X0 $MARK(C)
-set M [expr {2.0 * ($X0 + 53.03 + 1.5)}]
+# centre line: the two summing exits at least 3 um apart, and the pixel as wide as row F
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F))}]
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
