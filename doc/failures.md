@@ -86,3 +86,29 @@ by 1.2 ns. The wait buffer is 988 ns, so ACK crosses vdd/2 1 us after the reques
 
 **Repeated time stamps.** wrdata prints ten significant digits, so close time points print equal
 in long runs. The event script rejects only a decreasing time.
+
+## Layout
+
+Figures are from Magic's extraction of the drawn pixel (capacitance only).
+
+**No transistors in the layout.** The first extraction found every MOSFET missing, and LVS
+counted 36 nets against 81. The script saves each generated device cell to read its contacts
+back, and the saved cells could then not be found again when placed. The cell folder is now on
+Magic's search path.
+
+**Ideal capacitors in the schematic.** LVS refused the estimated wire loads of caber_pixel.sp
+(cwire_*). They are gone; the extraction gives the real loads.
+
+**Reset stubs on C_F.** The summing node's lanes lay farthest from the channel row, so each reset
+switch ran its summing stub beside its amplifier stub for about 15 um, and the extraction put
+6.6 fF from the summing node to the amplifier output, a third of C_F. The summing lanes now lie
+next to the row on both sides, and the figure is 4.0 fF.
+
+**Photodiode lanes side by side.** The three photodiode lanes run from the front ends to the
+injector's switches, about 100 um, and adjacent ones coupled 7.6 fF from PD_R to PD_G. The VSS
+and VDD lanes now lie between them, and no photodiode pair couples more than 0.5 fF.
+
+**Switch gates on the photodiode nodes.** The injector's output switches couple 0.036 fF from
+TEST or test_bar to their PD net, over the 0.03 fF aimed at. Of this, 0.0315 fF is inside the
+generated device (its gate contact and poly against its drain contact), as extracted from the
+bare cell; the wiring adds the rest. Open.
