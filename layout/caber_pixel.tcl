@@ -58,17 +58,18 @@ proc via3 {x y} {
 set gap 1.4        ;# between device rings
 set pitch 0.6      ;# lane pitch
 set lanew 0.3      ;# lane width
-set stubw 0.26     ;# metal1 stub width
+set stubw 0.26     ;# metal1 riser width
+set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
 # Generate a device once for each size, save it, and read its contacts back from the
 # saved cell: source and drain contact columns, the gate contact and the ring's left
 # metal1 column. Coordinates in the .mag file are 5 nm units.
-proc devcell {type w l} {
+proc devcell {type w l {extra {}}} {
     global DEV out
-    set key "$type/$w/$l"
+    set key "$type/$w/$l/$extra"
     if {[info exists DEV($key)]} { return $DEV($key) }
     set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf 1 topc 0 botc 1 viagl 100 polycov 50]]
+        [list w $w l $l nf 1 topc 0 botc 1 viagl 100 polycov 50] $extra]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
     load $cell
     save [file join $out cells $cell]
@@ -142,7 +143,8 @@ proc unit {x y s} {
 # ---------------------------------------------------------------- rows of devices
 #
 # Items, left to right:
-#   {d NAME TYPE W L DRAIN GATE SOURCE}  a device; nfets' rings go to VSS, pfets' to VDD
+#   {d NAME TYPE W L DRAIN GATE SOURCE {GENERATOR KEYS}}
+#                                         a device; nfets' rings go to VSS, pfets' to VDD
 #   {r NET}                               a riser of NET through the row
 #   {f NAME}                              a free column, remembered as FREE(NAME)
 #   {c NAME}                              two free columns for a MIM block's risers
@@ -164,8 +166,8 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
         set it [string map $netmap $it]
         switch -- [lindex $it 0] {
             d {
-                lassign $it - dname type w l dn gn sn
-                set d [devcell $type $w $l]
+                lassign $it - dname type w l dn gn sn extra
+                set d [devcell $type $w $l $extra]
                 lassign [dict get $d bbox] bx1 by1 bx2 by2
                 set wd [expr {$bx2 - $bx1}]
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
@@ -175,8 +177,14 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 getcell [dict get $d cell] child 0 0
                 set top [expr {max($top, $oy + $by2)}]
                 set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
-                lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx]}] [expr {$oy + [dict get $d dy]}]]
-                lappend TERM($name,top) [list $sn [expr {$ox + [dict get $d sx]}] [expr {$oy + [dict get $d sy]}]]
+                # The drain stub sits on the outer edge of its contact column. The source stub
+                # steps 0.33 um out first, clear of the gate's end, so a net that must stay off
+                # the gate (a photodiode, a summing node) is put on the source.
+                lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx] - 0.045}] [expr {$oy + [dict get $d dy]}]]
+                set sxx [expr {$ox + [dict get $d sx]}]
+                set syy [expr {$oy + [dict get $d sy]}]
+                rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + 0.4}] [expr {$syy + 0.07}]
+                lappend TERM($name,top) [list $sn [expr {$sxx + 0.33}] $syy]
                 lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
                 set gxx [expr {$ox + [dict get $d gx]}]
                 set gyy [expr {$oy + [dict get $d gy]}]
@@ -269,7 +277,8 @@ proc touch {rowname side net x} {
 
 # stubs from every terminal to its lane
 proc stubs {rowname} {
-    global TERM stubw
+    global TERM tstubw
+    set stubw $tstubw
     foreach side {top bottom} {
         foreach t $TERM($rowname,$side) {
             lassign $t net x y
@@ -480,9 +489,10 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {c settle}
     {s 6}
 } [frontend_p b] {
-    {d red_switch pfet_01v8 0.42 2 PD_R test_bar red_mid}
-    {d green_switch nfet_01v8 0.42 2 PD_G TEST green_mid}
-    {d blue_switch pfet_01v8 0.42 2 PD_B test_bar blue_mid}
+    # output switches: short contacts, photodiode on the source side (both as for the gate)
+    {d red_switch pfet_01v8 0.42 2 red_mid test_bar PD_R {diffcov 40}}
+    {d green_switch nfet_01v8 0.42 2 green_mid TEST PD_G {diffcov 40}}
+    {d blue_switch pfet_01v8 0.42 2 blue_mid test_bar PD_B {diffcov 40}}
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
@@ -569,8 +579,8 @@ set rowC {
     {a ring_rg 0.8}
     {d cascode_1 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
     {a p1_rg 5.9}
-    {d reset_n nfet_01v8 0.42 0.15 summing_rg ACK_RG amplifier_rg}
-    {d reset_p pfet_01v8 0.42 0.15 summing_rg ack_bar_rg amplifier_rg}
+    {d reset_n nfet_01v8 0.42 0.15 amplifier_rg ACK_RG summing_rg}
+    {d reset_p pfet_01v8 0.42 0.15 amplifier_rg ack_bar_rg summing_rg}
     {a n1_rg 14.8}
     {d on_input pfet_01v8 2 1 on_tap_rg amplifier_rg VDD}
     {d input_1 pfet_01v8 2 1 amplifier_tap_rg summing_rg VDD}
