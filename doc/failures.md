@@ -108,7 +108,9 @@ next to the row on both sides, and the figure is 4.0 fF.
 injector's switches, about 100 um, and adjacent ones coupled 7.6 fF from PD_R to PD_G. The VSS
 and VDD lanes now lie between them, and no photodiode pair couples more than 0.5 fF.
 
-**Switch gates on the photodiode nodes.** The injector's output switches couple 0.036 fF from
-TEST or test_bar to their PD net, over the 0.03 fF aimed at. Of this, 0.0315 fF is inside the
-generated device (its gate contact and poly against its drain contact), as extracted from the
-bare cell; the wiring adds the rest. Open.
+**Switch gates on the photodiode nodes.** The injector's output switches coupled 0.036 fF from
+TEST or test_bar to their PD net, over the 0.03 fF aimed at. Of this, 0.0315 fF lay inside the
+generated device, its poly gate against its drain contact (extracted from the bare cell), and the
+drain stub added 0.004 fF along the gate's end. The switches now have short diffusion contacts
+(diffcov 40, 0.026 fF in the bare cell), take the PD net on the side whose stub steps 0.33 um out
+before it rises, and all terminal stubs are of minimum width. The largest coupling is 0.029 fF.
