@@ -423,13 +423,16 @@ proc chanarray {x0 y0 s} {
             set c [expr {$e + 1}]
         }
     }
-    # top plates: a metal4 column on each active column, a bus between rows 3 and 4
+    # Top plates: a metal4 column on each active column, and a bus between rows 1 and 2.
+    # The columns reach into the gaps next to the ring, so that every plate edge they cross
+    # has its mirror, and the bus sees as much C_P plate as C_N plate.
     for {set c 1} {$c <= 10} {incr c} {
         set x [lindex $X $c]
-        rect m4 [expr {$x - $s * 0.98}] [expr {[lindex $Y 1] - 0.8}] [expr {$x - $s * 0.48}] [expr {[lindex $Y 5] + 0.8}]
+        rect m4 [expr {$x - $s * 0.98}] [expr {[lindex $Y 0] + 1.11}] [expr {$x - $s * 0.48}] [expr {[lindex $Y 6] - 1.11}]
     }
-    set ybus [expr {[lindex $Y 3] + 1.8}]
     set xex [expr {[lindex $X 11] + $s * 3.43}]
+    set ybus [expr {[lindex $Y 1] + 1.8}]
+    set ybuses [list $ybus]
     rect m4 [expr {[lindex $X 1] - $s * 0.98}] [expr {$ybus - 0.2}] $xex [expr {$ybus + 0.2}]
     via3 $xex $ybus
     via2 $xex $ybus
@@ -447,7 +450,7 @@ proc chanarray {x0 y0 s} {
         foreach r $rows { via2 $x [lindex $Y $r]; lappend ys [lindex $Y $r] }
         lappend res [list $net $x $ys]
     }
-    return [list $res $xex $ybus $Y]
+    return [list $res $xex $ybus $Y $ybuses]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -639,9 +642,9 @@ set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F))}]
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
-lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
-lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
-set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
+lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows ybuses
+lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows ybuses
+set EXCL(C,top) [concat [lrange $Yrows 1 5] $ybuses]
 lanes C top {
     {summing_rg summing_bg}
     VSS
