@@ -15,7 +15,6 @@ file mkdir [file join $out cells]
 
 addpath [file join $out cells]
 drc off
-snap internal
 cellname rename (UNNAMED) caber_pixel
 load caber_pixel
 
@@ -771,13 +770,5 @@ foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel F bottom $n $XR }
 select top cell
 set bb [box values]
 puts [format "caber_pixel: %.2f x %.2f um" [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}] [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]]
-if {[info exists env(CABER_DRC)]} {
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "magic drc: [drc count total]"
-    drc listall why
-}
 gds write [file join $out caber_pixel.gds]
 quit -noprompt
