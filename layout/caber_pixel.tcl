@@ -60,6 +60,17 @@ set lanew 0.3      ;# lane width
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
+# bounding box of a list of rectangles
+proc span {rs} {
+    set a 1e9; set b -1e9; set c 1e9; set d -1e9
+    foreach r $rs {
+        lassign $r x1 y1 x2 y2
+        set a [expr {min($a,$x1)}]; set c [expr {min($c,$y1)}]
+        set b [expr {max($b,$x2)}]; set d [expr {max($d,$y2)}]
+    }
+    return [list $a $c $b $d]
+}
+
 # Generate a device once for each size, save it, and read its contacts back from the
 # saved cell: source and drain contact columns, the gate contact and the ring's left
 # metal1 column. Coordinates in the .mag file are 5 nm units.
@@ -98,13 +109,6 @@ proc devcell {type w l {extra {}}} {
     foreach r $sd {
         lassign $r x1 y1 x2 y2
         if {($x1 + $x2) < 0} { lappend left $r } else { lappend right $r }
-    }
-    proc span {rs} {
-        set a 1e9; set b -1e9; set c 1e9; set d -1e9
-        foreach r $rs { lassign $r x1 y1 x2 y2
-            set a [expr {min($a,$x1)}]; set c [expr {min($c,$y1)}]
-            set b [expr {max($b,$x2)}]; set d [expr {max($d,$y2)}] }
-        return [list $a $c $b $d]
     }
     lassign [span $left] lx1 ly1 lx2 ly2
     lassign [span $right] rx1 ry1 rx2 ry2
@@ -347,10 +351,10 @@ proc draw_lanes {} {
 
 # ---------------------------------------------------------------- MIM blocks
 
-# Block of nx x ny units, all tops on TOPNET and all bottoms on BOTNET: one metal3 plate,
-# top pads joined by metal4 columns and a bus in the gap between the first two rows that
-# leaves on the left to a stack at x0 - 3.43. The bottom plate's via2 tab sits between
-# the first unit's MIM and its via3 column. Returns {xstack ystack xtab ytab}.
+# Block of nx x ny units sharing both plates: one metal3 plate, top pads joined by metal4
+# columns and a bus in the gap between the first two rows, which leaves on the left to a
+# stack at x0 - 3.43. The bottom plate's via2 tab sits between the first unit's MIM and its
+# via3 column. Returns {xstack ystack xtab ytab}.
 proc mimblock {x0 y0 nx ny} {
     set xs {}
     for {set c 0} {$c < $nx} {incr c} { lappend xs [expr {$x0 + $c * 3.8}] }
@@ -360,10 +364,7 @@ proc mimblock {x0 y0 nx ny} {
     set ytop [expr {$y0 + ($ny - 1) * 3.6}]
     rect m3 [expr {$x0 - 1.93}] [expr {$y0 - 1.2}] [expr {[lindex $xs end] + 1.93}] [expr {$ytop + 1.2}]
     foreach x $xs { rect m4 [expr {$x - 0.98}] [expr {$y0 - 0.8}] [expr {$x - 0.48}] [expr {$ytop + 0.8}] }
-    set yb [expr {$ny > 1 ? $y0 + 1.8 : $y0 - 1.8}]
-    if {$ny == 1} {
-        foreach x $xs { rect m4 [expr {$x - 0.98}] $yb [expr {$x - 0.48}] $y0 }
-    }
+    set yb [expr {$y0 + 1.8}]
     set xst [expr {$x0 - 3.43}]
     rect m4 $xst [expr {$yb - 0.2}] [expr {[lindex $xs end] - 0.48}] [expr {$yb + 0.2}]
     via3 $xst $yb
@@ -403,10 +404,9 @@ proc chanarray {x0 y0 s} {
         }
     }
     # dummy ring plate
-    set xl [expr {[lindex $X 0] - 1.93}]; set xr [expr {[lindex $X 11] + $s * 1.93}]
+    set xl [expr {[lindex $X 0] - $s * 1.93}]; set xr [expr {[lindex $X 11] + $s * 1.93}]
     set xl2 [expr {[lindex $X 0] + $s * 1.93}]; set xr2 [expr {[lindex $X 11] - $s * 1.93}]
     set yb [expr {[lindex $Y 0] - 1.2}]; set yt [expr {[lindex $Y 6] + 1.2}]
-    if {$s < 0} { set xl [expr {[lindex $X 0] + 1.93}] }
     rect m3 $xl $yb $xr [expr {[lindex $Y 0] + 1.2}]
     rect m3 $xl [expr {[lindex $Y 6] - 1.2}] $xr $yt
     rect m3 $xl $yb $xl2 $yt
@@ -431,7 +431,6 @@ proc chanarray {x0 y0 s} {
     }
     set xex [expr {[lindex $X 11] + $s * 3.43}]
     set ybus [expr {[lindex $Y 1] + 1.8}]
-    set ybuses [list $ybus]
     rect m4 [expr {[lindex $X 1] - $s * 0.98}] [expr {$ybus - 0.2}] $xex [expr {$ybus + 0.2}]
     via3 $xex $ybus
     via2 $xex $ybus
@@ -449,12 +448,12 @@ proc chanarray {x0 y0 s} {
         foreach r $rows { via2 $x [lindex $Y $r]; lappend ys [lindex $Y $r] }
         lappend res [list $net $x $ys]
     }
-    return [list $res $xex $ybus $Y $ybuses]
+    return [list $res $xex $ybus $Y]
 }
 
 # ---------------------------------------------------------------- floorplan
 #
-# Lower row F: the three front ends (receptor, C_M block above it, follower) and the
+# Lower row F: the three front ends (receptor, C_M block over it, follower) and the
 # injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
 # right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
 
@@ -641,9 +640,9 @@ set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F))}]
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
-lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows ybuses
-lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows ybuses
-set EXCL(C,top) [concat [lrange $Yrows 1 5] $ybuses]
+lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
+lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
+set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
 lanes C top {
     {summing_rg summing_bg}
     VSS
@@ -765,7 +764,7 @@ foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
 foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel F bottom $n $XR }
 
-# ---------------------------------------------------------------- check and write
+# ---------------------------------------------------------------- size and write
 
 select top cell
 set bb [box values]
