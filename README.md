@@ -74,11 +74,35 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 ![Swing bench](doc/plots/swing.png)
 
+## Layout
+
+`layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
+the kit's generated devices and MIM units, with straight wires and no router. The three front
+ends and the injector stand in the lower row, the two channels side by side in the upper row,
+mirrored about the centre line, each under its MIM array. Supply and bias lines run edge to
+edge. `make plot-layout` draws the picture below and prints the size.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 375.9 um x 71.2 um, 26,781 um2 | GDS bounding box |
+| DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml` |
+| LVS | match | same run |
+| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0134 / 0.0138 / 0.0144 ms | same run |
+| Largest digital-to-sensitive coupling | 0.029 fF, test_bar to PD_B | Magic extraction (capacitance) |
+| Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 24.0 / 22.0 / 3.2 fF | same extraction |
+
+The coupling figure is read from the extracted netlist's capacitors between the digital nets
+(ACK, ack_bar, REQ, comparator stages, TEST, test_bar, SEL, the injector's logic) and the
+photodiode nodes, receptor outputs and summing nodes. Most of it lies inside the injector's
+output switches themselves. The rows of `signoff/caber.toml` still run on the schematic.
+
+![Layout](doc/plots/layout.png)
+
 ## Open items
 
 Not built yet: the Verilog-A model and its agreement row, the wafer-sort sequencer with its bench,
-reset test and OpenROAD flow, the wafer-sort bench, the layout and its drawn configuration, and
-the four planted faults. Each is a row of `signoff/pending`, which `make test` prints.
+reset test and OpenROAD flow, the wafer-sort bench, and the four planted faults. Each is a row of
+`signoff/pending`, which `make test` prints.
 
 ## Ports
 
@@ -104,8 +128,10 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file; `caber_pixel` is the top |
+| `layout/caber_pixel.tcl` | the Magic script that draws the pixel's GDS (build/layout) |
 | `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of the scripts |
 | `doc/` | design review, design failures, plots |

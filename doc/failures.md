@@ -114,3 +114,9 @@ generated device, its poly gate against its drain contact (extracted from the ba
 drain stub added 0.004 fF along the gate's end. The switches now have short diffusion contacts
 (diffcov 40, 0.026 fF in the bare cell), take the PD net on the side whose stub steps 0.33 um out
 before it rises, and all terminal stubs are of minimum width. The largest coupling is 0.029 fF.
+
+**C_P and C_N loaded unequally.** With the top-plate bus between rows 3 and 4, next to a row of
+C_N, the extraction put 22.7 fF of wiring from the summing node to IN_N and 19.9 fF to IN_P, a
+1.1 % difference between the inputs that a common change of light would pass. The bus now runs
+between rows 1 and 2 (one C_P row, one C_N row), and the top-plate columns reach into the gaps
+next to the ring, so that they cross as many C_P edges as C_N edges: 24.0 fF and 22.0 fF.
