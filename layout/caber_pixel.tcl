@@ -148,7 +148,8 @@ proc unit {x y s} {
 # Items, left to right:
 #   {d NAME TYPE W L DRAIN GATE SOURCE {GENERATOR KEYS}}
 #                                         a device; nfets' rings go to VSS, pfets' to VDD
-#   {r NET}                               a riser of NET through the row
+#   {r NET [BELOW]}                       a riser of NET through the row; BELOW names the
+#                                         lane it reaches under the row, if not NET's own
 #   {f NAME}                              a free column, remembered as FREE(NAME)
 #   {c NAME}                              two free columns for a MIM block's risers
 #   {m}                                   mark: MARK(row) sets the origin for anchors
@@ -213,7 +214,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 set prevdev 0
                 set x [mx $x]
                 if {[lindex $it 0] eq "r"} {
-                    lappend RISE($name) [list [lindex $it 1] $x]
+                    lappend RISE($name) [list [lindex $it 1] $x [lindex $it 2]]
                 } else {
                     set FREE([lindex $it 1]) $x
                 }
@@ -294,17 +295,19 @@ proc stubs {rowname} {
     }
 }
 
-# metal1 riser at x joining lanes (ROW SIDE NET triples) and extra heights (tabs)
+# metal1 riser at x joining lanes ({ROW SIDE} pairs, or {ROW SIDE LANE} for a lane of
+# another name) and extra heights (tabs)
 proc riser {net x lanes {extra {}}} {
     global stubw
     set ys $extra
     foreach y $extra { via1 $x $y }
     foreach l $lanes {
-        lassign $l rowname side
-        set ly [laney $rowname $side $net]
+        lassign $l rowname side lnet
+        if {$lnet eq ""} { set lnet $net }
+        set ly [laney $rowname $side $lnet]
         lappend ys $ly
         via1 $x $ly
-        touch $rowname $side $net $x
+        touch $rowname $side $lnet $x
     }
     set ys [lsort -real $ys]
     rect m1 [expr {$x-$stubw/2}] [expr {[lindex $ys 0]-0.16}] [expr {$x+$stubw/2}] [expr {[lindex $ys end]+0.16}]
@@ -457,10 +460,16 @@ proc chanarray {x0 y0 s} {
 # injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
 # right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
 
-# The 32 um feedback pfet is drawn as four 8 um devices side by side, in parallel.
+# Each front end starts with its injector output switch, at the PD node. The switch's gate
+# line comes from the injector in an outer lane above the row and drops 2 um before the
+# switch, away from the PD and receptor lanes. The 32 um feedback pfet is drawn as four 8 um devices
+# side by side, in parallel.
 proc frontend_p {c} {
     set C [string toupper $c]
+    set colour [dict get {r red b blue} $c]
     return [list \
+        [list r test_bar test_bar_$c] [list s 2] \
+        [list d ${colour}_switch pfet_01v8 0.42 2 ${colour}_mid test_bar_$c PD_$C {diffcov 40}] \
         [list c cm_$c] \
         [list d ${c}_load nfet_01v8 4 4 receptor_$c VB_PRP VSS] \
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
@@ -477,6 +486,8 @@ proc frontend_p {c} {
 }
 
 set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
+    {r TEST TEST_g} {s 2}
+    {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40}}
     {c cm_g}
     {d g_input nfet_01v8 2 0.5 g_cas PD_G VSS}
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
@@ -490,10 +501,6 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {c settle}
     {s 6}
 } [frontend_p b] {
-    # output switches: short contacts, photodiode on the source side (both as for the gate)
-    {d red_switch pfet_01v8 0.42 2 red_mid test_bar PD_R {diffcov 40}}
-    {d green_switch nfet_01v8 0.42 2 green_mid TEST PD_G {diffcov 40}}
-    {d blue_switch pfet_01v8 0.42 2 blue_mid test_bar PD_B {diffcov 40}}
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
@@ -551,6 +558,7 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
     {d test_inv_n nfet_01v8 0.42 0.5 test_bar TEST VSS}
     {r test_bar}
+    {r TEST}
 }]
 
 # channel R/G; channel B/G is its mirror image with these names
@@ -601,33 +609,28 @@ set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follo
 row F 0.0 $rowF
 set EXCL(F,top) {}
 lanes F top {
-    {PD_R step_r}
+    {PD_R PD_G PD_B step_r}
     VSS
-    {PD_G step_b}
+    {receptor_r receptor_g receptor_b step_b}
     VDD
-    {PD_B step_r_bar}
-    {r_cas g_cas b_cas base_low}
-    {receptor_r receptor_g receptor_b step_low}
+    {r_cas g_cas b_cas step_r_bar}
     {follower_r follower_g follower_b nand_r_mid nand_b_mid}
-    {red_mid base_gate}
-    {green_mid step_gate}
-    {blue_mid IBASE}
-    {red_step_gate ISTEP}
+    base_low step_low base_gate step_gate IBASE ISTEP red_step_gate
     {blue_step_gate step_b_bar}
-    step_pgate
-    base_pgate
+    step_pgate base_pgate
     {base_turn_mid step_turn_mid}
-    test_bar
+    red_mid green_mid blue_mid
+    test_bar TEST
 }
 set ybotF [lanes F bottom {
-    {PD_R PD_G PD_B base_low}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_low}
     {receptor_r receptor_g receptor_b step_low}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
     base_pgate base_gate step_gate red_step_gate blue_step_gate step_pgate
     step_r step_b step_r_bar step_b_bar
     IBASE ISTEP test_bar TEST SEL_R SEL_B
 }]
-set ytopF [expr {[laney F top test_bar] + 0.6}]
+set ytopF [expr {[laney F top TEST] + 0.6}]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
 # ---- row C, mirrored about the pixel's centre line
@@ -681,8 +684,8 @@ stubs F
 stubs C
 foreach rowname {F C} {
     foreach r $RISE($rowname) {
-        lassign $r net x
-        riser $net $x [list [list $rowname top] [list $rowname bottom]]
+        lassign $r net x below
+        riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
     }
 }
 
