@@ -78,17 +78,19 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
 the kit's generated devices and MIM units, with straight wires and no router. The three front
-ends and the injector stand in the lower row, the two channels side by side in the upper row,
-mirrored about the centre line, each under its MIM array. Supply and bias lines run edge to
+ends and the injector stand in the lower row, each front end starting with the injector's
+output switch at its PD node, and the two channels side by side in the upper row, mirrored about
+the centre line, each under its MIM array. Supply and bias lines run edge to
 edge. `make plot-layout` draws the picture below and prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 375.9 um x 71.2 um, 26,781 um2 | GDS bounding box |
+| Size | 382.7 um x 74.2 um, 28,413 um2 | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml` |
 | LVS | match | same run |
-| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0134 / 0.0138 / 0.0144 ms | same run |
-| Largest digital-to-sensitive coupling | 0.029 fF, test_bar to PD_B | Magic extraction (capacitance) |
+| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0134 / 0.0139 / 0.0140 ms | same run |
+| Largest digital-to-sensitive coupling | 0.0297 fF, test_bar to PD_R and PD_B, TEST to PD_G | Magic extraction (capacitance) |
+| Wiring on PD_R / PD_G / PD_B | 29.4 / 20.4 / 29.4 fF | same extraction |
 | Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 24.0 / 22.0 / 3.2 fF | same extraction |
 
 The coupling figure is read from the extracted netlist's capacitors between the digital nets

@@ -102,18 +102,23 @@ Magic's search path.
 **Reset stubs on C_F.** The summing node's lanes lay farthest from the channel row, so each reset
 switch ran its summing stub beside its amplifier stub for about 15 um, and the extraction put
 6.6 fF from the summing node to the amplifier output, a third of C_F. The summing lanes now lie
-next to the row on both sides, and the figure is 4.0 fF.
+next to the row on both sides, and the figure is 3.2 fF.
 
-**Photodiode lanes side by side.** The three photodiode lanes run from the front ends to the
-injector's switches, about 100 um, and adjacent ones coupled 7.6 fF from PD_R to PD_G. The VSS
-and VDD lanes now lie between them, and no photodiode pair couples more than 0.5 fF.
+**Photodiode lanes side by side.** The three photodiode lanes first ran from the front ends to
+the injector's output switches, about 100 um, and adjacent ones coupled 7.6 fF from PD_R to PD_G;
+each PD net carried 36 to 47 fF of wiring. The switches now stand at the start of their front
+ends, so each PD lane stays within its front end, and their gate lines come from the injector in
+the outermost lanes above the row. PD wiring is 20 to 29 fF, and the extraction finds no
+capacitance between photodiode nets.
 
 **Switch gates on the photodiode nodes.** The injector's output switches coupled 0.036 fF from
 TEST or test_bar to their PD net, over the 0.03 fF aimed at. Of this, 0.0315 fF lay inside the
 generated device, its poly gate against its drain contact (extracted from the bare cell), and the
 drain stub added 0.004 fF along the gate's end. The switches now have short diffusion contacts
-(diffcov 40, 0.026 fF in the bare cell), take the PD net on the side whose stub steps 0.33 um out
-before it rises, and all terminal stubs are of minimum width. The largest coupling is 0.029 fF.
+(diffcov 40, 0.026 fF in the bare cell) and take the PD net on the side whose stub steps 0.33 um
+out before it rises, and all terminal stubs are of minimum width. When the switches moved into
+the front ends, the gate line's riser beside the switch added 0.002 fF; it now drops 2 um
+before the switch. The largest coupling is 0.0297 fF, with 0.0003 fF to spare.
 
 **C_P and C_N loaded unequally.** With the top-plate bus between rows 3 and 4, next to a row of
 C_N, the extraction put 22.7 fF of wiring from the summing node to IN_N and 19.9 fF to IN_P, a
