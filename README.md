@@ -80,8 +80,8 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 the kit's generated devices and MIM units, with straight wires and no router. The three front
 ends and the injector stand in the lower row, each front end starting with the injector's
 output switch at its PD node, and the two channels side by side in the upper row, mirrored about
-the centre line, each under its MIM array. Supply and bias lines run edge to
-edge. `make plot-layout` draws the picture below and prints the size.
+the centre line, each under its MIM array. Supply and bias lines run edge to edge.
+`make plot-layout` draws the picture below and prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -93,7 +93,9 @@ edge. `make plot-layout` draws the picture below and prints the size.
 | Wiring on PD_R / PD_G / PD_B | 29.4 / 20.4 / 29.4 fF | same extraction |
 | Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 24.0 / 22.0 / 3.2 fF | same extraction |
 
-The coupling figure is read from the extracted netlist's capacitors between the digital nets
+The extraction figures are read from `build/extracted/caber_pixel.spice`, which `signoff extract
+signoff/caber_drawn.toml caber_pixel` writes. The coupling figure is the largest capacitor there
+between the digital nets
 (ACK, ack_bar, REQ, comparator stages, TEST, test_bar, SEL, the injector's logic) and the
 photodiode nodes, receptor outputs and summing nodes. Most of it lies inside the injector's
 output switches themselves. The rows of `signoff/caber.toml` still run on the schematic.
