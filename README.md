@@ -95,9 +95,8 @@ the centre line, each under its MIM array. Supply and bias lines run edge to edg
 
 The extraction figures are read from `build/extracted/caber_pixel.spice`, which `signoff extract
 signoff/caber_drawn.toml caber_pixel` writes. The coupling figure is the largest capacitor there
-between the digital nets
-(ACK, ack_bar, REQ, comparator stages, TEST, test_bar, SEL, the injector's logic) and the
-photodiode nodes, receptor outputs and summing nodes. Most of it lies inside the injector's
+between the digital nets (ACK, ack_bar, REQ, comparator stages, TEST, test_bar, SEL, the
+injector's logic) and the photodiode nodes, receptor outputs and summing nodes. Most of it lies inside the injector's
 output switches themselves. The rows of `signoff/caber.toml` still run on the schematic.
 
 ![Layout](doc/plots/layout.png)
