@@ -3,13 +3,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout plot-layout demo test pytest signoff clean
+.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout
+all: configs layout wire-loads
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -25,6 +25,16 @@ $(GDS): layout/caber_pixel.tcl
 	    status=$$?; grep -E '^caber_pixel:|Error' build/layout/magic.log; \
 	    test $$status -eq 0 -a -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# Front-end wire loads for the block benches, from the extraction. signoff compares the
+# committed benches/wire_loads.inc with this one; copy it there after a layout change.
+wire-loads: build/wire_loads.inc
+
+build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py
+	signoff extract signoff/caber_drawn.toml caber_pixel
+	$(PYTHON) scripts/wire_loads.py build/extracted/caber_pixel.spice \
+	    --source "signoff extract signoff/caber_drawn.toml caber_pixel" > $@.new
+	mv $@.new $@
+
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
 
@@ -38,7 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration is run whole; the open items follow.
-signoff: layout
+signoff: layout wire-loads
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

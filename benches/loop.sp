@@ -35,19 +35,11 @@ iinj_g 0 amplifier_in_g dc 0 ac 0
 * blue closes its own loop, so that PD_B has a defined level
 xreceptor_b vdd 0 pd_b receptor_b vb_prp vb_casp caber_receptor_p
 
-* next stages and the pixel's wire loads
+* next stages and the drawn pixel's wire loads
 xfollower_r vdd 0 receptor_r follower_r vb_sfp caber_follower_p
 xfollower_g vdd 0 receptor_g follower_g vb_sfn caber_follower_n
 xfollower_b vdd 0 receptor_b follower_b vb_sfp caber_follower_p
-cwire_pd_r pd_r 0 2f
-cwire_pd_g pd_g 0 2f
-cwire_pd_b pd_b 0 2f
-cwire_receptor_r receptor_r 0 3f
-cwire_receptor_g receptor_g 0 3f
-cwire_receptor_b receptor_b 0 3f
-cwire_follower_r follower_r 0 4f
-cwire_follower_g follower_g 0 8f
-cwire_follower_b follower_b 0 4f
+.include wire_loads.inc
 xload_r follower_r 0 caber_load_24
 xload_g follower_g 0 caber_load_48
 xload_b follower_b 0 caber_load_24
