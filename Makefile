@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs demo test pytest signoff clean
+.PHONY: all configs demo test pytest signoff crossings clean
 
 all: configs
 
@@ -23,6 +23,10 @@ pytest:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Block benches at the corner crossings, outside CI; tables in build/crossings.
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2
 
 clean:
 	rm -rf build
