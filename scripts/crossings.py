@@ -249,8 +249,9 @@ def judge(result, rows):
     held = set()
     bench = result["bench"]
     for row in rows:
+        # Rows with their own supply ("at") hold one crossing in CI and repeat a row kept here.
         name = row["figure"].split(".", 1)
-        if len(name) != 2 or name[0] != bench or row.get("samples"):
+        if len(name) != 2 or name[0] != bench or row.get("samples") or row.get("at"):
             continue
         held.add(name[1])
         values = result["figures"].get(name[1], [])
@@ -318,6 +319,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--report", action="store_true",
+                        help="print the tables again from the last run's results.json")
     arguments = parser.parse_args(argv)
 
     try:
@@ -337,12 +340,26 @@ def main(argv=None):
         print(f"crossings.py: error: {error}", file=sys.stderr)
         return 1
 
-    jobs = [(crossing, benches[name]) for crossing in crossings for name in names]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda job: run_one(*job, pdk_root, arguments.seed, options), jobs))
+    if arguments.report:
+        try:
+            results = json.loads((OUTPUT / "results.json").read_text())
+        except (OSError, ValueError) as error:
+            print(f"crossings.py: error: no results to report: {error}", file=sys.stderr)
+            return 1
+        results = [r for r in results if r["bench"] in names
+                   and r["crossing"] in {c.name for c in crossings}]
+        crossings = [c for c in crossings if any(r["crossing"] == c.name for r in results)]
+        if not results:
+            print("crossings.py: error: results.json holds none of these runs", file=sys.stderr)
+            return 1
+    else:
+        jobs = [(crossing, benches[name]) for crossing in crossings for name in names]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            results = list(pool.map(lambda job: run_one(*job, pdk_root, arguments.seed, options),
+                                    jobs))
+        OUTPUT.mkdir(parents=True, exist_ok=True)
+        (OUTPUT / "results.json").write_text(json.dumps(results, indent=1))
 
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    (OUTPUT / "results.json").write_text(json.dumps(results, indent=1))
     report = []
     for crossing in crossings:
         report += table(crossing, [r for r in results if r["crossing"] == crossing.name], rows)

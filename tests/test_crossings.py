@@ -207,3 +207,11 @@ def test_figure_table_gives_a_column_a_crossing(values):
     assert lines[0] == f"| Bench | Figure | {first.name} | {second.name} |"
     assert "| noise | ln_rms | 1.5 to 3 | 0.5 |" in lines
     assert "| noise | gain | 2 |  |" in lines
+
+
+def test_rows_with_their_own_supply_are_left_to_ci():
+    result = {"bench": "loop", "figures": {"margin_deg": [50.0]}}
+    rows = [{"name": "stable", "figure": "loop.margin_deg", "min": 45},
+            {"name": "stable_low", "figure": "loop.margin_deg", "min": 45,
+             "corners": ["ff_hot"], "at": {"vdd": 1.62}}]
+    assert crossings.judge(result, rows) == [("loop", "margin_deg", "50", "stable: min 45", "yes")]

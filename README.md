@@ -58,7 +58,18 @@ The project adds rows of its own: each step's first request is of the expected k
 (`wrong_first` is 0 on step_1n, step_20p and step_200n at every corner), the test-mode bench
 sees R/G ON, R/G OFF, B/G ON, B/G OFF in that order at every corner, and the front end's noise
 (`noise.ln_rms`, a `.noise` estimate, since ngspice's transient is silent) is at most 0.0213 in
-log ratio at ff_hot against 0.0217.
+log ratio at ff_hot against 0.0217. The noise_steady bench gives 20 ms of steady light at 20 pA
+with seeded noise currents at the three photodiode nodes, sized at each corner from `.noise` as
+the photocurrent's shot noise plus the front end's own noise referred to the node. The currents
+are 1.37, 1.36 and 1.67 pA rms on red and blue and 1.63, 1.67 and 1.89 pA on green at tt,
+ss_cold and ff_hot, and no corner gives a request (row noise_quiet_20p). This is an estimate,
+since ngspice's devices are silent in transient.
+
+`make crossings` runs each block's shortest bench once at the corner crossings that the three
+corners leave out (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors,
+sf and fs), outside CI. The record, with its command, is the document Corner crossings.
+Every row held at every crossing. The supply crossings of ss_cold and ff_hot are kept in CI as
+rows of the project's own with `at = {vdd = ...}`.
 
 Other figures the benches print, from the same runs:
 
@@ -106,9 +117,10 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `cells/` | one SPICE subcircuit a file; `caber_pixel` is the top |
 | `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of the scripts |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, corner crossings, plots |
 
 ## Set-up and test
 
