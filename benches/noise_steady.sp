@@ -18,6 +18,17 @@
 
 .include pixel_bench.inc
 .include follower_load.inc
+
+* The front-end copy below takes its blocks from their own files, so it stays a schematic
+* when the pixel is simulated from its layout.
+.include ../cells/caber_receptor_p.sp
+.include ../cells/caber_receptor_p_amplifier.sp
+.include ../cells/caber_receptor_p_feedback.sp
+.include ../cells/caber_receptor_n.sp
+.include ../cells/caber_receptor_n_amplifier.sp
+.include ../cells/caber_receptor_n_feedback.sp
+.include ../cells/caber_follower_p.sp
+.include ../cells/caber_follower_n.sp
 .param hold=1m base=0.02 step=5u stop=21m
 
 * steady light
