@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff clean
+.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -51,6 +51,10 @@ pytest:
 signoff: layout wire-loads
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Block benches at the corner crossings, outside CI; tables in build/crossings.
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2
 
 clean:
 	rm -rf build
