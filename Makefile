@@ -53,8 +53,8 @@ signoff: layout wire-loads
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
-crossings:
-	$(PYTHON) scripts/crossings.py --jobs 2
+crossings: wire-loads
+	$(PYTHON) scripts/crossings.py --jobs 2 --extracted build/extracted/caber_pixel.spice
 
 clean:
 	rm -rf build

@@ -126,15 +126,23 @@ def expand(path, cells, seen=()):
     return lines
 
 
-def write_deck(deck, crossing, folder, pdk_root, seed, options):
-    """Write run.sp and .spiceinit for one bench at one crossing."""
+def write_deck(deck, crossing, folder, pdk_root, seed, options, pixel=None):
+    """Write run.sp and .spiceinit for one bench at one crossing.
+
+    With pixel, that netlist (the extraction) stands in for cells/caber_pixel.sp.
+    """
     cells = ROOT / "cells"
     body = expand(deck, cells.resolve())
     if not body:
         raise CrossingError(f"{deck} is empty")
+    files = sorted(cells.glob("*.sp"))
+    if pixel:
+        if not Path(pixel).is_file():
+            raise CrossingError(f"cannot read {pixel}")
+        files = [path for path in files if path.name != "caber_pixel.sp"] + [Path(pixel).resolve()]
     lines = [f"* crossing {crossing.name}: {crossing.describe()}"]
     lines += model_header(crossing, pdk_root, seed, options)
-    lines += [f".include {path}" for path in sorted(cells.glob("*.sp"))]
+    lines += [f".include {path}" for path in files]
     lines += body[1:]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -198,11 +206,11 @@ def load_config(path):
     return benches, rows, options
 
 
-def run_one(crossing, bench, pdk_root, seed, options):
+def run_one(crossing, bench, pdk_root, seed, options, pixel=None):
     folder = OUTPUT / crossing.name / bench["name"]
     result = {"crossing": crossing.name, "bench": bench["name"], "figures": {}, "errors": []}
     try:
-        write_deck(ROOT / bench["deck"], crossing, folder, pdk_root, seed, options)
+        write_deck(ROOT / bench["deck"], crossing, folder, pdk_root, seed, options, pixel)
     except CrossingError as error:
         result["errors"].append(str(error))
         return result
@@ -317,6 +325,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once (default 2)")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--extracted", help="pixel netlist to simulate in place of its schematic")
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--report", action="store_true",
@@ -355,7 +364,8 @@ def main(argv=None):
     else:
         jobs = [(crossing, benches[name]) for crossing in crossings for name in names]
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            results = list(pool.map(lambda job: run_one(*job, pdk_root, arguments.seed, options),
+            results = list(pool.map(lambda job: run_one(*job, pdk_root, arguments.seed, options,
+                                                      arguments.extracted),
                                     jobs))
         OUTPUT.mkdir(parents=True, exist_ok=True)
         (OUTPUT / "results.json").write_text(json.dumps(results, indent=1))

@@ -215,3 +215,22 @@ def test_rows_with_their_own_supply_are_left_to_ci():
             {"name": "stable_low", "figure": "loop.margin_deg", "min": 45,
              "corners": ["ff_hot"], "at": {"vdd": 1.62}}]
     assert crossings.judge(result, rows) == [("loop", "margin_deg", "50", "stable: min 45", "yes")]
+
+
+def test_extracted_pixel_replaces_its_schematic(tmp_path):
+    kit = fake_kit(tmp_path / "kit")
+    extracted = tmp_path / "caber_pixel.spice"
+    extracted.write_text(".subckt caber_pixel VDD VSS\n.ends\n")
+    folder = tmp_path / "run"
+    crossings.write_deck(ROOT / "benches" / "step_1n.sp", SKEWED, folder, kit, 1, "", extracted)
+    files = included((folder / "run.sp").read_text().splitlines())
+    assert str(extracted.resolve()) in files
+    assert not any(name.endswith("cells/caber_pixel.sp") for name in files)
+    assert any(name.endswith("cells/caber_channel.sp") for name in files)
+
+
+def test_missing_extracted_pixel_fails(tmp_path):
+    kit = fake_kit(tmp_path / "kit")
+    with pytest.raises(CrossingError):
+        crossings.write_deck(ROOT / "benches" / "step_1n.sp", SKEWED, tmp_path / "run", kit, 1, "",
+                             tmp_path / "absent.spice")
