@@ -187,8 +187,17 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx] - 0.045}] [expr {$oy + [dict get $d dy]}]]
                 set sxx [expr {$ox + [dict get $d sx]}]
                 set syy [expr {$oy + [dict get $d sy]}]
-                rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + 0.4}] [expr {$syy + 0.07}]
-                lappend TERM($name,top) [list $sn [expr {$sxx + 0.33}] $syy]
+                set step 0.4
+                if {[dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
+                    # No metal1 on the source contact (the generator's would lie along the
+                    # gate): li1 out to a via of our own, then metal1 out past the ring.
+                    rect li [expr {$sxx - 0.085}] [expr {$syy - 0.085}] [expr {$sxx + 0.315}] [expr {$syy + 0.085}]
+                    square viali [expr {$sxx + 0.23}] $syy 0.085
+                    rect m1 [expr {$sxx + 0.115}] [expr {$syy - 0.145}] [expr {$sxx + 0.345}] [expr {$syy + 0.145}]
+                    set step 1.0
+                }
+                rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $step}] [expr {$syy + 0.07}]
+                lappend TERM($name,top) [list $sn [expr {$sxx + $step - 0.07}] $syy]
                 lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
                 set gxx [expr {$ox + [dict get $d gx]}]
                 set gyy [expr {$oy + [dict get $d gy]}]
@@ -469,7 +478,7 @@ proc frontend_p {c} {
     set colour [dict get {r red b blue} $c]
     return [list \
         [list r test_bar test_bar_$c] [list s 2] \
-        [list d ${colour}_switch pfet_01v8 0.42 2 ${colour}_mid test_bar_$c PD_$C {diffcov 40}] \
+        [list d ${colour}_switch pfet_01v8 0.42 2 ${colour}_mid test_bar_$c PD_$C {diffcov 40 viasrc 0}] \
         [list c cm_$c] \
         [list d ${c}_load nfet_01v8 4 4 receptor_$c VB_PRP VSS] \
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
@@ -487,7 +496,7 @@ proc frontend_p {c} {
 
 set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {r TEST TEST_g} {s 2}
-    {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40}}
+    {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40 viasrc 0}}
     {c cm_g}
     {d g_input nfet_01v8 2 0.5 g_cas PD_G VSS}
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
