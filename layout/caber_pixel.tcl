@@ -55,6 +55,7 @@ proc via3 {x y} {
 # ---------------------------------------------------------------- generated devices
 
 set gap 1.4        ;# between device rings
+set gsame 0.0      ;# between rings of one device type
 set pitch 0.6      ;# lane pitch
 set lanew 0.3      ;# lane width
 set stubw 0.26     ;# metal1 riser width
@@ -161,7 +162,7 @@ proc unit {x y s} {
 proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
 
 proc row {name y0 items {mirror ""} {netmap {}}} {
-    global gap TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX
+    global gap gsame TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX
     set MIRROR $mirror
     set cx 0.0
     set prevdev 0
@@ -172,6 +173,8 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
             d {
                 lassign $it - dname type w l dn gn sn extra
                 set d [devcell $type $w $l $extra]
+                # Devices of one type stand ring against ring (their wells or taps merge).
+                if {$prevdev eq $type} { set cx [expr {$cx - $gap + $gsame}] }
                 lassign [dict get $d bbox] bx1 by1 bx2 by2
                 set wd [expr {$bx2 - $bx1}]
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
@@ -206,7 +209,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                     square viali $gxx $gyy 0.085
                 }
                 set cx [expr {$cx + $wd + $gap}]
-                set prevdev 1
+                set prevdev $type
             }
             r - f - a {
                 if {[lindex $it 0] eq "a"} {
@@ -214,7 +217,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                     if {$want < $cx - 0.7 - 0.001} { error "anchor [lindex $it 1] in $name at $want passed ($cx)" }
                     set x $want
                     set cx [expr {$want + 0.7}]
-                } elseif {$prevdev} {
+                } elseif {$prevdev ne "0"} {
                     set x [expr {$cx - 0.7}]
                 } else {
                     set cx [expr {$cx + 0.8}]
@@ -230,7 +233,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
             }
             c {
                 # two free columns 4.23 um apart: a MIM block's top-plate stack and its tab
-                if {$prevdev} { set x [expr {$cx - 0.7}] } else { set cx [expr {$cx + 0.8}]; set x [expr {$cx - 0.7}] }
+                if {$prevdev ne "0"} { set x [expr {$cx - 0.7}] } else { set cx [expr {$cx + 0.8}]; set x [expr {$cx - 0.7}] }
                 set FREE([lindex $it 1],top) [mx $x]
                 set FREE([lindex $it 1],bottom) [mx [expr {$x + 4.23}]]
                 set cx [expr {$x + 4.23 + 0.7 + $gap}]
