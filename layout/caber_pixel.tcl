@@ -159,12 +159,25 @@ proc unit {x y s} {
 # Terminals go to TERM(row,side) as {net x y}; side is top (drains, sources, rings) or
 # bottom (gates). With mirror M, every x becomes M - x (devices keep their orientation).
 
+# The width of a row, without drawing it.
+set DRY 0
+proc rowwidth {items {markvar ""}} {
+    global DRY XMAX MARK TERM RISE
+    set DRY 1
+    row dry 0.0 $items
+    set DRY 0
+    array unset TERM dry,*
+    array unset RISE dry
+    if {$markvar ne ""} { upvar $markvar m; set m $MARK(dry) }
+    return $XMAX(dry)
+}
+
 proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
 
-proc row {name y0 items {mirror ""} {netmap {}}} {
-    global gap gsame TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX
+proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
+    global gap gsame TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
     set MIRROR $mirror
-    set cx 0.0
+    set cx $x0
     set prevdev 0
     set top $y0
     foreach it $items {
@@ -180,8 +193,10 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
                 set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
                 set oy [expr {$y0 - $by1}]
-                box values [u $ox] [u $oy] [u $ox] [u $oy]
-                getcell [dict get $d cell] child 0 0
+                if {!$DRY} {
+                    box values [u $ox] [u $oy] [u $ox] [u $oy]
+                    getcell [dict get $d cell] child 0 0
+                }
                 set top [expr {max($top, $oy + $by2)}]
                 set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
                 # The drain stub sits on the outer edge of its contact column. The source stub
@@ -191,7 +206,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 set sxx [expr {$ox + [dict get $d sx]}]
                 set syy [expr {$oy + [dict get $d sy]}]
                 set step 0.4
-                if {[dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
+                if {!$DRY && [dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
                     # No metal1 on the source contact (the generator's would lie along the
                     # gate): li1 out to a via of our own, then metal1 out past the ring.
                     rect li [expr {$sxx - 0.085}] [expr {$syy - 0.085}] [expr {$sxx + 0.315}] [expr {$syy + 0.085}]
@@ -199,13 +214,13 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                     rect m1 [expr {$sxx + 0.115}] [expr {$syy - 0.145}] [expr {$sxx + 0.345}] [expr {$syy + 0.145}]
                     set step 1.0
                 }
-                rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $step}] [expr {$syy + 0.07}]
+                if {!$DRY} { rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $step}] [expr {$syy + 0.07}] }
                 lappend TERM($name,top) [list $sn [expr {$sxx + $step - 0.07}] $syy]
                 lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
                 set gxx [expr {$ox + [dict get $d gx]}]
                 set gyy [expr {$oy + [dict get $d gy]}]
                 lappend TERM($name,bottom) [list $gn $gxx $gyy]
-                if {![dict get $d gm1]} {
+                if {!$DRY && ![dict get $d gm1]} {
                     square viali $gxx $gyy 0.085
                 }
                 set cx [expr {$cx + $wd + $gap}]
@@ -468,9 +483,13 @@ proc chanarray {x0 y0 s} {
 
 # ---------------------------------------------------------------- floorplan
 #
-# Lower row F: the three front ends (receptor, C_M block over it, follower) and the
-# injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
-# right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
+# Three tiers. Lower tier: row F, the three front ends (receptor, C_M block over it,
+# follower), then the injector's output stage in the corner. Middle tier: row D, each
+# channel's comparator loads on its side of the centre line, and row I, the rest of the
+# injector, in the corner above row F. Upper tier: row C, each channel's logic, amplifier
+# loads and amplifier under its MIM array, channel B/G the mirror image of channel R/G.
+# Supplies and biases cross the pixel edge to edge in rows F and C; metal3 bridges join
+# the lanes of different rows.
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
@@ -514,11 +533,15 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {s 6}
 } [frontend_p b] {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
-    {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
+    {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
+    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
+    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
+    {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
+    {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
+    {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d red_mirror pfet_01v8 1 4 red_mid base_pgate VDD}
     {d red_step_mirror pfet_01v8 1 4 red_mid red_step_gate VDD}
-    {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
     {d blue_mirror pfet_01v8 1 4 blue_mid base_pgate VDD}
     {d blue_step_mirror pfet_01v8 1 4 blue_mid blue_step_gate VDD}
     {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
@@ -530,50 +553,55 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d base_pdiode pfet_01v8 1 4 base_pgate base_pgate VDD}
     {r base_pgate}
     {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
-    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
-    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
     {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
     {r step_pgate}
     {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
-    {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
-    {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
+    {r test_bar}
+    {r TEST}
+}]
+
+# the rest of the injector: current inputs, their diodes and switches, and the step logic
+set rowI {
     {d base_diode nfet_01v8 1 4 base_low base_low VSS}
     {r base_low}
     {d base_cascode_diode nfet_01v8 1 1 IBASE IBASE base_low}
     {r IBASE}
     {d base_pass nfet_01v8 0.42 1 base_gate TEST base_low}
     {d base_clamp nfet_01v8 0.42 1 base_gate test_bar VSS}
-    {r base_gate}
     {d step_diode nfet_01v8 1 4 step_low step_low VSS}
     {r step_low}
     {d step_cascode_diode nfet_01v8 1 1 ISTEP ISTEP step_low}
     {r ISTEP}
     {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
     {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
-    {r step_gate}
-    {d red_step_inv_p pfet_01v8 0.42 0.5 step_r step_r_bar VDD}
     {d red_step_inv_n nfet_01v8 0.42 0.5 step_r step_r_bar VSS}
-    {r step_r}
-    {d nand_r_p1 pfet_01v8 0.42 0.5 step_r_bar TEST VDD}
-    {d nand_r_p2 pfet_01v8 0.42 0.5 step_r_bar SEL_R VDD}
     {d nand_r_n1 nfet_01v8 0.42 0.5 step_r_bar TEST nand_r_mid}
     {d nand_r_n2 nfet_01v8 0.42 0.5 nand_r_mid SEL_R VSS}
-    {r step_r_bar}
-    {d blue_step_inv_p pfet_01v8 0.42 0.5 step_b step_b_bar VDD}
     {d blue_step_inv_n nfet_01v8 0.42 0.5 step_b step_b_bar VSS}
-    {r step_b}
-    {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
-    {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
     {d nand_b_n1 nfet_01v8 0.42 0.5 step_b_bar TEST nand_b_mid}
     {d nand_b_n2 nfet_01v8 0.42 0.5 nand_b_mid SEL_B VSS}
-    {r step_b_bar}
-    {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
     {d test_inv_n nfet_01v8 0.42 0.5 test_bar TEST VSS}
+    {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
+    {d red_step_inv_p pfet_01v8 0.42 0.5 step_r step_r_bar VDD}
+    {d nand_r_p1 pfet_01v8 0.42 0.5 step_r_bar TEST VDD}
+    {d nand_r_p2 pfet_01v8 0.42 0.5 step_r_bar SEL_R VDD}
+    {r step_r_bar}
+    {d blue_step_inv_p pfet_01v8 0.42 0.5 step_b step_b_bar VDD}
+    {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
+    {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
+    {r step_b_bar}
     {r test_bar}
-    {r TEST}
-}]
+}
 
 # channel R/G; channel B/G is its mirror image with these names
+set rowD {
+    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
+    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
+    {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
+    {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
+    {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
+    {d off_load nfet_01v8 1 16 off_load_rg VB_OFF VSS}
+}
 set rowC {
     {r VSS} {r VDD}
     {d ack_p pfet_01v8 0.42 0.15 ack_bar_rg ACK_RG VDD}
@@ -588,12 +616,8 @@ set rowC {
     {d off_first_p pfet_01v8 0.42 1 off_bar_rg off_stage_rg VDD}
     {d off_first_n nfet_01v8 0.42 1 off_bar_rg off_stage_rg VSS}
     {r off_stage_rg}
-    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
-    {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
-    {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
-    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
-    {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
-    {d off_load nfet_01v8 1 16 off_load_rg VB_OFF VSS}
+    {r on_tap_rg}
+    {r off_tap_rg}
     {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
     {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
     {m}
@@ -617,41 +641,76 @@ set rowC {
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
+# ---- widths: the centre line leaves each channel's row C and the middle tier room
+set wC [rowwidth $rowC X0]
+set wD [rowwidth $rowD]
+set wI [rowwidth $rowI]
+
 # ---- row F and its lanes
 row F 0.0 $rowF
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wD + $wI + 2.0))}]
 set EXCL(F,top) {}
-lanes F top {
-    {PD_R PD_G PD_B step_r}
+set ytopF [lanes F top {
+    {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b step_b}
+    {receptor_r receptor_g receptor_b}
     VDD
-    {r_cas g_cas b_cas step_r_bar}
-    {follower_r follower_g follower_b nand_r_mid nand_b_mid}
-    base_low step_low base_gate step_gate IBASE ISTEP red_step_gate
-    {blue_step_gate step_b_bar}
+    {r_cas g_cas b_cas}
+    {follower_r follower_g follower_b}
+    {red_step_gate base_turn_mid}
+    {blue_step_gate step_turn_mid}
     step_pgate base_pgate
-    {base_turn_mid step_turn_mid}
     red_mid green_mid blue_mid
     test_bar TEST
-}
+}]
 set ybotF [lanes F bottom {
-    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_low}
-    {receptor_r receptor_g receptor_b step_low}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B}
+    {receptor_r receptor_g receptor_b}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
     base_pgate base_gate step_gate red_step_gate blue_step_gate step_pgate
     step_r step_b step_r_bar step_b_bar
-    IBASE ISTEP test_bar TEST SEL_R SEL_B
+    IBASE ISTEP test_bar TEST
 }]
-set ytopF [expr {[laney F top TEST] + 0.6}]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
+# ---- middle tier: row D on both sides of the centre line, row I in the corner
+set nDbot 3
+set yD [expr {$ytopF + 1.2 + 0.8 + ($nDbot - 1) * $pitch}]
+set xD [expr {$M / 2.0 - 0.75 - ($wD - 1.4)}]
+row D $yD $rowD "" {} $xD
+row D $yD $rowD $M $bgmap $xD
+lanes D bottom { VB_CASD VB_ON VB_OFF }
+set ytopD [lanes D top {
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {on_load_rg on_load_bg}
+    {off_load_rg off_load_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    VSS VDD
+}]
+set nIbot 10
+set yI [expr {$ytopF + 1.2 + 0.8 + ($nIbot - 1) * $pitch}]
+set xI [expr {$M - $xD + 1.5}]
+row I $yI $rowI "" {} $xI
+lanes I bottom {
+    base_low step_low IBASE ISTEP test_bar step_r_bar step_b_bar TEST SEL_R SEL_B
+}
+set ytopI [lanes I top {
+    {base_low step_low}
+    {IBASE ISTEP}
+    base_gate step_gate
+    {nand_r_mid nand_b_mid}
+    step_r step_b step_r_bar step_b_bar test_bar
+    VSS VDD
+}]
+puts "rows D, I: D from $xD, I from $xI to $XMAX(I), M $M"
+if {$XMAX(I) - 0.7 > $M} { error "row I passes the pixel's edge" }
+
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 16
-set yC [expr {$ytopF + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+set nCbot 18
+set yC [expr {max($ytopD, $ytopI) + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
-set X0 $MARK(C)
-# centre line: the two summing exits at least 3 um apart, and the pixel as wide as row F
-set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F))}]
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
@@ -661,8 +720,6 @@ set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
 lanes C top {
     {summing_rg summing_bg}
     VSS
-    {on_load_rg on_load_bg}
-    {off_load_rg off_load_bg}
     {REQ_ON_RG REQ_ON_BG}
     {REQ_OFF_RG REQ_OFF_BG}
     {ack_bar_rg ack_bar_bg}
@@ -686,15 +743,16 @@ lanes C bottom {
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {off_bar_rg off_bar_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
     VDD VB_CASD VB_DIFF VB_ON VB_OFF
     follower_r follower_g follower_b
 }
 
 # ---------------------------------------------------------------- wiring
 
-stubs F
-stubs C
-foreach rowname {F C} {
+foreach rowname {F D I C} { stubs $rowname }
+foreach rowname {F I C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -729,10 +787,57 @@ lassign [mimblock [expr {$FREE(settle,top) + 3.43}] $ycm 1 2] xs ys xt yt
 riser receptor_g $xs {{F top}} [list $ys]
 riser VSS $xt {{F top}} [list $yt]
 
-# metal3 bridges between the rows
+# metal3 bridges between the rows, each at its own x, 1 um apart
+set BX {}
+proc freex {x dir {mirror ""}} {
+    global BX
+    while 1 {
+        set ok 1
+        foreach b $BX {
+            if {abs($x - $b) < 0.99} { set ok 0 }
+            if {$mirror ne "" && abs($mirror - $x - $b) < 0.99} { set ok 0 }
+        }
+        if {$ok} break
+        set x [expr {$x + $dir * 0.1}]
+    }
+    lappend BX $x
+    if {$mirror ne ""} { lappend BX [expr {$mirror - $x}] }
+    return $x
+}
+foreach n {vss vdd r g b} { lappend BX $FREE(bridge_$n) }
 bridge VSS $FREE(bridge_vss) {F top} {C bottom}
 bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
 foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
+# row D to row C, and its bias gates to the lines of row C
+set x [expr {$xD + 0.8}]
+foreach k {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
+           {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}} {
+    lassign $k n side
+    set x [freex $x 1 $M]
+    if {[string match VB_* $n] || [string match VD* $n] || [string match VS* $n]} {
+        bridge $n $x [list D $side] {C bottom}
+        bridge $n [expr {$M - $x}] [list D $side] {C bottom}
+    } else {
+        bridge ${n}_rg $x [list D $side] {C bottom}
+        bridge ${n}_bg [expr {$M - $x}] [list D $side] {C bottom}
+    }
+    set x [expr {$x + 1.0}]
+}
+# row F to row I in the corner
+set x [expr {$xI + 0.8}]
+foreach k {{IBASE bottom bottom} {ISTEP bottom bottom} {base_gate bottom top} {step_gate bottom top}
+           {TEST top bottom} {test_bar top top} {step_r bottom top} {step_b bottom top}
+           {step_r_bar bottom bottom} {step_b_bar bottom bottom} {VSS top top} {VDD top top}} {
+    lassign $k n sf si
+    set x [freex $x 1]
+    bridge $n $x [list F $sf] [list I $si]
+    set x [expr {$x + 1.0}]
+}
+# row I's supplies to row C
+foreach n {VSS VDD} {
+    set x [freex [expr {$M - 1.0}] -1]
+    bridge $n $x {I top} {C bottom}
+}
 
 # supplies and biases edge to edge; ports at the edges
 set XL -0.25
@@ -746,8 +851,8 @@ foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bot
     touch $r $s $n $XR
 }
 foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
-foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {F bottom TEST} {F bottom SEL_R}
-           {F bottom SEL_B} {F bottom IBASE} {F bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {I bottom TEST} {I bottom SEL_R}
+           {I bottom SEL_B} {I bottom IBASE} {I bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
 if {[info exists env(CABER_LANES)]} {
@@ -777,7 +882,7 @@ foreach n {VB_CASD VB_DIFF VB_ON VB_OFF ACK_RG} { portlabel C bottom $n $XL }
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
-foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel F bottom $n $XR }
+foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel I bottom $n $XR }
 
 # ---------------------------------------------------------------- size and write
 
