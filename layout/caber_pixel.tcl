@@ -651,25 +651,22 @@ row F 0.0 $rowF
 set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wD + $wI + 2.0))}]
 set EXCL(F,top) {}
 set ytopF [lanes F top {
-    {PD_R PD_G PD_B}
+    {PD_R PD_G PD_B base_turn_mid}
     VSS
-    {receptor_r receptor_g receptor_b}
+    {receptor_r receptor_g receptor_b step_turn_mid}
     VDD
-    {r_cas g_cas b_cas}
-    {follower_r follower_g follower_b}
-    {red_step_gate base_turn_mid}
-    {blue_step_gate step_turn_mid}
-    step_pgate base_pgate
+    {r_cas g_cas b_cas base_pgate}
+    {follower_r follower_g follower_b step_pgate}
+    red_step_gate blue_step_gate
     red_mid green_mid blue_mid
     test_bar TEST
 }]
 set ybotF [lanes F bottom {
-    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B}
-    {receptor_r receptor_g receptor_b}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
+    {receptor_r receptor_g receptor_b step_pgate}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
-    base_pgate base_gate step_gate red_step_gate blue_step_gate step_pgate
-    step_r step_b step_r_bar step_b_bar
-    IBASE ISTEP test_bar TEST
+    {IBASE step_r} {ISTEP step_b} {base_gate red_step_gate} {step_gate blue_step_gate}
+    step_r_bar step_b_bar test_bar TEST
 }]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
@@ -689,12 +686,12 @@ set ytopD [lanes D top {
     {off_tap_rg off_tap_bg}
     VSS VDD
 }]
-set nIbot 10
+set nIbot 9
 set yI [expr {$ytopF + 1.2 + 0.8 + ($nIbot - 1) * $pitch}]
 set xI [expr {$M - $xD + 1.5}]
 row I $yI $rowI "" {} $xI
 lanes I bottom {
-    base_low step_low IBASE ISTEP test_bar step_r_bar step_b_bar TEST SEL_R SEL_B
+    {base_low step_low} IBASE ISTEP test_bar step_r_bar step_b_bar TEST SEL_R SEL_B
 }
 set ytopI [lanes I top {
     {base_low step_low}
@@ -708,7 +705,7 @@ puts "rows D, I: D from $xD, I from $xI to $XMAX(I), M $M"
 if {$XMAX(I) - 0.7 > $M} { error "row I passes the pixel's edge" }
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 18
+set nCbot 17
 set yC [expr {max($ytopD, $ytopI) + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
@@ -746,7 +743,7 @@ lanes C bottom {
     {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     VDD VB_CASD VB_DIFF VB_ON VB_OFF
-    follower_r follower_g follower_b
+    {follower_r follower_b} follower_g
 }
 
 # ---------------------------------------------------------------- wiring
