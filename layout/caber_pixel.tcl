@@ -56,8 +56,8 @@ proc via3 {x y} {
 
 set gap 1.4        ;# between device rings
 set gsame 0.0      ;# between rings of one device type
-set pitch 0.6      ;# lane pitch
-set lanew 0.3      ;# lane width
+set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
+set lanew 0.26     ;# lane width, as the via1 pad
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
@@ -811,7 +811,11 @@ foreach k {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {
            {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}} {
     lassign $k n side
     set x [freex $x 1 $M]
-    if {[string match VB_* $n] || [string match VD* $n] || [string match VS* $n]} {
+    if {$n eq "VSS"} {
+        # down to row F: row C's VSS lane lies too near the array's ring plate (capm.2b)
+        bridge $n $x [list D $side] {F top}
+        bridge $n [expr {$M - $x}] [list D $side] {F top}
+    } elseif {[string match VB_* $n] || $n eq "VDD"} {
         bridge $n $x [list D $side] {C bottom}
         bridge $n [expr {$M - $x}] [list D $side] {C bottom}
     } else {
