@@ -269,8 +269,9 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
 # lanes ROW SIDE {lane lane ...}: each lane is a list of nets whose spans do not overlap.
 # EXCL(ROW,SIDE) lists heights that lanes must keep 0.6 um from (via2 tabs under arrays).
 
-proc lanes {rowname side table} {
+proc lanes {rowname side table {step ""}} {
     global LANE ROWTOP ROWBOT pitch EXCL
+    if {$step eq ""} { set step $pitch }
     set k 0
     if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
     set excl {}
@@ -286,7 +287,7 @@ proc lanes {rowname side table} {
             if {[info exists LANE($rowname,$side,$net)]} { error "net $net twice in $rowname $side" }
             set LANE($rowname,$side,$net) $y
         }
-        set y [expr {$y + $dir * $pitch}]
+        set y [expr {$y + $dir * $step}]
     }
     return $y
 }
@@ -660,7 +661,9 @@ set ytopF [lanes F top {
     red_step_gate blue_step_gate
     red_mid green_mid blue_mid
     test_bar TEST
-}]
+} 0.6]
+# Row F's upper lanes keep 0.6 um: at 0.46 um the gate lines over the front ends put
+# 0.027 fF on the photodiode nets, against 0.024 fF.
 set ybotF [lanes F bottom {
     {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
     {receptor_r receptor_g receptor_b step_pgate}
