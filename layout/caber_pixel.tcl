@@ -484,13 +484,13 @@ proc chanarray {x0 y0 s} {
 
 # ---------------------------------------------------------------- floorplan
 #
-# Three tiers. Lower tier: row F, the three front ends (receptor, C_M block over it,
-# follower), then the injector's output stage in the corner. Middle tier: row D, each
-# channel's comparator loads on its side of the centre line, and row I, the rest of the
-# injector, in the corner above row F. Upper tier: row C, each channel's logic, amplifier
-# loads and amplifier under its MIM array, channel B/G the mirror image of channel R/G.
-# Supplies and biases cross the pixel edge to edge in rows F and C; metal3 bridges join
-# the lanes of different rows.
+# Four tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower),
+# then the injector's output stage in the corner. Above it two middle tiers, each with a
+# row of channel devices on both sides of the centre line (row L: the amplifier's long
+# loads; row D: the comparator stages) and a row of the injector in the corner (rows I
+# and J). Highest: row C, each channel's logic and amplifier under its MIM array. Channel
+# B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge to edge
+# in rows F and C; metal3 bridges join the lanes of different rows.
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
@@ -536,39 +536,40 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
     {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
-    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
-    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
-    {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
-    {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
     {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d red_mirror pfet_01v8 1 4 red_mid base_pgate VDD}
     {d red_step_mirror pfet_01v8 1 4 red_mid red_step_gate VDD}
     {d blue_mirror pfet_01v8 1 4 blue_mid base_pgate VDD}
     {d blue_step_mirror pfet_01v8 1 4 blue_mid blue_step_gate VDD}
-    {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
-    {d red_step_clamp pfet_01v8 0.42 1 red_step_gate step_r VDD}
-    {r red_step_gate}
-    {d blue_step_pass pfet_01v8 0.42 1 blue_step_gate step_b_bar step_pgate}
-    {d blue_step_clamp pfet_01v8 0.42 1 blue_step_gate step_b VDD}
-    {r blue_step_gate}
     {d base_pdiode pfet_01v8 1 4 base_pgate base_pgate VDD}
     {r base_pgate}
     {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
-    {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
-    {r step_pgate}
-    {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
     {r test_bar}
     {r TEST}
 }]
 
-# the rest of the injector: current inputs, their diodes and switches, and the step logic
+# the rest of the injector: step switches, current inputs and their diodes, step logic
 set rowI {
+    {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
+    {d red_step_clamp pfet_01v8 0.42 1 red_step_gate step_r VDD}
+    {d blue_step_pass pfet_01v8 0.42 1 blue_step_gate step_b_bar step_pgate}
+    {d blue_step_clamp pfet_01v8 0.42 1 blue_step_gate step_b VDD}
+    {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
+    {r step_pgate}
+    {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
+    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
+    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
+    {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
+    {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
     {d base_diode nfet_01v8 1 4 base_low base_low VSS}
     {r base_low}
     {d base_cascode_diode nfet_01v8 1 1 IBASE IBASE base_low}
     {r IBASE}
     {d base_pass nfet_01v8 0.42 1 base_gate TEST base_low}
     {d base_clamp nfet_01v8 0.42 1 base_gate test_bar VSS}
+    {r base_gate}
+}
+set rowJ {
     {d step_diode nfet_01v8 1 4 step_low step_low VSS}
     {r step_low}
     {d step_cascode_diode nfet_01v8 1 1 ISTEP ISTEP step_low}
@@ -595,6 +596,10 @@ set rowI {
 }
 
 # channel R/G; channel B/G is its mirror image with these names
+set rowL {
+    {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
+    {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
+}
 set rowD {
     {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
     {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
@@ -619,8 +624,9 @@ set rowC {
     {r off_stage_rg}
     {r on_tap_rg}
     {r off_tap_rg}
-    {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
-    {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
+    {r load_1_rg}
+    {r load_2_rg}
+    {s 1.5}
     {m}
     {a ring_rg 0.8}
     {d cascode_1 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
@@ -642,23 +648,24 @@ set rowC {
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
-# ---- widths: the centre line leaves each channel's row C and the middle tier room
+# ---- widths: the centre line leaves each channel's row C and each middle tier room
 set wC [rowwidth $rowC X0]
+set wL [rowwidth $rowL]
 set wD [rowwidth $rowD]
 set wI [rowwidth $rowI]
+set wJ [rowwidth $rowJ]
 
 # ---- row F and its lanes
 row F 0.0 $rowF
-set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wD + $wI + 2.0))}]
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wL + $wI + 0.5), 2.0 * ($wD + $wJ + 0.5))}]
 set EXCL(F,top) {}
 set ytopF [lanes F top {
-    {PD_R PD_G PD_B base_turn_mid}
+    {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b step_turn_mid}
+    {receptor_r receptor_g receptor_b}
     VDD
     {r_cas g_cas b_cas base_pgate}
-    {follower_r follower_g follower_b step_pgate}
-    red_step_gate blue_step_gate
+    {follower_r follower_g follower_b}
     red_mid green_mid blue_mid
     test_bar TEST
 } 0.6]
@@ -666,21 +673,47 @@ set ytopF [lanes F top {
 # 0.027 fF on the photodiode nets, against 0.024 fF.
 set ybotF [lanes F bottom {
     {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
-    {receptor_r receptor_g receptor_b step_pgate}
+    {receptor_r receptor_g receptor_b red_step_gate}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
-    {IBASE step_r} {ISTEP step_b} {base_gate red_step_gate} {step_gate blue_step_gate}
-    step_r_bar step_b_bar test_bar TEST
+    base_gate blue_step_gate
+    test_bar TEST
 }]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
-# ---- middle tier: row D on both sides of the centre line, row I in the corner
-set nDbot 3
-set yD [expr {$ytopF + 1.2 + 0.8 + ($nDbot - 1) * $pitch}]
-set xD [expr {$M / 2.0 - 0.75 - ($wD - 1.4)}]
-row D $yD $rowD "" {} $xD
-row D $yD $rowD $M $bgmap $xD
-lanes D bottom { VB_CASD VB_ON VB_OFF }
-set ytopD [lanes D top {
+# ---- middle tiers: a channel row on both sides of the centre line, an injector row in
+# the corner. Returns the tier's top.
+proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
+    global M pitch bgmap XMAX DX
+    set w [rowwidth $chitems]
+    set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
+    set DX($ch) $x
+    set y [expr {$ybase + 1.2 + 0.8 + ([llength $chbot] - 1) * $pitch}]
+    row $ch $y $chitems "" {} $x
+    row $ch $y $chitems $M $bgmap $x
+    lanes $ch bottom $chbot
+    set t1 [lanes $ch top $chtop]
+    set xi [expr {$M - $x + 1.5}]
+    set DX($inj) $xi
+    set y [expr {$ybase + 1.2 + 0.8 + ([llength $injbot] - 1) * $pitch}]
+    row $inj $y $injitems "" {} $xi
+    lanes $inj bottom $injbot
+    set t2 [lanes $inj top $injtop]
+    if {$XMAX($inj) - 0.7 > $M} { error "row $inj passes the pixel's edge" }
+    puts "rows $ch, $inj: $ch from $x, $inj from $xi to $XMAX($inj), M $M"
+    return [expr {max($t1, $t2)}]
+}
+set ytopL [tier $ytopF L $rowL {VB_DIFF} {
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    VSS
+} I $rowI {
+    {step_r_bar base_low} {step_r IBASE} step_b_bar step_b step_pgate base_gate
+    TEST ISTEP step_gate test_bar
+} {
+    {red_step_gate base_low} {blue_step_gate IBASE} {base_pgate base_gate} step_pgate
+    {base_turn_mid step_turn_mid} VDD VSS
+}]
+set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {on_load_rg on_load_bg}
@@ -688,28 +721,16 @@ set ytopD [lanes D top {
     {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     VSS VDD
+} J $rowJ {
+    {step_low} step_r_bar step_b_bar TEST test_bar ISTEP SEL_R SEL_B
+} {
+    {step_low} ISTEP step_gate {nand_r_mid nand_b_mid}
+    step_r step_b step_r_bar step_b_bar test_bar VSS VDD
 }]
-set nIbot 9
-set yI [expr {$ytopF + 1.2 + 0.8 + ($nIbot - 1) * $pitch}]
-set xI [expr {$M - $xD + 1.5}]
-row I $yI $rowI "" {} $xI
-lanes I bottom {
-    {base_low step_low} IBASE ISTEP test_bar step_r_bar step_b_bar TEST SEL_R SEL_B
-}
-set ytopI [lanes I top {
-    {base_low step_low}
-    {IBASE ISTEP}
-    base_gate step_gate
-    {nand_r_mid nand_b_mid}
-    step_r step_b step_r_bar step_b_bar test_bar
-    VSS VDD
-}]
-puts "rows D, I: D from $xD, I from $xI to $XMAX(I), M $M"
-if {$XMAX(I) - 0.7 > $M} { error "row I passes the pixel's edge" }
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 17
-set yC [expr {max($ytopD, $ytopI) + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+set nCbot 19
+set yC [expr {$ytopD + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
@@ -745,14 +766,16 @@ lanes C bottom {
     {off_bar_rg off_bar_bg}
     {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
     VDD VB_CASD VB_DIFF VB_ON VB_OFF
     {follower_r follower_b} follower_g
 }
 
 # ---------------------------------------------------------------- wiring
 
-foreach rowname {F D I C} { stubs $rowname }
-foreach rowname {F I C} {
+foreach rowname {F L I D J C} { stubs $rowname }
+foreach rowname {F I J C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -808,39 +831,48 @@ foreach n {vss vdd r g b} { lappend BX $FREE(bridge_$n) }
 bridge VSS $FREE(bridge_vss) {F top} {C bottom}
 bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
 foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
-# row D to row C, and its bias gates to the lines of row C
-set x [expr {$xD + 0.8}]
-foreach k {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
-           {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}} {
-    lassign $k n side
-    set x [freex $x 1 $M]
-    if {$n eq "VSS"} {
-        # down to row F: row C's VSS lane lies too near the array's ring plate (capm.2b)
-        bridge $n $x [list D $side] {F top}
-        bridge $n [expr {$M - $x}] [list D $side] {F top}
-    } elseif {[string match VB_* $n] || $n eq "VDD"} {
-        bridge $n $x [list D $side] {C bottom}
-        bridge $n [expr {$M - $x}] [list D $side] {C bottom}
-    } else {
-        bridge ${n}_rg $x [list D $side] {C bottom}
-        bridge ${n}_bg [expr {$M - $x}] [list D $side] {C bottom}
+# Channel rows: each net to its lane in row C (VSS to row F: row C's VSS lane lies too
+# near the array's ring plate, capm.2b). Channel B/G's bridges mirror channel R/G's.
+proc chbridges {ch list} {
+    global DX M
+    set x [expr {$DX($ch) + 0.8}]
+    foreach k $list {
+        lassign $k n side
+        set x [freex $x 1 $M]
+        set to [expr {$n eq "VSS" ? {F top} : {C bottom}}]
+        if {[string match V* $n]} {
+            bridge $n $x [list $ch $side] $to
+            bridge $n [expr {$M - $x}] [list $ch $side] $to
+        } else {
+            bridge ${n}_rg $x [list $ch $side] $to
+            bridge ${n}_bg [expr {$M - $x}] [list $ch $side] $to
+        }
+        set x [expr {$x + 1.0}]
     }
-    set x [expr {$x + 1.0}]
 }
-# row F to row I in the corner
-set x [expr {$xI + 0.8}]
-foreach k {{IBASE bottom bottom} {ISTEP bottom bottom} {base_gate bottom top} {step_gate bottom top}
-           {TEST top bottom} {test_bar top top} {step_r bottom top} {step_b bottom top}
-           {step_r_bar bottom bottom} {step_b_bar bottom bottom} {VSS top top} {VDD top top}} {
-    lassign $k n sf si
-    set x [freex $x 1]
-    bridge $n $x [list F $sf] [list I $si]
-    set x [expr {$x + 1.0}]
+chbridges L {{load_1 top} {load_2 top} {VSS top} {VB_DIFF bottom}}
+chbridges D {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
+             {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
+# injector rows in the corner: {NET ROW SIDE ROW SIDE}, from the left end of the upper row
+proc injbridges {from list} {
+    global DX
+    set x [expr {$DX($from) + 0.8}]
+    foreach k $list {
+        lassign $k n ra sa rb sb
+        set x [freex $x 1]
+        bridge $n $x [list $ra $sa] [list $rb $sb]
+        set x [expr {$x + 1.0}]
+    }
 }
-# row I's supplies to row C
+injbridges I {{base_pgate F top I top} {base_gate F bottom I bottom} {red_step_gate F bottom I top}
+              {blue_step_gate F bottom I top} {TEST F top I bottom} {test_bar F top I bottom}
+              {VSS F top I top} {VDD F top I top}}
+injbridges J {{TEST I bottom J bottom} {test_bar I bottom J top} {step_r I bottom J top}
+              {step_b I bottom J top} {step_r_bar I bottom J bottom} {step_b_bar I bottom J bottom}
+              {ISTEP I bottom J bottom} {step_gate I bottom J top}}
 foreach n {VSS VDD} {
     set x [freex [expr {$M - 1.0}] -1]
-    bridge $n $x {I top} {C bottom}
+    bridge $n $x {J top} {C bottom}
 }
 
 # supplies and biases edge to edge; ports at the edges
@@ -855,8 +887,8 @@ foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bot
     touch $r $s $n $XR
 }
 foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
-foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {I bottom TEST} {I bottom SEL_R}
-           {I bottom SEL_B} {I bottom IBASE} {I bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {J bottom TEST} {J bottom SEL_R}
+           {J bottom SEL_B} {I bottom IBASE} {J bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
 if {[info exists env(CABER_LANES)]} {
@@ -886,7 +918,8 @@ foreach n {VB_CASD VB_DIFF VB_ON VB_OFF ACK_RG} { portlabel C bottom $n $XL }
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
-foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel I bottom $n $XR }
+foreach n {TEST SEL_R SEL_B ISTEP} { portlabel J bottom $n $XR }
+portlabel I bottom IBASE $XR
 
 # ---------------------------------------------------------------- size and write
 
