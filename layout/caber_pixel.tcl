@@ -179,6 +179,8 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
     set MIRROR $mirror
     set cx $x0
     set prevdev 0
+    set lastcol -1e9
+    set lastedge -1e9
     set top $y0
     foreach it $items {
         set it [string map $netmap $it]
@@ -223,13 +225,16 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 if {!$DRY && ![dict get $d gm1]} {
                     square viali $gxx $gyy 0.085
                 }
+                set lastedge [expr {$cx + $wd}]
                 set cx [expr {$cx + $wd + $gap}]
                 set prevdev $type
             }
             r - f - a {
                 if {[lindex $it 0] eq "a"} {
                     set want [expr {$MARK($name) + [lindex $it 2]}]
-                    if {$want < $cx - 0.7 - 0.001} { error "anchor [lindex $it 1] in $name at $want passed ($cx)" }
+                    if {$want < $lastcol + 0.8 - 0.001 || $want < $lastedge + 0.7 - 0.001} {
+                        error "anchor [lindex $it 1] in $name at $want too near the column or device before it"
+                    }
                     set x $want
                     set cx [expr {$want + 0.7}]
                 } elseif {$prevdev ne "0"} {
@@ -239,6 +244,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                     set x [expr {$cx - 0.7}]
                 }
                 set prevdev 0
+                set lastcol $x
                 set x [mx $x]
                 if {[lindex $it 0] eq "r"} {
                     lappend RISE($name) [list [lindex $it 1] $x [lindex $it 2]]
@@ -667,10 +673,12 @@ set ytopF [lanes F top {
     {r_cas g_cas b_cas base_pgate}
     {follower_r follower_g follower_b}
     red_mid green_mid blue_mid
+    {} {} {}
     test_bar TEST
 } 0.6]
-# Row F's upper lanes keep 0.6 um: at 0.46 um the gate lines over the front ends put
-# 0.027 fF on the photodiode nets, against 0.024 fF.
+# Row F's upper lanes keep 0.6 um, and three empty lanes lift the gate lines over the
+# front ends: without them the photodiode nets see 0.027 fF from test_bar and TEST, with
+# them 0.024 fF.
 set ybotF [lanes F bottom {
     {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
     {receptor_r receptor_g receptor_b red_step_gate}
