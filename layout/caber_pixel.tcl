@@ -1,11 +1,11 @@
 # Caber pixel layout, drawn in batch by `make layout`.
 #
 # Every device is a cell from the kit's generators, each in its own guard ring. Devices
-# stand in two rows (front ends and injector below, the two channels above). Each row has
-# a channel of horizontal metal2 lanes above it (drains and sources, rings) and one below
-# it (gates); each terminal reaches its net's lane by a straight metal1 stub and one via1.
-# A net on both sides of a row crosses it by a metal1 riser in a free column. Metal3
-# bridges join the lanes of the two rows. The MIM arrays sit over the transistors: metal3
+# stand in rows, in four tiers (see the floorplan below). Each row has a channel of
+# horizontal metal2 lanes above it (drains and sources, rings) and one below it (gates);
+# each terminal reaches its net's lane by a straight metal1 stub and one via1. A net on
+# both sides of a row crosses it by a metal1 riser in a free column. Metal3 bridges, each
+# at an x of its own, join the lanes of different rows. The MIM arrays sit over the transistors: metal3
 # bottom plates, metal4 top plates, and every plate reaches metal2 through a via2 tab
 # outside its MIMs.
 

@@ -77,27 +77,37 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 ## Layout
 
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
-the kit's generated devices and MIM units, with straight wires and no router. The three front
-ends and the injector stand in the lower row, each front end starting with the injector's
-output switch at its PD node, and the two channels side by side in the upper row, mirrored about
-the centre line, each under its MIM array. Supply and bias lines run edge to edge.
-`make plot-layout` draws the picture below and prints the size.
+the kit's generated devices and MIM units, with straight wires and no router. The pixel has four
+tiers. The lowest holds the three front ends in a strip along the lower edge, each starting with
+the injector's output switch at its PD node, and the injector's output stage in the corner. Two
+middle tiers hold, on each side of the centre line, a row of the channel's devices (the
+amplifier's long loads, then the comparator stages), and in the corner two more rows of the
+injector. The highest holds each channel's logic and amplifier under its MIM array. Channel B/G
+is the mirror image of channel R/G. Supply and bias lines run edge to edge in the lowest and
+highest tiers; metal3 bridges join the rows. `make plot-layout` draws the picture below and
+prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 382.7 um x 74.2 um, 28,413 um2 | GDS bounding box |
+| Size | 213.3 um x 86.9 um, 18,523 um2 (aspect 2.5) | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml` |
-| LVS | match | same run |
-| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0134 / 0.0139 / 0.0140 ms | same run |
-| Largest digital-to-sensitive coupling | 0.0297 fF, test_bar to PD_R and PD_B, TEST to PD_G | Magic extraction (capacitance) |
-| Wiring on PD_R / PD_G / PD_B | 29.4 / 20.4 / 29.4 fF | same extraction |
-| Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 24.0 / 22.0 / 3.2 fF | same extraction |
+| LVS | match, 309 devices and 26 ports | same run |
+| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0143 / 0.0166 / 0.0156 ms | same run |
+| Largest digital-to-sensitive coupling | 0.0245 fF, test_bar to PD_R and PD_B | Magic extraction (capacitance) |
+| Wiring on PD_R / PD_G / PD_B | 28.0 / 19.1 / 28.0 fF | same extraction |
+| Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 22.9 / 22.0 / 2.9 fF (R/G), 22.8 / 22.2 / 2.9 fF (B/G) | same extraction |
 
 The extraction figures are read from `build/extracted/caber_pixel.spice`, which `signoff extract
-signoff/caber_drawn.toml caber_pixel` writes. The coupling figure is the largest capacitor there
+signoff/caber_drawn.toml caber_pixel` writes; `scripts/coupling.py` prints the largest coupling
 between the digital nets (ACK, ack_bar, REQ, comparator stages, TEST, test_bar, SEL, the
-injector's logic) and the photodiode nodes, receptor outputs and summing nodes. Most of it lies inside the injector's
-output switches themselves. The rows of `signoff/caber.toml` still run on the schematic.
+injector's logic) and the photodiode nodes, receptor outputs and summing nodes. Most of it lies
+inside the injector's output switches themselves. The rows of `signoff/caber.toml` run on the
+schematic.
+
+The pixel is not yet at its aim of 12,000 um2 and an aspect ratio of 2:1. Every device has a
+guard ring of its own, and every row has its own lanes of metal2 above and below it, which take
+more height than the devices. A smaller pixel needs rows that share their lanes, devices that
+share their rings and diffusion, or both.
 
 ![Layout](doc/plots/layout.png)
 
@@ -134,6 +144,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `layout/caber_pixel.tcl` | the Magic script that draws the pixel's GDS (build/layout) |
 | `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `scripts/coupling.py` | prints the largest digital-to-sensitive coupling in an extracted netlist |
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of the scripts |

@@ -118,10 +118,29 @@ drain stub added 0.004 fF along the gate's end. The switches now have short diff
 (diffcov 40, 0.026 fF in the bare cell) and take the PD net on the side whose stub steps 0.33 um
 out before it rises, and all terminal stubs are of minimum width. When the switches moved into
 the front ends, the gate line's riser beside the switch added 0.002 fF; it now drops 2 um
-before the switch. The largest coupling is 0.0297 fF, with 0.0003 fF to spare.
+before the switch. That left 0.0297 fF, with 0.0003 fF to spare. The
+switches now carry no metal1 on their photodiode contact (the generator's runs along the gate):
+li1 leads out to a via of our own, and metal1 leaves past the ring. The bare switch then couples
+0.023 fF instead of 0.029 fF, and the pixel's largest coupling is 0.0245 fF.
 
 **C_P and C_N loaded unequally.** With the top-plate bus between rows 3 and 4, next to a row of
 C_N, the extraction put 22.7 fF of wiring from the summing node to IN_N and 19.9 fF to IN_P, a
 1.1 % difference between the inputs that a common change of light would pass. The bus now runs
 between rows 1 and 2 (one C_P row, one C_N row), and the top-plate columns reach into the gaps
 next to the ring, so that they cross as many C_P edges as C_N edges: 24.0 fF and 22.0 fF.
+
+**VSS bridge by the array's ring plate.** In the four-tier pixel, with lanes at 0.46 um pitch,
+the VSS bridges of the middle rows ended on row C's VSS lane, 1.0 um below the array's ring
+plate. The kit deck's capm.2b_a (1.2 um from a bottom plate to other metal3) and Magic's capm.11
+both flagged it. Those bridges now go down to row F's VSS lane.
+
+**A riser on the array's ring tap.** When the amplifier's long loads left row C, their two risers
+stood just before the array's mark, and the ring's tap column, 0.8 um past the mark, fell on the
+second riser. LVS found one load's drain on VSS and the other's open (55 nfets against 56). A
+space now follows the risers, and the row procedure refuses an anchor less than 0.8 um from the
+column before it or 0.7 um from the device before it.
+
+**Gate lines nearer the front ends.** With fewer lanes above row F (and, on a first try, 0.46 um
+pitch there), the test_bar and TEST lanes, which run over all three front ends to their
+switches, came 1.8 um nearer, and the photodiode nets saw 0.0265 fF from them instead of
+0.0245 fF. Row F's upper lanes keep 0.6 um pitch, and three empty lanes lift the gate lines.
