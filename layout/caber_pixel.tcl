@@ -520,7 +520,7 @@ proc frontend_p {c} {
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 4 0.5 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
-        [list f bridge_$c] [list s 2]]
+        [list f bridge_$c]]
 }
 
 set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
@@ -537,11 +537,12 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
     {f bridge_g}
     {c settle}
-    {s 6}
 } [frontend_p b] {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
     {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
+    {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
+    {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
     {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d red_mirror pfet_01v8 1 4 red_mid base_pgate VDD}
     {d red_step_mirror pfet_01v8 1 4 red_mid red_step_gate VDD}
@@ -580,8 +581,6 @@ set rowJ {
     {r step_low}
     {d step_cascode_diode nfet_01v8 1 1 ISTEP ISTEP step_low}
     {r ISTEP}
-    {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
-    {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
     {d red_step_inv_n nfet_01v8 0.42 0.5 step_r step_r_bar VSS}
     {d nand_r_n1 nfet_01v8 0.42 0.5 step_r_bar TEST nand_r_mid}
     {d nand_r_n2 nfet_01v8 0.42 0.5 nand_r_mid SEL_R VSS}
@@ -598,7 +597,6 @@ set rowJ {
     {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
     {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
     {r step_b_bar}
-    {r test_bar}
 }
 
 # channel R/G; channel B/G is its mirror image with these names
@@ -668,10 +666,10 @@ set EXCL(F,top) {}
 set ytopF [lanes F top {
     {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b}
+    {receptor_r receptor_g receptor_b step_gate}
     VDD
     {r_cas g_cas b_cas base_pgate}
-    {follower_r follower_g follower_b}
+    {follower_r follower_g follower_b step_low}
     red_mid green_mid blue_mid
     {} {} {}
     test_bar TEST
@@ -730,9 +728,9 @@ set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {off_tap_rg off_tap_bg}
     VSS VDD
 } J $rowJ {
-    {step_low} step_r_bar step_b_bar TEST test_bar ISTEP SEL_R SEL_B
+    {step_low} step_r_bar step_b_bar TEST ISTEP SEL_R SEL_B
 } {
-    {step_low} ISTEP step_gate {nand_r_mid nand_b_mid}
+    {step_low} ISTEP {nand_r_mid nand_b_mid}
     step_r step_b step_r_bar step_b_bar test_bar VSS VDD
 }]
 
@@ -874,10 +872,10 @@ proc injbridges {from list} {
 }
 injbridges I {{base_pgate F top I top} {base_gate F bottom I bottom} {red_step_gate F bottom I top}
               {blue_step_gate F bottom I top} {TEST F top I bottom} {test_bar F top I bottom}
-              {VSS F top I top} {VDD F top I top}}
+              {step_gate F top I bottom} {VSS F top I top} {VDD F top I top}}
 injbridges J {{TEST I bottom J bottom} {test_bar I bottom J top} {step_r I bottom J top}
               {step_b I bottom J top} {step_r_bar I bottom J bottom} {step_b_bar I bottom J bottom}
-              {ISTEP I bottom J bottom} {step_gate I bottom J top}}
+              {ISTEP I bottom J bottom} {step_low F top J top}}
 foreach n {VSS VDD} {
     set x [freex [expr {$M - 1.0}] -1]
     bridge $n $x {J top} {C bottom}
