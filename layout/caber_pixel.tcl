@@ -735,7 +735,7 @@ set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
 }]
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 19
+set nCbot 18
 set yC [expr {$ytopD + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
@@ -769,8 +769,7 @@ lanes C bottom {
     {ack_bar_rg ack_bar_bg}
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
-    {off_bar_rg off_bar_bg}
-    {on_tap_rg on_tap_bg}
+    {off_bar_rg off_bar_bg on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
