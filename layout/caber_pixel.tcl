@@ -550,7 +550,6 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d blue_step_mirror pfet_01v8 1 4 blue_mid blue_step_gate VDD}
     {d base_pdiode pfet_01v8 1 4 base_pgate base_pgate VDD}
     {r base_pgate}
-    {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
     {r test_bar}
     {r TEST}
 }]
@@ -564,6 +563,7 @@ set rowI {
     {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
     {r step_pgate}
     {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
+    {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
     {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
     {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
     {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
