@@ -491,7 +491,7 @@ proc chanarray {x0 y0 s} {
 # ---------------------------------------------------------------- floorplan
 #
 # Four tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower),
-# then the injector's output stage in the corner. Above it two middle tiers, each with a
+# then the injector's mirrors and tees in the corner. Above it two middle tiers, each with a
 # row of channel devices on both sides of the centre line (row L: the amplifier's long
 # loads; row D: the comparator stages) and a row of the injector in the corner (rows I
 # and J). Highest: row C, each channel's logic and amplifier under its MIM array. Channel

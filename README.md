@@ -79,7 +79,7 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
 the kit's generated devices and MIM units, with straight wires and no router. The pixel has four
 tiers. The lowest holds the three front ends in a strip along the lower edge, each starting with
-the injector's output switch at its PD node, and the injector's output stage in the corner. Two
+the injector's output switch at its PD node, and the injector's mirrors and tees in the corner. Two
 middle tiers hold, on each side of the centre line, a row of the channel's devices (the
 amplifier's long loads, then the comparator stages), and in the corner two more rows of the
 injector. The highest holds each channel's logic and amplifier under its MIM array. Channel B/G
@@ -89,10 +89,10 @@ prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 213.3 um x 86.9 um, 18,523 um2 (aspect 2.5) | GDS bounding box |
+| Size | 203.8 um x 85.7 um, 17,464 um2 (aspect 2.4) | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml` |
 | LVS | match, 309 devices and 26 ports | same run |
-| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0143 / 0.0166 / 0.0156 ms | same run |
+| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0146 / 0.0177 / 0.0144 ms | same run |
 | Largest digital-to-sensitive coupling | 0.0245 fF, test_bar to PD_R and PD_B | Magic extraction (capacitance) |
 | Wiring on PD_R / PD_G / PD_B | 28.0 / 19.1 / 28.0 fF | same extraction |
 | Summing node to IN_N / IN_P / C_F bottom plate, wiring only | 22.9 / 22.0 / 2.9 fF (R/G), 22.8 / 22.2 / 2.9 fF (B/G) | same extraction |
