@@ -1,11 +1,11 @@
 # Caber pixel layout, drawn in batch by `make layout`.
 #
 # Every device is a cell from the kit's generators, each in its own guard ring. Devices
-# stand in two rows (front ends and injector below, the two channels above). Each row has
-# a channel of horizontal metal2 lanes above it (drains and sources, rings) and one below
-# it (gates); each terminal reaches its net's lane by a straight metal1 stub and one via1.
-# A net on both sides of a row crosses it by a metal1 riser in a free column. Metal3
-# bridges join the lanes of the two rows. The MIM arrays sit over the transistors: metal3
+# stand in rows, in four tiers (see the floorplan below). Each row has a channel of
+# horizontal metal2 lanes above it (drains and sources, rings) and one below it (gates);
+# each terminal reaches its net's lane by a straight metal1 stub and one via1. A net on
+# both sides of a row crosses it by a metal1 riser in a free column. Metal3 bridges, each
+# at an x of its own, join the lanes of different rows. The MIM arrays sit over the transistors: metal3
 # bottom plates, metal4 top plates, and every plate reaches metal2 through a via2 tab
 # outside its MIMs.
 
@@ -55,8 +55,9 @@ proc via3 {x y} {
 # ---------------------------------------------------------------- generated devices
 
 set gap 1.4        ;# between device rings
-set pitch 0.6      ;# lane pitch
-set lanew 0.3      ;# lane width
+set gsame 0.0      ;# between rings of one device type
+set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
+set lanew 0.26     ;# lane width, as the via1 pad
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
@@ -158,13 +159,28 @@ proc unit {x y s} {
 # Terminals go to TERM(row,side) as {net x y}; side is top (drains, sources, rings) or
 # bottom (gates). With mirror M, every x becomes M - x (devices keep their orientation).
 
+# The width of a row, without drawing it.
+set DRY 0
+proc rowwidth {items {markvar ""}} {
+    global DRY XMAX MARK TERM RISE
+    set DRY 1
+    row dry 0.0 $items
+    set DRY 0
+    array unset TERM dry,*
+    array unset RISE dry
+    if {$markvar ne ""} { upvar $markvar m; set m $MARK(dry) }
+    return $XMAX(dry)
+}
+
 proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
 
-proc row {name y0 items {mirror ""} {netmap {}}} {
-    global gap TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX
+proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
+    global gap gsame TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
     set MIRROR $mirror
-    set cx 0.0
+    set cx $x0
     set prevdev 0
+    set lastcol -1e9
+    set lastedge -1e9
     set top $y0
     foreach it $items {
         set it [string map $netmap $it]
@@ -172,13 +188,17 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
             d {
                 lassign $it - dname type w l dn gn sn extra
                 set d [devcell $type $w $l $extra]
+                # Devices of one type stand ring against ring (their wells or taps merge).
+                if {$prevdev eq $type} { set cx [expr {$cx - $gap + $gsame}] }
                 lassign [dict get $d bbox] bx1 by1 bx2 by2
                 set wd [expr {$bx2 - $bx1}]
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
                 set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
                 set oy [expr {$y0 - $by1}]
-                box values [u $ox] [u $oy] [u $ox] [u $oy]
-                getcell [dict get $d cell] child 0 0
+                if {!$DRY} {
+                    box values [u $ox] [u $oy] [u $ox] [u $oy]
+                    getcell [dict get $d cell] child 0 0
+                }
                 set top [expr {max($top, $oy + $by2)}]
                 set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
                 # The drain stub sits on the outer edge of its contact column. The source stub
@@ -187,31 +207,44 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
                 lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx] - 0.045}] [expr {$oy + [dict get $d dy]}]]
                 set sxx [expr {$ox + [dict get $d sx]}]
                 set syy [expr {$oy + [dict get $d sy]}]
-                rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + 0.4}] [expr {$syy + 0.07}]
-                lappend TERM($name,top) [list $sn [expr {$sxx + 0.33}] $syy]
+                set step 0.4
+                if {!$DRY && [dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
+                    # No metal1 on the source contact (the generator's would lie along the
+                    # gate): li1 out to a via of our own, then metal1 out past the ring.
+                    rect li [expr {$sxx - 0.085}] [expr {$syy - 0.085}] [expr {$sxx + 0.315}] [expr {$syy + 0.085}]
+                    square viali [expr {$sxx + 0.23}] $syy 0.085
+                    rect m1 [expr {$sxx + 0.115}] [expr {$syy - 0.145}] [expr {$sxx + 0.345}] [expr {$syy + 0.145}]
+                    set step 1.0
+                }
+                if {!$DRY} { rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $step}] [expr {$syy + 0.07}] }
+                lappend TERM($name,top) [list $sn [expr {$sxx + $step - 0.07}] $syy]
                 lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
                 set gxx [expr {$ox + [dict get $d gx]}]
                 set gyy [expr {$oy + [dict get $d gy]}]
                 lappend TERM($name,bottom) [list $gn $gxx $gyy]
-                if {![dict get $d gm1]} {
+                if {!$DRY && ![dict get $d gm1]} {
                     square viali $gxx $gyy 0.085
                 }
+                set lastedge [expr {$cx + $wd}]
                 set cx [expr {$cx + $wd + $gap}]
-                set prevdev 1
+                set prevdev $type
             }
             r - f - a {
                 if {[lindex $it 0] eq "a"} {
                     set want [expr {$MARK($name) + [lindex $it 2]}]
-                    if {$want < $cx - 0.7 - 0.001} { error "anchor [lindex $it 1] in $name at $want passed ($cx)" }
+                    if {$want < $lastcol + 0.8 - 0.001 || $want < $lastedge + 0.7 - 0.001} {
+                        error "anchor [lindex $it 1] in $name at $want too near the column or device before it"
+                    }
                     set x $want
                     set cx [expr {$want + 0.7}]
-                } elseif {$prevdev} {
+                } elseif {$prevdev ne "0"} {
                     set x [expr {$cx - 0.7}]
                 } else {
                     set cx [expr {$cx + 0.8}]
                     set x [expr {$cx - 0.7}]
                 }
                 set prevdev 0
+                set lastcol $x
                 set x [mx $x]
                 if {[lindex $it 0] eq "r"} {
                     lappend RISE($name) [list [lindex $it 1] $x [lindex $it 2]]
@@ -221,7 +254,7 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
             }
             c {
                 # two free columns 4.23 um apart: a MIM block's top-plate stack and its tab
-                if {$prevdev} { set x [expr {$cx - 0.7}] } else { set cx [expr {$cx + 0.8}]; set x [expr {$cx - 0.7}] }
+                if {$prevdev ne "0"} { set x [expr {$cx - 0.7}] } else { set cx [expr {$cx + 0.8}]; set x [expr {$cx - 0.7}] }
                 set FREE([lindex $it 1],top) [mx $x]
                 set FREE([lindex $it 1],bottom) [mx [expr {$x + 4.23}]]
                 set cx [expr {$x + 4.23 + 0.7 + $gap}]
@@ -242,8 +275,9 @@ proc row {name y0 items {mirror ""} {netmap {}}} {
 # lanes ROW SIDE {lane lane ...}: each lane is a list of nets whose spans do not overlap.
 # EXCL(ROW,SIDE) lists heights that lanes must keep 0.6 um from (via2 tabs under arrays).
 
-proc lanes {rowname side table} {
+proc lanes {rowname side table {step ""}} {
     global LANE ROWTOP ROWBOT pitch EXCL
+    if {$step eq ""} { set step $pitch }
     set k 0
     if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
     set excl {}
@@ -259,7 +293,7 @@ proc lanes {rowname side table} {
             if {[info exists LANE($rowname,$side,$net)]} { error "net $net twice in $rowname $side" }
             set LANE($rowname,$side,$net) $y
         }
-        set y [expr {$y + $dir * $pitch}]
+        set y [expr {$y + $dir * $step}]
     }
     return $y
 }
@@ -456,9 +490,13 @@ proc chanarray {x0 y0 s} {
 
 # ---------------------------------------------------------------- floorplan
 #
-# Lower row F: the three front ends (receptor, C_M block over it, follower) and the
-# injector in the corner. Upper row C: channel R/G on the left, channel B/G mirrored on the
-# right, each under its MIM array. Supplies and biases cross the pixel edge to edge.
+# Four tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower),
+# then the injector's mirrors and tees in the corner. Above it two middle tiers, each with a
+# row of channel devices on both sides of the centre line (row L: the amplifier's long
+# loads; row D: the comparator stages) and a row of the injector in the corner (rows I
+# and J). Highest: row C, each channel's logic and amplifier under its MIM array. Channel
+# B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge to edge
+# in rows F and C; metal3 bridges join the lanes of different rows.
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
@@ -469,7 +507,7 @@ proc frontend_p {c} {
     set colour [dict get {r red b blue} $c]
     return [list \
         [list r test_bar test_bar_$c] [list s 2] \
-        [list d ${colour}_switch pfet_01v8 0.42 2 ${colour}_mid test_bar_$c PD_$C {diffcov 40}] \
+        [list d ${colour}_switch pfet_01v8 0.42 2 ${colour}_mid test_bar_$c PD_$C {diffcov 40 viasrc 0}] \
         [list c cm_$c] \
         [list d ${c}_load nfet_01v8 4 4 receptor_$c VB_PRP VSS] \
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
@@ -482,12 +520,12 @@ proc frontend_p {c} {
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 4 0.5 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
-        [list f bridge_$c] [list s 2]]
+        [list f bridge_$c]]
 }
 
 set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {r TEST TEST_g} {s 2}
-    {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40}}
+    {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40 viasrc 0}}
     {c cm_g}
     {d g_input nfet_01v8 2 0.5 g_cas PD_G VSS}
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
@@ -499,30 +537,35 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
     {f bridge_g}
     {c settle}
-    {s 6}
 } [frontend_p b] {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
-    {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
+    {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
+    {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
+    {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
+    {d green_tee pfet_01v8 0.42 1 green_mid TEST VDD}
     {d red_mirror pfet_01v8 1 4 red_mid base_pgate VDD}
     {d red_step_mirror pfet_01v8 1 4 red_mid red_step_gate VDD}
-    {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
     {d blue_mirror pfet_01v8 1 4 blue_mid base_pgate VDD}
     {d blue_step_mirror pfet_01v8 1 4 blue_mid blue_step_gate VDD}
-    {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
-    {d red_step_clamp pfet_01v8 0.42 1 red_step_gate step_r VDD}
-    {r red_step_gate}
-    {d blue_step_pass pfet_01v8 0.42 1 blue_step_gate step_b_bar step_pgate}
-    {d blue_step_clamp pfet_01v8 0.42 1 blue_step_gate step_b VDD}
-    {r blue_step_gate}
     {d base_pdiode pfet_01v8 1 4 base_pgate base_pgate VDD}
     {r base_pgate}
-    {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
-    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
-    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
+    {r test_bar}
+    {r TEST}
+}]
+
+# the rest of the injector: step switches, current inputs and their diodes, step logic
+set rowI {
+    {d red_step_pass pfet_01v8 0.42 1 red_step_gate step_r_bar step_pgate}
+    {d red_step_clamp pfet_01v8 0.42 1 red_step_gate step_r VDD}
+    {d blue_step_pass pfet_01v8 0.42 1 blue_step_gate step_b_bar step_pgate}
+    {d blue_step_clamp pfet_01v8 0.42 1 blue_step_gate step_b VDD}
     {d step_pdiode pfet_01v8 1 4 step_pgate step_pgate VDD}
     {r step_pgate}
     {d step_pclamp pfet_01v8 0.42 1 step_pgate TEST VDD}
+    {d base_pclamp pfet_01v8 0.42 1 base_pgate TEST VDD}
+    {d base_turn_cascode nfet_01v8 1 1 base_pgate IBASE base_turn_mid}
+    {d base_turn nfet_01v8 1 4 base_turn_mid base_gate VSS}
     {d step_turn_cascode nfet_01v8 1 1 step_pgate ISTEP step_turn_mid}
     {d step_turn nfet_01v8 1 4 step_turn_mid step_gate VSS}
     {d base_diode nfet_01v8 1 4 base_low base_low VSS}
@@ -532,36 +575,43 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d base_pass nfet_01v8 0.42 1 base_gate TEST base_low}
     {d base_clamp nfet_01v8 0.42 1 base_gate test_bar VSS}
     {r base_gate}
+}
+set rowJ {
     {d step_diode nfet_01v8 1 4 step_low step_low VSS}
     {r step_low}
     {d step_cascode_diode nfet_01v8 1 1 ISTEP ISTEP step_low}
     {r ISTEP}
-    {d step_pass nfet_01v8 0.42 1 step_gate TEST step_low}
-    {d step_clamp nfet_01v8 0.42 1 step_gate test_bar VSS}
-    {r step_gate}
-    {d red_step_inv_p pfet_01v8 0.42 0.5 step_r step_r_bar VDD}
     {d red_step_inv_n nfet_01v8 0.42 0.5 step_r step_r_bar VSS}
-    {r step_r}
-    {d nand_r_p1 pfet_01v8 0.42 0.5 step_r_bar TEST VDD}
-    {d nand_r_p2 pfet_01v8 0.42 0.5 step_r_bar SEL_R VDD}
     {d nand_r_n1 nfet_01v8 0.42 0.5 step_r_bar TEST nand_r_mid}
     {d nand_r_n2 nfet_01v8 0.42 0.5 nand_r_mid SEL_R VSS}
-    {r step_r_bar}
-    {d blue_step_inv_p pfet_01v8 0.42 0.5 step_b step_b_bar VDD}
     {d blue_step_inv_n nfet_01v8 0.42 0.5 step_b step_b_bar VSS}
-    {r step_b}
-    {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
-    {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
     {d nand_b_n1 nfet_01v8 0.42 0.5 step_b_bar TEST nand_b_mid}
     {d nand_b_n2 nfet_01v8 0.42 0.5 nand_b_mid SEL_B VSS}
-    {r step_b_bar}
-    {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
     {d test_inv_n nfet_01v8 0.42 0.5 test_bar TEST VSS}
-    {r test_bar}
-    {r TEST}
-}]
+    {d test_inv_p pfet_01v8 0.42 0.5 test_bar TEST VDD}
+    {d red_step_inv_p pfet_01v8 0.42 0.5 step_r step_r_bar VDD}
+    {d nand_r_p1 pfet_01v8 0.42 0.5 step_r_bar TEST VDD}
+    {d nand_r_p2 pfet_01v8 0.42 0.5 step_r_bar SEL_R VDD}
+    {r step_r_bar}
+    {d blue_step_inv_p pfet_01v8 0.42 0.5 step_b step_b_bar VDD}
+    {d nand_b_p1 pfet_01v8 0.42 0.5 step_b_bar TEST VDD}
+    {d nand_b_p2 pfet_01v8 0.42 0.5 step_b_bar SEL_B VDD}
+    {r step_b_bar}
+}
 
 # channel R/G; channel B/G is its mirror image with these names
+set rowL {
+    {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
+    {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
+}
+set rowD {
+    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
+    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
+    {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
+    {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
+    {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
+    {d off_load nfet_01v8 1 16 off_load_rg VB_OFF VSS}
+}
 set rowC {
     {r VSS} {r VDD}
     {d ack_p pfet_01v8 0.42 0.15 ack_bar_rg ACK_RG VDD}
@@ -576,14 +626,11 @@ set rowC {
     {d off_first_p pfet_01v8 0.42 1 off_bar_rg off_stage_rg VDD}
     {d off_first_n nfet_01v8 0.42 1 off_bar_rg off_stage_rg VSS}
     {r off_stage_rg}
-    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
-    {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
-    {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
-    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
-    {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
-    {d off_load nfet_01v8 1 16 off_load_rg VB_OFF VSS}
-    {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
-    {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
+    {r on_tap_rg}
+    {r off_tap_rg}
+    {r load_1_rg}
+    {r load_2_rg}
+    {s 1.5}
     {m}
     {a ring_rg 0.8}
     {d cascode_1 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
@@ -605,41 +652,92 @@ set rowC {
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
+# ---- widths: the centre line leaves each channel's row C and each middle tier room
+set wC [rowwidth $rowC X0]
+set wL [rowwidth $rowL]
+set wD [rowwidth $rowD]
+set wI [rowwidth $rowI]
+set wJ [rowwidth $rowJ]
+
 # ---- row F and its lanes
 row F 0.0 $rowF
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wL + $wI + 0.5), 2.0 * ($wD + $wJ + 0.5))}]
 set EXCL(F,top) {}
-lanes F top {
-    {PD_R PD_G PD_B step_r}
+set ytopF [lanes F top {
+    {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b step_b}
+    {receptor_r receptor_g receptor_b step_gate}
     VDD
-    {r_cas g_cas b_cas step_r_bar}
-    {follower_r follower_g follower_b nand_r_mid nand_b_mid}
-    base_low step_low base_gate step_gate IBASE ISTEP red_step_gate
-    {blue_step_gate step_b_bar}
-    step_pgate base_pgate
-    {base_turn_mid step_turn_mid}
+    {r_cas g_cas b_cas base_pgate}
+    {follower_r follower_g follower_b step_low}
     red_mid green_mid blue_mid
+    {} {} {}
     test_bar TEST
-}
+} 0.6]
+# Row F's upper lanes keep 0.6 um, and three empty lanes lift the gate lines over the
+# front ends: without them the photodiode nets see 0.027 fF from test_bar and TEST, with
+# them 0.024 fF.
 set ybotF [lanes F bottom {
-    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_low}
-    {receptor_r receptor_g receptor_b step_low}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
+    {receptor_r receptor_g receptor_b red_step_gate}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
-    base_pgate base_gate step_gate red_step_gate blue_step_gate step_pgate
-    step_r step_b step_r_bar step_b_bar
-    IBASE ISTEP test_bar TEST SEL_R SEL_B
+    base_gate blue_step_gate
+    test_bar TEST
 }]
-set ytopF [expr {[laney F top TEST] + 0.6}]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
+# ---- middle tiers: a channel row on both sides of the centre line, an injector row in
+# the corner. Returns the tier's top.
+proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
+    global M pitch bgmap XMAX DX
+    set w [rowwidth $chitems]
+    set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
+    set DX($ch) $x
+    set y [expr {$ybase + 1.2 + 0.8 + ([llength $chbot] - 1) * $pitch}]
+    row $ch $y $chitems "" {} $x
+    row $ch $y $chitems $M $bgmap $x
+    lanes $ch bottom $chbot
+    set t1 [lanes $ch top $chtop]
+    set xi [expr {$M - $x + 1.5}]
+    set DX($inj) $xi
+    set y [expr {$ybase + 1.2 + 0.8 + ([llength $injbot] - 1) * $pitch}]
+    row $inj $y $injitems "" {} $xi
+    lanes $inj bottom $injbot
+    set t2 [lanes $inj top $injtop]
+    if {$XMAX($inj) - 0.7 > $M} { error "row $inj passes the pixel's edge" }
+    puts "rows $ch, $inj: $ch from $x, $inj from $xi to $XMAX($inj), M $M"
+    return [expr {max($t1, $t2)}]
+}
+set ytopL [tier $ytopF L $rowL {VB_DIFF} {
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    VSS
+} I $rowI {
+    {step_r_bar base_low} {step_r IBASE} step_b_bar step_b step_pgate base_gate
+    TEST ISTEP step_gate test_bar
+} {
+    {red_step_gate base_low} {blue_step_gate IBASE} {base_pgate base_gate} step_pgate
+    {base_turn_mid step_turn_mid} VDD VSS
+}]
+set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {on_load_rg on_load_bg}
+    {off_load_rg off_load_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    VSS VDD
+} J $rowJ {
+    {step_low} step_r_bar step_b_bar TEST ISTEP SEL_R SEL_B
+} {
+    {step_low} ISTEP {nand_r_mid nand_b_mid}
+    step_r step_b step_r_bar step_b_bar test_bar VSS VDD
+}]
+
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 16
-set yC [expr {$ytopF + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+set nCbot 18
+set yC [expr {$ytopD + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
-set X0 $MARK(C)
-# centre line: the two summing exits at least 3 um apart, and the pixel as wide as row F
-set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F))}]
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
@@ -649,8 +747,6 @@ set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
 lanes C top {
     {summing_rg summing_bg}
     VSS
-    {on_load_rg on_load_bg}
-    {off_load_rg off_load_bg}
     {REQ_ON_RG REQ_ON_BG}
     {REQ_OFF_RG REQ_OFF_BG}
     {ack_bar_rg ack_bar_bg}
@@ -673,16 +769,18 @@ lanes C bottom {
     {ack_bar_rg ack_bar_bg}
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
-    {off_bar_rg off_bar_bg}
+    {off_bar_rg off_bar_bg on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
     VDD VB_CASD VB_DIFF VB_ON VB_OFF
-    follower_r follower_g follower_b
+    {follower_r follower_b} follower_g
 }
 
 # ---------------------------------------------------------------- wiring
 
-stubs F
-stubs C
-foreach rowname {F C} {
+foreach rowname {F L I D J C} { stubs $rowname }
+foreach rowname {F I J C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -717,10 +815,70 @@ lassign [mimblock [expr {$FREE(settle,top) + 3.43}] $ycm 1 2] xs ys xt yt
 riser receptor_g $xs {{F top}} [list $ys]
 riser VSS $xt {{F top}} [list $yt]
 
-# metal3 bridges between the rows
+# metal3 bridges between the rows, each at its own x, 1 um apart
+set BX {}
+proc freex {x dir {mirror ""}} {
+    global BX
+    while 1 {
+        set ok 1
+        foreach b $BX {
+            if {abs($x - $b) < 0.99} { set ok 0 }
+            if {$mirror ne "" && abs($mirror - $x - $b) < 0.99} { set ok 0 }
+        }
+        if {$ok} break
+        set x [expr {$x + $dir * 0.1}]
+    }
+    lappend BX $x
+    if {$mirror ne ""} { lappend BX [expr {$mirror - $x}] }
+    return $x
+}
+foreach n {vss vdd r g b} { lappend BX $FREE(bridge_$n) }
 bridge VSS $FREE(bridge_vss) {F top} {C bottom}
 bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
 foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
+# Channel rows: each net to its lane in row C (VSS to row F: row C's VSS lane lies too
+# near the array's ring plate, capm.2b). Channel B/G's bridges mirror channel R/G's.
+proc chbridges {ch list} {
+    global DX M
+    set x [expr {$DX($ch) + 0.8}]
+    foreach k $list {
+        lassign $k n side
+        set x [freex $x 1 $M]
+        set to [expr {$n eq "VSS" ? {F top} : {C bottom}}]
+        if {[string match V* $n]} {
+            bridge $n $x [list $ch $side] $to
+            bridge $n [expr {$M - $x}] [list $ch $side] $to
+        } else {
+            bridge ${n}_rg $x [list $ch $side] $to
+            bridge ${n}_bg [expr {$M - $x}] [list $ch $side] $to
+        }
+        set x [expr {$x + 1.0}]
+    }
+}
+chbridges L {{load_1 top} {load_2 top} {VSS top} {VB_DIFF bottom}}
+chbridges D {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
+             {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
+# injector rows in the corner: {NET ROW SIDE ROW SIDE}, from the left end of the upper row
+proc injbridges {from list} {
+    global DX
+    set x [expr {$DX($from) + 0.8}]
+    foreach k $list {
+        lassign $k n ra sa rb sb
+        set x [freex $x 1]
+        bridge $n $x [list $ra $sa] [list $rb $sb]
+        set x [expr {$x + 1.0}]
+    }
+}
+injbridges I {{base_pgate F top I top} {base_gate F bottom I bottom} {red_step_gate F bottom I top}
+              {blue_step_gate F bottom I top} {TEST F top I bottom} {test_bar F top I bottom}
+              {step_gate F top I bottom} {VSS F top I top} {VDD F top I top}}
+injbridges J {{TEST I bottom J bottom} {test_bar I bottom J top} {step_r I bottom J top}
+              {step_b I bottom J top} {step_r_bar I bottom J bottom} {step_b_bar I bottom J bottom}
+              {ISTEP I bottom J bottom} {step_low F top J top}}
+foreach n {VSS VDD} {
+    set x [freex [expr {$M - 1.0}] -1]
+    bridge $n $x {J top} {C bottom}
+}
 
 # supplies and biases edge to edge; ports at the edges
 set XL -0.25
@@ -734,8 +892,8 @@ foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bot
     touch $r $s $n $XR
 }
 foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
-foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {F bottom TEST} {F bottom SEL_R}
-           {F bottom SEL_B} {F bottom IBASE} {F bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {J bottom TEST} {J bottom SEL_R}
+           {J bottom SEL_B} {I bottom IBASE} {J bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
 if {[info exists env(CABER_LANES)]} {
@@ -765,7 +923,8 @@ foreach n {VB_CASD VB_DIFF VB_ON VB_OFF ACK_RG} { portlabel C bottom $n $XL }
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
-foreach n {TEST SEL_R SEL_B IBASE ISTEP} { portlabel F bottom $n $XR }
+foreach n {TEST SEL_R SEL_B ISTEP} { portlabel J bottom $n $XR }
+portlabel I bottom IBASE $XR
 
 # ---------------------------------------------------------------- size and write
 
