@@ -1,6 +1,8 @@
-* Caber channel bench: thresholds, release step, drift, open-loop gain, delays
+* Caber channel bench: thresholds, release step, drift, reset residual, open-loop gain, delays
 
 .include ../cells/caber_channel.sp
+.include ../cells/caber_follower_p.sp
+.include ../cells/caber_follower_n.sp
 .include bias.inc
 
 * supplies
@@ -9,41 +11,33 @@ vbench VBENCH 0 {vdd}
 vdd_channel VDD_CHANNEL 0 {vdd}
 
 * bias lines
+xbias_front VBENCH 0 VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP caber_bias_front
 xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF caber_bias_channel
-xline_sfp VB_SFP VBENCH 0 caber_bias_pline w=1 l=4 current=30n
-xline_sfn VB_SFN VBENCH 0 caber_bias_nline w=1 l=4 current=60n
 
 * schedule, in seconds
-.param release=50u hold=2u long=50u settle=100u
+.param release=50u hold=10u long=50u settle=100u
 .param ramp_on=20.3m ramp_off=23.6m ramp_time=3m ramp_depth=30m
 .param step_on=27m step_off=27.5m rearm=200u step_depth=14m stop=27.85m
 
-* Stand-in followers, the front end's topology on bench lines. After a long reset the P
-* gate ramps down for ON, and after another it ramps back up for OFF. Then a fast step of
-* about a 1.5x ratio change, on the P gate for ON and on the N gate for OFF (each follower's
-* fast direction), is followed 200 us later by a 2 us reset as the readout gives.
-.param gate_p={vdd/2-0.5} gate_n={vdd/2+0.4}
+* The pixel's own followers on its follower lines, driven at their inputs from receptor
+* levels at 1 nA. After a long reset the P input ramps down for ON, and after another it
+* ramps back up for OFF. Then a fast step of about a 1.5x ratio change, on the P input for
+* ON and on the N input for OFF, is followed 200 us later by a reset of the readout's
+* length. The followers' recovery from the reset's closing sets the residual, so stand-ins
+* at other currents would not show it.
+.param gate_p={vdd-0.96} gate_n={vdd-0.86}
 vgate_p GATE_P 0 pwl(0 {gate_p}
 + {ramp_on+settle} {gate_p} {ramp_on+settle+ramp_time} {gate_p-ramp_depth}
 + {ramp_off+settle} {gate_p-ramp_depth} {ramp_off+settle+ramp_time} {gate_p}
 + {step_on} {gate_p} {step_on+1u} {gate_p-step_depth})
 vgate_n GATE_N 0 pwl(0 {gate_n} {step_off} {gate_n} {step_off+1u} {gate_n+step_depth})
-xfollower_p 0 GATE_P IN_P VDD bench_pfet w=1 l=1
-xsource_p IN_P VB_SFP VDD VDD bench_pfet w=1 l=4
-xfollower_n VDD GATE_N IN_N 0 bench_nfet w=1 l=1
-xsink_n IN_N VB_SFN 0 0 bench_nfet w=1 l=4
+xfollower_p VDD 0 GATE_P IN_P VB_SFP caber_follower_p
+xfollower_n VDD 0 GATE_N IN_N VB_SFN caber_follower_n
 
 * follower outputs: wire, and the other channel's 24 units on green
 cwire_p IN_P 0 4f
 cwire_n IN_N 0 8f
 xother_channel IN_N 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-
-.subckt bench_pfet d g s b w=1 l=1
-xm d g s b sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends bench_pfet
-.subckt bench_nfet d g s b w=1 l=1
-xm d g s b sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends bench_nfet
 
 * acknowledge through 1 kohm, 10 ns edges, asserted from t = 0
 vack ACK_IN 0 pwl(0 {vdd} {release} {vdd} {release+10n} 0
@@ -92,7 +86,7 @@ vopen OPEN_DRIVE 0 dc 0 ac 1
 .csparam stop_at={stop}
 
 .control
-save v(xdut.amplifier) v(in_p) v(req_on) v(req_off) i(vdd_channel) v(xopen.amplifier) v(xopen.summing)
+save v(xdut.amplifier) v(in_p) v(in_n) v(req_on) v(req_off) i(vdd_channel) v(xopen.amplifier) v(xopen.summing)
 tran 5u $&stop_at
 
 * release and drift
@@ -153,14 +147,19 @@ let delay_off_us = 1e6*(off_edge-off_crossed)
 echo "delay_on_us = $&delay_on_us"
 echo "delay_off_us = $&delay_off_us"
 
-* Output move after the readout's 2 us reset, taken 200 us after each step, against the
-* level that a long reset gave before the step. It holds the release step too.
+* Residual of the readout's short reset, taken 100 us after its release, against the level
+* 100 us after the long reset that came before the step (both hold the release step). The
+* share is the larger residual over the nearer threshold.
+meas tran on_rested find v(xdut.amplifier) at=$&on_step
+meas tran off_rested find v(xdut.amplifier) at=$&off_step
 meas tran on_rearm_level find v(xdut.amplifier) at=$&on_rearm
 meas tran off_rearm_level find v(xdut.amplifier) at=$&off_rearm
-let rearm_on_mv = 1000*(on_rearm_level-on_step_level)
-let rearm_off_mv = 1000*(off_rearm_level-off_step_level)
-echo "rearm_on_mv = $&rearm_on_mv"
-echo "rearm_off_mv = $&rearm_off_mv"
+let residual_on_mv = 1000*(on_rearm_level-on_rested)
+let residual_off_mv = 1000*(off_rearm_level-off_rested)
+echo "residual_on_mv = $&residual_on_mv"
+echo "residual_off_mv = $&residual_off_mv"
+let residual_share = max(abs(residual_on_mv), abs(residual_off_mv))/min(on_out_mv, off_out_mv)
+echo "residual_share = $&residual_share"
 
 * idle current after release
 meas tran idd avg i(vdd_channel) from=$&released_at to=$&drifted_at

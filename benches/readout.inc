@@ -1,8 +1,11 @@
 * Caber bench readout
 
-* One channel. The wait buffer's rise delay is 1 us less the 12 ns that the rest of the path adds
-* (7 ns of gates and latch, half of the 10 ns ACK edge), so ACK crosses vdd/2 1 us after the request.
-* The bridges use one threshold, vdd/2, so they never pass an unknown state to the logic.
+* One channel. ACK lasts 10 us. Closing the reset kicks the followers' outputs, which recover
+* with time constants near 1.7 us at their 5 and 10 nA, and after a 2 us ACK the channel kept
+* up to 0.43 of the nearer threshold. The wait buffer's rise delay is 1 us less the 12 ns that
+* the rest of the path adds (7 ns of gates and latch, half of the 10 ns ACK edge), so ACK
+* crosses vdd/2 1 us after the request. The bridges use one threshold, vdd/2, so they never
+* pass an unknown state to the logic.
 .subckt caber_readout_channel VDD VSS REQ_ON REQ_OFF ACK hold=100u
 
 * requests at vdd/2
@@ -14,7 +17,7 @@ vhold hold_level VSS pwl(0 {vdd} {hold} {vdd} {hold+10n} 0)
 ahold [%vd(hold_level VSS)] [held] caber_readout_sense
 
 * answer cycle
-* A new cycle starts only after the 3 us timer has cleared, so the latch never sees set and reset together.
+* A new cycle starts only after the 11 us timer has cleared, so the latch never sees set and reset together.
 astart [request ~busy ~done ~held] start caber_readout_and
 aone one caber_readout_one
 abusy start done one NULL NULL busy NULL caber_readout_latch
@@ -33,7 +36,7 @@ rack ack_drive ACK 1k
 .model caber_readout_one d_pullup
 .model caber_readout_latch d_srlatch (sr_delay=1n enable_delay=1n rise_delay=1n fall_delay=1n ic=0)
 .model caber_readout_wait d_buffer (rise_delay=988n fall_delay=1n)
-.model caber_readout_width d_buffer (rise_delay=2u fall_delay=1n)
+.model caber_readout_width d_buffer (rise_delay=10u fall_delay=1n)
 .model caber_readout_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n)
 .ends caber_readout_channel
 

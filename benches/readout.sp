@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 
 * R/G: ON held through the hold, a short ON, an OFF held across two answers
 vreq_on_rg req_on_rg 0 pwl(0 0 5u 0 5.01u {vdd} 12u {vdd} 12.01u 0
-+ 20u 0 20.01u {vdd} 20.5u {vdd} 20.51u 0)
-vreq_off_rg req_off_rg 0 pwl(0 0 40u 0 40.01u {vdd} 45.5u {vdd} 45.51u 0)
++ 30u 0 30.01u {vdd} 30.5u {vdd} 30.51u 0)
+vreq_off_rg req_off_rg 0 pwl(0 0 50u 0 50.01u {vdd} 63.5u {vdd} 63.51u 0)
 
 * B/G: an ON that clears 200 ns after its ACK rises, as the pixel's does
 vreq_on_bg req_on_bg 0 pwl(0 0 20.3u 0 20.31u {vdd} 21.5u {vdd} 21.51u 0)
@@ -20,7 +20,7 @@ cack_bg ack_bg 0 5f
 xreadout vdd 0 req_on_rg req_off_rg req_on_bg req_off_bg ack_rg ack_bg caber_readout hold=10u
 
 .control
-tran 1n 60u
+tran 1n 80u
 let threshold = v(vdd)[0]/2
 set half = $&threshold
 let level = 0.1*v(vdd)[0]

@@ -62,6 +62,17 @@ the up step's one ON the output rested just below ON, and with equal load ratios
 step had put OFF out of reach. The OFF load ratio is now 1.9 against 2.8 for ON, which leaves
 both thresholds nearly equal from the release.
 
+**Residual after a 2 us acknowledge.** After a 1.5x step and the readout's 2 us reset, the
+amplifier output rested 11 to 15 mV from where a long reset leaves it, toward the opposite
+threshold: 0.41 of the nearer threshold at tt and 0.43 at ss_cold. Closing the reset shares the
+output node's charge with the summing node, and the summing node kicks the follower outputs
+through C_P and C_N. The followers, at 5 and 10 nA, recover with time constants near 1.7 us, and
+the channel amplifies what is left at release twelve times. The bench's stand-in followers, at
+30 and 60 nA, had hidden part of it; the channel bench now drives the pixel's own followers.
+Four times the amplifier current left 0.09 at ss_cold, and faster followers would widen the noise
+bandwidth that the front-end noise row holds. The readout's ACK is now 10 us, which leaves 0.017
+to 0.021.
+
 ## Injector
 
 **Green leakage 0.74 pA at ff_hot.** The middle node of a gated mirror and series switch floated
