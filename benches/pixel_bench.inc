@@ -42,5 +42,8 @@ creq_off_rg REQ_OFF_RG 0 5f
 creq_on_bg REQ_ON_BG 0 5f
 creq_off_bg REQ_OFF_BG 0 5f
 
-* readout
+* readout, with forced resets that a deck may schedule after its include
+.param reset_1=101 reset_2=102 reset_3=103 reset_4=104 reset_5=105 reset_6=106 reset_width=50u
 xreadout VBENCH 0 REQ_ON_RG REQ_OFF_RG REQ_ON_BG REQ_OFF_BG ACK_RG ACK_BG caber_readout hold={hold}
++ reset_1={reset_1} reset_2={reset_2} reset_3={reset_3} reset_4={reset_4} reset_5={reset_5} reset_6={reset_6}
++ reset_width={reset_width}

@@ -95,5 +95,12 @@ sits in the current path.
 **Readout timing.** `d_srlatch` adds its rise delay on top of its set delay, which made ACK late
 by 1.2 ns. The wait buffer is 988 ns, so ACK crosses vdd/2 1 us after the request.
 
+**Transient operating point on mismatch samples.** At 0 C about one threshold sample in ten
+reached its operating point only through ngspice's transient fallback. The readout's hold came
+through a bridge, which reads the analog side only after the logic's first pass, so the first
+analog solution had ACK low, both resets open and the summing nodes without a DC path. The hold
+is now a latch that starts set and is cleared when the hold ends, and the failing samples
+converge by gmin stepping.
+
 **Repeated time stamps.** wrdata prints ten significant digits, so close time points print equal
 in long runs. The event script rejects only a decreasing time.
