@@ -21,8 +21,9 @@ xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF caber_bias_channel
 xphotodiode PD_R PD_G PD_B VPD 0 CTRL_R CTRL_G CTRL_B caber_photodiode
 
 * test pins through a tester's source impedance
-.param test=0 ibase_na=1 istep_na=0.5 sel_r_on=1 sel_r_off=2 sel_b_on=1 sel_b_off=2
-vtest TEST_IN 0 {test*vdd}
+* TEST sits at test*vdd from t = 0 and rises at test_rise with a 10 ns edge.
+.param test=0 test_rise=100 ibase_na=1 istep_na=0.5 sel_r_on=1 sel_r_off=2 sel_b_on=1 sel_b_off=2
+vtest TEST_IN 0 pwl(0 {test*vdd} {test_rise} {test*vdd} {test_rise+10n} {vdd})
 vsel_r SEL_R_IN 0 pwl(0 0 {sel_r_on} 0 {sel_r_on+10n} {vdd} {sel_r_off} {vdd} {sel_r_off+10n} 0)
 vsel_b SEL_B_IN 0 pwl(0 0 {sel_b_on} 0 {sel_b_on+10n} {vdd} {sel_b_off} {vdd} {sel_b_off+10n} 0)
 rtest TEST_IN TEST 1k

@@ -210,6 +210,52 @@ def command_ramp(arguments, time, requests):
         figure(f"{kind}_ln", math.nan if first is None else rate * (first - start))
 
 
+def command_thresholds(arguments, time, requests):
+    """ON and OFF thresholds in log ratio from ramps that each start from a reset.
+
+    Each phase ramps both ratios up from START and, after a forced reset, down from DOWN, at
+    RATE in log ratio per second. A threshold is the ramp's travel at the first request of its
+    kind within WITHIN of the ramp's start, and nan when there is none.
+    """
+    phases = []
+    for phase in arguments.phase:
+        parts = phase.split(":")
+        if len(parts) == 4:
+            parts = [""] + parts
+        if len(parts) != 5:
+            raise EventsError(f"phase '{phase}' is not [NAME:]START:DOWN:RATE:WITHIN")
+        name = parts[0]
+        if name and not re.match(r"[A-Za-z0-9_]+$", name):
+            raise EventsError(f"phase name '{name}' is not letters, digits and underscores")
+        if any(name == other[0] for other in phases):
+            raise EventsError(f"phase name '{name}' is given twice")
+        start = seconds(parts[1], "phase start")
+        down = seconds(parts[2], "phase down")
+        rate = seconds(parts[3], "phase rate")
+        within = seconds(parts[4], "phase within")
+        if rate <= 0 or within <= 0:
+            raise EventsError(f"phase '{phase}' needs a positive rate and window")
+        if down < start + within:
+            raise EventsError(f"phase '{phase}' starts its down ramp before its up window ends")
+        check_span(time, start, start + within, f"phase {name or phase} up ramp")
+        check_span(time, down, down + within, f"phase {name or phase} down ramp")
+        phases.append((name, start, down, rate, within))
+
+    values = []
+    for name, start, down, rate, within in phases:
+        suffix = f"_{name}" if name else ""
+        for kind, begin in (("on_rg", start), ("on_bg", start), ("off_rg", down), ("off_bg", down)):
+            first = next((t for t, seen in requests if seen == kind and begin <= t < begin + within),
+                         None)
+            value = math.nan if first is None else rate * (first - begin)
+            figure(f"{kind}_ln{suffix}", value)
+            values.append(value)
+
+    missing = any(math.isnan(value) for value in values)
+    figure("least_ln", math.nan if missing else min(values))
+    figure("greatest_ln", math.nan if missing else max(values))
+
+
 def command_order(arguments, time, requests):
     expected = None
     if arguments.expect is not None:
@@ -254,6 +300,12 @@ def build_parser():
     ramp.add_argument("--start", required=True, metavar="T0")
     ramp.add_argument("--rate", required=True, metavar="R")
     ramp.set_defaults(run=command_ramp)
+
+    thresholds = commands.add_parser("thresholds", parents=[common],
+                                     help="ON and OFF thresholds from ramps up and down")
+    thresholds.add_argument("--phase", action="append", required=True,
+                            metavar="[NAME:]START:DOWN:RATE:WITHIN")
+    thresholds.set_defaults(run=command_thresholds)
 
     order = commands.add_parser("order", parents=[common], help="requests in time order")
     order.add_argument("--expect", metavar="KIND,KIND,...")

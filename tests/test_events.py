@@ -260,6 +260,81 @@ def test_ramp_without_a_request_is_nan(tmp_path):
     assert math.isnan(values["on_bg_ln"])
 
 
+# thresholds
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, 6e-3), (6e-3, 4e-3)])
+def test_thresholds_up_and_down_in_either_order(tmp_path, first, second):
+    # ON during the up ramp from 2 ms, OFF during the down ramp from 12 ms, at 40 per second;
+    # an OFF before the down ramp and an ON after it belong to neither threshold.
+    pulses = {
+        "on_rg": [(first, first + 1e-4), (15e-3, 15.1e-3)],
+        "on_bg": [(second, second + 1e-4)],
+        "off_rg": [(5e-3, 5.1e-3), (10e-3 + first, 10.1e-3 + first)],
+        "off_bg": [(10e-3 + second, 10.1e-3 + second)],
+    }
+    path = write(tmp_path / "requests.txt", pulses, 22e-3)
+    result = run("thresholds", str(path), "--phase", "2e-3:12e-3:40:8e-3")
+    values = dict(figures(result))
+    assert values["on_rg_ln"] == pytest.approx(40 * (first - 2e-3))
+    assert values["on_bg_ln"] == pytest.approx(40 * (second - 2e-3))
+    assert values["off_rg_ln"] == pytest.approx(40 * (first - 2e-3))
+    assert values["off_bg_ln"] == pytest.approx(40 * (second - 2e-3))
+    assert values["least_ln"] == pytest.approx(0.08)
+    assert values["greatest_ln"] == pytest.approx(0.16)
+
+
+def test_thresholds_named_phases_and_extremes(tmp_path):
+    pulses = {
+        "on_rg": [(1.5e-3, 1.6e-3), (11.25e-3, 11.3e-3)],
+        "on_bg": [(1.6e-3, 1.7e-3), (11.5e-3, 11.6e-3)],
+        "off_rg": [(5.3e-3, 5.4e-3), (16e-3, 16.1e-3)],
+        "off_bg": [(5.4e-3, 5.5e-3), (17e-3, 17.1e-3)],
+    }
+    path = write(tmp_path / "requests.txt", pulses, 20e-3)
+    result = run("thresholds", str(path), "--phase", "fast:1e-3:5e-3:100:3e-3",
+                 "--phase", "slow:10e-3:15e-3:20:4e-3")
+    values = dict(figures(result))
+    assert values["on_rg_ln_fast"] == pytest.approx(0.05)
+    assert values["off_bg_ln_fast"] == pytest.approx(0.04)
+    assert values["on_rg_ln_slow"] == pytest.approx(0.025)
+    assert values["off_bg_ln_slow"] == pytest.approx(0.04)
+    assert values["least_ln"] == pytest.approx(0.02)
+    assert values["greatest_ln"] == pytest.approx(0.06)
+
+
+def test_thresholds_request_outside_its_window_is_nan(tmp_path):
+    pulses = {"on_rg": [(3e-3, 3.1e-3)], "on_bg": [(9e-3, 9.1e-3)],
+              "off_rg": [(12e-3, 12.1e-3)], "off_bg": [(13e-3, 13.1e-3)]}
+    path = write(tmp_path / "requests.txt", pulses, 20e-3)
+    result = run("thresholds", str(path), "--phase", "2e-3:10e-3:40:5e-3")
+    values = dict(figures(result))
+    assert values["on_rg_ln"] == pytest.approx(0.04)
+    assert math.isnan(values["on_bg_ln"])
+    assert math.isnan(values["least_ln"])
+    assert math.isnan(values["greatest_ln"])
+
+
+@pytest.mark.parametrize("phase, message", [
+    ("2e-3:10e-3:40", "is not [NAME:]START:DOWN:RATE:WITHIN"),
+    ("a-b:2e-3:10e-3:40:5e-3", "letters, digits and underscores"),
+    ("2e-3:10e-3:-40:5e-3", "positive rate and window"),
+    ("2e-3:10e-3:40:0", "positive rate and window"),
+    ("2e-3:5e-3:40:5e-3", "before its up window ends"),
+    ("2e-3:12e-3:40:9e-3", "lies outside the waveform"),
+    ("2e-3:x:40:5e-3", "is not a number"),
+])
+def test_thresholds_bad_phase_fails(tmp_path, phase, message):
+    path = write(tmp_path / "requests.txt", {}, 20e-3)
+    fails(run("thresholds", str(path), "--phase", phase), message)
+
+
+def test_thresholds_repeated_name_fails(tmp_path):
+    path = write(tmp_path / "requests.txt", {}, 20e-3)
+    fails(run("thresholds", str(path), "--phase", "a:1e-3:5e-3:40:3e-3",
+              "--phase", "a:10e-3:15e-3:40:3e-3"), "given twice")
+
+
 # order
 
 
