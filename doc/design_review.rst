@@ -9,7 +9,8 @@ from the kit's model files, made when the plan was read; the figures that cover 
 the benches named.
 
 Entries 1 to 13 come from the first review of the plan. Entry 14 comes from a second reading of
-the plan and the specification, which found one more case.
+the plan and the specification, which found one more case. Entries 15 and 17 come from the
+review of the first cut; its entries 16 and 18 concern the layout and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +136,24 @@ the plan and the specification, which found one more case.
        estimates the noise from ``.noise`` with the photocurrent's shot noise added.
      - ``receptor_noise``, a row of the project's own on ``noise.ln_rms`` at 0.0217, six sigma
        inside the 0.13 margin.
+   * - 15
+     - Wafer sort's settle time was five small-signal time constants, but TEST's rise is a
+       large-signal start-up from the dark, and ``test_mode`` raised TEST before the operating
+       point and held ACK for 1 ms, so it could not show the start-up.
+     - high
+     - ``test_start`` raises TEST after the operating point through the tester's 1 kohm with
+       ACK answering requests, and prints the time to the last request or follower move:
+       84 us at tt, 94 us at ss_cold, 62 us at ff_hot. ``test_mode`` raises TEST in the run
+       and holds ACK for 250 us after it, 2.7 times the ss_cold figure, then a 1 ms quiet
+       window.
+     - ``test_settle`` (``test_start.settle_us`` at most 125 us, half the hold) and
+       ``test_mode_order`` at every corner; wafer sort is pending under ``wafer-sort``.
+   * - 17
+     - The model left out the amplifier's step at reset release, and no row held the release
+       step plus 20 ms of drift against the thresholds.
+     - medium
+     - ``steady_margin`` releases the pixel at 20 pA, holds the light for 20 ms, then finds
+       each channel's trip levels at the amplifier output from ramps that start at forced
+       resets, and prints the largest move from the reset level over the trip level on its
+       side. The model is pending under ``model``.
+     - ``release_drift_20p`` at 0.3, every corner.
