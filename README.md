@@ -13,7 +13,7 @@ green N follower drive 24-unit MIM capacitors onto the floating input of a casco
 amplifier with a 2-unit feedback capacitor, so a common change of light cancels and a change of
 ratio is amplified about twelve times. Two comparators, replicas of the amplifier's input and
 load with their own load bias, turn a rise of the amplifier output into ON and a fall into OFF.
-The readout's acknowledge closes a complementary reset switch across the amplifier. A test
+The readout's acknowledge, at least 10 us long, closes a complementary reset switch across the amplifier. A test
 injector mirrors bench currents into the three nodes for wafer sort in the dark.
 
 ```
@@ -74,6 +74,52 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 ![Swing bench](doc/plots/swing.png)
 
+### Rows added after the review of the first cut
+
+The rows above were run with a 2 us acknowledge. The bench readout's acknowledge is now 10 us:
+after 2 us the follower outputs were still recovering from the reset's closing, and the channel
+kept up to 0.43 of the nearer threshold (Design failures, Channel). Of the rows above, only swing,
+step_1n and test_mode have been run again with it, at tt (swing: 0 missed cycles, R/G less B/G
+58; step_1n: worst latency 0.0071 ms, wrong_first 0; step_20p: worst latency 0.17 ms, no steady
+event, wrong_first 0), and test_mode at every corner. The figures
+below come from `signoff sim signoff/caber.toml BENCH --corner tt,ss_cold,ff_hot` on the
+schematic, with samples where the row has them.
+
+| Row | Bench figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| channel_residual | channel.residual_share | ≤ 0.1 | 0.018 | 0.017 | 0.021 |
+| channel_gain | channel.gain_open | ≥ 250 | 4161 | 3549 | 5154 |
+| frontend_common | frontend.common_residual_ln, worst | ≤ 0.065 | 0.016 | 0.015 | 0.021 |
+| readout_delay | readout.ack_delay_us | 0.9 to 1.1 us | 1.0005 | 1.0005 | 1.0005 |
+| readout_width | readout.ack_width_us | ≥ 9.9 us | 10 | 10 | 10 |
+| test_settle | test_start.settle_us | ≤ 125 us | 84 | 94 | 62 |
+| test_mode_order | test_mode.order_ok | 1 | 1 | 1 | 1 |
+| threshold_light_least | threshold_light.least_ln | ≥ 0.0488 | 0.080 | 0.078 | 0.078 |
+| threshold_light_greatest | threshold_light.greatest_ln | ≤ 0.405 | 0.171 | 0.177 | 0.211 |
+| release_drift_20p | steady_margin.margin_share | ≤ 0.3 | 0.113 | 0.146 | 0.155 |
+| quiet_1n_margin (stretch) | quiet_margin.margin_share | ≤ 0.5 | 0.375 | 0.372 | 0.381 |
+| common_2x_margin (stretch) | common_margin.margin_share | ≤ 0.5 | 0.181 | 0.182 | 0.147 |
+| threshold_sigma_off_rg | threshold.off_rg_ln, sigma/mean | ≤ 0.25 | 0.116 to 0.122 over 0, 27, 70 C, 24 samples each | | |
+| threshold_sigma_off_bg | threshold.off_bg_ln, sigma/mean | ≤ 0.25 | 0.117 to 0.125 over 0, 27, 70 C, 24 samples each | | |
+| quiet_1n_mismatch | quiet_margin.events, 8 samples | 0 | 0 in every sample; margin_share 0.34 to 0.42 | | |
+| steady_20p_mismatch | steady_margin.events, 8 samples | 0 | 0 in every sample; margin_share 0.11 to 0.16 | | |
+| common_2x_mismatch | common_margin.events, 8 samples | 0 | 0 in every sample; margin_share 0.18 to 0.29 | | |
+
+margin_share is the amplifier output's largest move from its reset level over the stimulus
+window, over the trip level on the side it moves toward, for the worse channel; the trip levels
+are measured at the amplifier output in the same run. Put over the nearer of the two trip
+levels instead, the steady 20 pA figure is 0.17, 0.17 and 0.24, and the quiet 1.05x figure
+0.61, 0.61 and 0.60.
+
+Thresholds against light, in log ratio, from threshold_light (ON and OFF are alike in both
+channels at these nominal runs):
+
+| Light | ON tt | OFF tt | ON ss_cold | OFF ss_cold | ON ff_hot | OFF ff_hot |
+|---|---|---|---|---|---|---|
+| 20 pA | 0.171 | 0.139 | 0.177 | 0.143 | 0.211 | 0.164 |
+| 1 nA | 0.160 | 0.128 | 0.162 | 0.128 | 0.160 | 0.116 |
+| 200 nA | 0.102 | 0.080 | 0.099 | 0.078 | 0.113 | 0.078 |
+
 ## Open items
 
 Not built yet: the Verilog-A model and its agreement row, the wafer-sort sequencer with its bench,
@@ -91,7 +137,7 @@ the four planted faults. Each is a row of `signoff/pending`, which `make test` p
 | VB_SFP, VB_SFN | bias | follower current-source gate lines |
 | VB_DIFF, VB_CASD | bias | amplifier load and cascode gate lines |
 | VB_ON, VB_OFF | bias | comparator load gate lines, which set the thresholds |
-| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier |
+| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier, and must last at least 10 us |
 | REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG | output | requests, active high until acknowledged |
 | TEST, SEL_R, SEL_B | input | test mode and step select |
 | IBASE, ISTEP | current input | wafer-sort base and step currents |
