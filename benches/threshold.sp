@@ -4,9 +4,8 @@
 .param t_up={1m} t_top={t_up+travel/rate} t_down={t_top+0.15m}
 
 * Both ratios rise by travel from t_up, hold while a forced reset at t_top + 50 us clears the
-* channels, and fall by travel from t_down, at rate in log ratio per second. The ramp moves the
-* amplifier output by about 2 mV a microsecond, which the 1 nA pixel follows within a few
-* microseconds, so the threshold reads about 0.001 high.
+* channels, and fall by travel from t_down, at rate in log ratio per second. The 1 nA pixel
+* answers within about 10 us, so a threshold reads about 0.0004 high.
 .param reset_1={t_top+50u}
 .func ramp_ln(t) {rate*min(max(t-t_up, 0), travel/rate) - rate*min(max(t-t_down, 0), travel/rate)}
 bctrl_r CTRL_R 0 v={base*exp(ramp_ln(time))}

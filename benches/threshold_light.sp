@@ -5,7 +5,8 @@
 * Three phases, each at one light level on all three junctions. In each, both ratios rise by
 * travel, hold while a forced reset clears the channels, and fall by travel, at the phase's
 * rate in log ratio per second; a threshold is the travel at the first request of its kind.
-* 20 pA ramps at 20 per second, since its front end lags about 0.15 ms; the others at 40.
+* 20 pA ramps at 20 per second, since its front end lags about 0.15 ms, which reads 0.003
+* high; the others ramp at 40.
 * Times in seconds; scripts/events.py is given the same ones.
 .param a_up=1.1m a_down=18.75m a_rate=20
 .param b_start=36.35m b_up=37.45m b_down=46.35m b_rate=40
