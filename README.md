@@ -78,10 +78,11 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 The rows above were run with a 2 us acknowledge. The bench readout's acknowledge is now 10 us:
 after 2 us the follower outputs were still recovering from the reset's closing, and the channel
-kept up to 0.43 of the nearer threshold (Design failures, Channel). Of the rows above, only swing,
-step_1n and test_mode have been run again with it, at tt (swing: 0 missed cycles, R/G less B/G
-58; step_1n: worst latency 0.0071 ms, wrong_first 0; step_20p: worst latency 0.17 ms, no steady
-event, wrong_first 0), and test_mode at every corner. The figures
+kept up to 0.43 of the nearer threshold (Design failures, Channel). Every pixel bench above was
+run again with it at tt, ss_cold and ff_hot, and each of those rows still holds, with figures
+close to the table's (swing R/G less B/G 58, 57 and 63; supply 0.51, 0.50 and 0.54 uA; worst
+latency 0.0078 ms at 1 nA, 0.19 ms at 20 pA and 0.0038 ms at 200 nA; no steady, quiet or
+common event). The loop, leak and noise benches hold no readout and were not run again. The figures
 below come from `signoff sim signoff/caber.toml BENCH --corner tt,ss_cold,ff_hot` on the
 schematic, with samples where the row has them.
 
