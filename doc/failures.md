@@ -62,6 +62,17 @@ the up step's one ON the output rested just below ON, and with equal load ratios
 step had put OFF out of reach. The OFF load ratio is now 1.9 against 2.8 for ON, which leaves
 both thresholds nearly equal from the release.
 
+**Residual after a 2 us acknowledge.** After a 1.5x step and the readout's 2 us reset, the
+amplifier output rested 11 to 15 mV from where a long reset leaves it, toward the opposite
+threshold: 0.41 of the nearer threshold at tt and 0.43 at ss_cold. Closing the reset shares the
+output node's charge with the summing node, and the summing node kicks the follower outputs
+through C_P and C_N. The followers, at 5 and 10 nA, recover with time constants near 1.7 us, and
+the channel amplifies what is left at release twelve times. The bench's stand-in followers, at
+30 and 60 nA, had hidden part of it; the channel bench now drives the pixel's own followers.
+Four times the amplifier current left 0.09 at ss_cold, and faster followers would widen the noise
+bandwidth that the front-end noise row holds. The readout's ACK is now 10 us, which leaves 0.017
+to 0.021.
+
 ## Injector
 
 **Green leakage 0.74 pA at ff_hot.** The middle node of a gated mirror and series switch floated
@@ -83,6 +94,13 @@ sits in the current path.
 
 **Readout timing.** `d_srlatch` adds its rise delay on top of its set delay, which made ACK late
 by 1.2 ns. The wait buffer is 988 ns, so ACK crosses vdd/2 1 us after the request.
+
+**Transient operating point on mismatch samples.** At 0 C about one threshold sample in ten
+reached its operating point only through ngspice's transient fallback. The readout's hold came
+through a bridge, which reads the analog side only after the logic's first pass, so the first
+analog solution had ACK low, both resets open and the summing nodes without a DC path. The hold
+is now a latch that starts set and is cleared when the hold ends, and the failing samples
+converge by gmin stepping.
 
 **Repeated time stamps.** wrdata prints ten significant digits, so close time points print equal
 in long runs. The event script rejects only a decreasing time.
