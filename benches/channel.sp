@@ -34,9 +34,10 @@ vgate_n GATE_N 0 pwl(0 {gate_n} {step_off} {gate_n} {step_off+1u} {gate_n+step_d
 xfollower_p VDD 0 GATE_P IN_P VB_SFP caber_follower_p
 xfollower_n VDD 0 GATE_N IN_N VB_SFN caber_follower_n
 
-* follower outputs: wire, and the other channel's 24 units on green
-cwire_p IN_P 0 4f
-cwire_n IN_N 0 8f
+* follower outputs: the drawn pixel's wiring, and the other channel's 24 units on green
+.include wire_loads.inc
+cwire_p IN_P 0 {wire_follower_r}
+cwire_n IN_N 0 {wire_follower_g}
 xother_channel IN_N 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * acknowledge through 1 kohm, 10 ns edges, asserted from t = 0

@@ -32,15 +32,8 @@ xreceptor_b vdd 0 pd_b receptor_b vb_prp vb_casp caber_receptor_p
 xfollower_r vdd 0 receptor_r follower_r vb_sfp caber_follower_p
 xfollower_g vdd 0 receptor_g follower_g vb_sfn caber_follower_n
 xfollower_b vdd 0 receptor_b follower_b vb_sfp caber_follower_p
-cwire_pd_r pd_r 0 2f
-cwire_pd_g pd_g 0 2f
-cwire_pd_b pd_b 0 2f
-cwire_receptor_r receptor_r 0 3f
-cwire_receptor_g receptor_g 0 3f
-cwire_receptor_b receptor_b 0 3f
-cwire_follower_r follower_r 0 4f
-cwire_follower_g follower_g 0 8f
-cwire_follower_b follower_b 0 4f
+.include wire_loads.inc
+xwires pd_r receptor_r follower_r pd_g receptor_g follower_g pd_b receptor_b follower_b caber_front_wires
 xload_r follower_r 0 caber_load_24
 xload_g follower_g 0 caber_load_48
 xload_b follower_b 0 caber_load_24

@@ -40,6 +40,7 @@ xfollower_r vdd 0 receptor_r follower_r vb_sfp caber_follower_p
 xfollower_g vdd 0 receptor_g follower_g vb_sfn caber_follower_n
 xfollower_b vdd 0 receptor_b follower_b vb_sfp caber_follower_p
 .include wire_loads.inc
+xwires pd_r receptor_r follower_r pd_g receptor_g follower_g pd_b receptor_b follower_b caber_front_wires
 xload_r follower_r 0 caber_load_24
 xload_g follower_g 0 caber_load_48
 xload_b follower_b 0 caber_load_24

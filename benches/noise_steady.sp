@@ -60,15 +60,8 @@ xcopy_receptor_b VDD_COPY 0 COPY_PD_B COPY_RECEPTOR_B VB_PRP VB_CASP caber_recep
 xcopy_follower_r VDD_COPY 0 COPY_RECEPTOR_R COPY_FOLLOWER_R VB_SFP caber_follower_p
 xcopy_follower_g VDD_COPY 0 COPY_RECEPTOR_G COPY_FOLLOWER_G VB_SFN caber_follower_n
 xcopy_follower_b VDD_COPY 0 COPY_RECEPTOR_B COPY_FOLLOWER_B VB_SFP caber_follower_p
-cwire_pd_r COPY_PD_R 0 2f
-cwire_pd_g COPY_PD_G 0 2f
-cwire_pd_b COPY_PD_B 0 2f
-cwire_receptor_r COPY_RECEPTOR_R 0 3f
-cwire_receptor_g COPY_RECEPTOR_G 0 3f
-cwire_receptor_b COPY_RECEPTOR_B 0 3f
-cwire_follower_r COPY_FOLLOWER_R 0 4f
-cwire_follower_g COPY_FOLLOWER_G 0 8f
-cwire_follower_b COPY_FOLLOWER_B 0 4f
+.include wire_loads.inc
+xwires_copy COPY_PD_R COPY_RECEPTOR_R COPY_FOLLOWER_R COPY_PD_G COPY_RECEPTOR_G COPY_FOLLOWER_G COPY_PD_B COPY_RECEPTOR_B COPY_FOLLOWER_B caber_front_wires
 xload_r COPY_FOLLOWER_R 0 caber_load_24
 xload_g COPY_FOLLOWER_G 0 caber_load_48
 xload_b COPY_FOLLOWER_B 0 caber_load_24

@@ -9,8 +9,9 @@ from the kit's model files, made when the plan was read; the figures that cover 
 the benches named.
 
 Entries 1 to 13 come from the first review of the plan. Entry 14 comes from a second reading of
-the plan and the specification, which found one more case. Entries 15 and 17 come from the
-review of the first cut; its entries 16 and 18 concern the layout and are not listed here.
+the plan and the specification, which found one more case. Entries 15 to 18 come from the
+review of the first cut and of the plan for layout, logic and model; that reviewer worked its
+cases with short ngspice decks outside the project and by hand from the kit's tech file.
 
 .. list-table::
    :header-rows: 1
@@ -138,22 +139,60 @@ review of the first cut; its entries 16 and 18 concern the layout and are not li
        inside the 0.13 margin.
    * - 15
      - Wafer sort's settle time was five small-signal time constants, but TEST's rise is a
-       large-signal start-up from the dark, and ``test_mode`` raised TEST before the operating
-       point and held ACK for 1 ms, so it could not show the start-up.
+       large-signal start-up from the dark. At ss, 1.62 V and 0 C with a 20 us ACK hold the
+       injector lines settle in 20 to 50 us, the red receptor slews for about 80 us, and a
+       dozen requests of every kind follow inside the quiet window, so a good pixel fails.
+       ``test_mode`` raised TEST before the operating point and held ACK for 1 ms, so it
+       could not show the start-up.
      - high
      - ``test_start`` raises TEST after the operating point through the tester's 1 kohm with
        ACK answering requests, and prints the time to the last request or follower move:
-       84 us at tt, 94 us at ss_cold, 62 us at ff_hot. ``test_mode`` raises TEST in the run
-       and holds ACK for 250 us after it, 2.7 times the ss_cold figure, then a 1 ms quiet
-       window.
+       84 us at tt, 94 us at ss_cold, 62 us at ff_hot (schematic). ``test_mode`` raises TEST
+       in the run and holds ACK for 250 us after it, 2.7 times the ss_cold figure, then a
+       1 ms quiet window. The sequencer takes the same hold.
      - ``test_settle`` (``test_start.settle_us`` at most 125 us, half the hold) and
-       ``test_mode_order`` at every corner; wafer sort is pending under ``wafer-sort``.
+       ``test_mode_order`` at every corner; wafer sort is pending under ``wafer-sort`` and
+       ``sequencer``.
+   * - 16
+     - No limit held the coupling into the photodiode nets. At tt, 20 pA and steady light,
+       0.2 fF from ACK_RG to PD_R moved the released R/G output by -40 mV and 0.3 fF fired
+       R/G OFF 3.9 us after release. One minimum crossing of metal1 and metal2 is about
+       0.035 fF, and the plan had every signal line cross the pixel.
+     - high
+     - The layout keeps ACK, REQ, TEST, SEL and the comparator stages clear of the PD nets,
+       receptor outputs, C_M plates and summing nodes; the largest coupling left is less than
+       one minimum crossing. The injector's output switches sit at their PD nodes with TEST and
+       test_bar brought in from the far side. ``scripts/coupling.py`` prints the largest
+       coupling from the extracted netlist.
+     - ``digital_coupling`` (``coupling.digital_sensitive_ff`` at most 0.03 fF; 0.0245 fF,
+       test_bar to PD_R and PD_B, most of it inside the switch device); ``steady_20p``,
+       ``steady_200n`` and ``noise_quiet_20p`` on the extracted pixel; the planted layout
+       fault ``ack_across_pd``, which runs ACK_RG across PD_R and must fail the coupling row.
    * - 17
-     - The model left out the amplifier's step at reset release, and no row held the release
-       step plus 20 ms of drift against the thresholds.
+     - The model left out the amplifier's step at reset release. At tt the trips sit at +61.8
+       and -37.7 mV from the reset level and the release step is +6.1 mV, so a model without
+       it puts OFF 14 % low and ON 11 % high, and no row held the release step plus 20 ms of
+       drift against the thresholds.
      - medium
      - ``steady_margin`` releases the pixel at 20 pA, holds the light for 20 ms, then finds
        each channel's trip levels at the amplifier output from ramps that start at forced
-       resets, and prints the largest move from the reset level over the trip level on its
-       side. The model is pending under ``model``.
-     - ``release_drift_20p`` at 0.3, every corner.
+       resets, and prints the largest move from the reset level over the nearer trip level.
+       The model, which must apply the measured release step, is pending under ``model``, and
+       the fault that moves a figure of the model under ``circuit-fault-model``.
+     - ``release_drift_20p`` at 0.3 of the nearer threshold, every corner, on the extracted
+       pixel; ``channel_release_drift`` on the channel alone, which the planted fault
+       ``single_pfet_reset`` (a reset switch of one pfet) must fail at ff_hot; model
+       agreement pending under ``model``.
+   * - 18
+     - A checkerboard capacitor map cannot share bottom plates, since like units touch only at
+       corners. Separate plates need 1.2 um between bottom plates (capm.2b) and 1.34 um from a
+       MIM to unrelated metal3 (capm.11), so each array grows by about half, every plate needs
+       a via2 tab outside the MIM, and the 48 input units must be joined in metal2.
+     - medium
+     - Like units touch along an edge. Rows 1 and 5 of each array are C_P, rows 2 and 4 are
+       C_N, and row 3 is P P N N F F N N P P, so the map is mirrored about its centre row and
+       column with C_F at the centre, and each row shares one metal3 plate. Rows suit the
+       kit's unit, whose bottom-plate contact is on its side. The map is written out in the
+       channel's netlist.
+     - DRC and LVS of ``signoff/caber_drawn.toml`` (no violation, match); ``fire_1n`` on the
+       extracted pixel at every corner; ``threshold_sigma_*`` on the schematic.
