@@ -162,3 +162,12 @@ column before it or 0.7 um from the device before it.
 pitch there), the test_bar and TEST lanes, which run over all three front ends to their
 switches, came 1.8 um nearer, and the photodiode nets saw 0.0265 fF from them instead of
 0.0245 fF. Row F's upper lanes keep 0.6 um pitch, and three empty lanes lift the gate lines.
+
+**Estimated wire loads ten times low.** The block benches (loop, noise, frontend, channel) loaded
+each photodiode node with 2 fF of wiring and each follower output with 4 or 8 fF. The extraction
+gives 10 to 18 fF from each photodiode node to ground and 9.6 fF more to its receptor output, and
+65 to 135 fF on the follower outputs, most of it the MIM bottom plates' own capacitance to the
+substrate. The block benches now take these loads from `benches/wire_loads.inc`, which
+`scripts/wire_loads.py` writes from the extraction and the sign-off compares with a fresh one.
+The receptor margin moved from 63.7 to 64.7 degrees at tt, because the photodiode-to-output
+wiring adds to C_M, and the noise estimate fell from 0.0213 to 0.0196 at ff_hot.
