@@ -1,6 +1,7 @@
 # Caber pixel: build, demo and test
 
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
@@ -54,7 +55,7 @@ signoff: layout wire-loads
 
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
 crossings: wire-loads
-	$(PYTHON) scripts/crossings.py --jobs 2 --extracted build/extracted/caber_pixel.spice
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
 
 clean:
 	rm -rf build

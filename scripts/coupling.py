@@ -64,18 +64,14 @@ def read_lines(path):
     return lines
 
 
-def coupling(path, digital=DIGITAL, sensitive=SENSITIVE):
-    """Return (capacitance in fF, digital net, sensitive net) of the largest coupling."""
+def read_capacitors(path):
+    """Every capacitor as (first net, second net, farads), and every net named; names lower-case."""
     lines = read_lines(path)
     if not lines:
         raise CouplingError(f"{path} is empty")
 
-    digital_keys = {name.lower(): name for name in digital}
-    sensitive_keys = {name.lower(): name for name in sensitive}
-    grounds = {name.lower() for name in GROUNDS}
     seen = set()
-    total = {}
-    couplings = 0
+    capacitors = []
     for number, line in lines:
         fields = line.split()
         if fields[0].startswith("."):
@@ -94,7 +90,19 @@ def coupling(path, digital=DIGITAL, sensitive=SENSITIVE):
             value = parse_value(fields[3])
         except ValueError:
             raise CouplingError(f"{path}:{number}: not a capacitance: '{fields[3]}'")
-        first, second = fields[1].lower(), fields[2].lower()
+        capacitors.append((fields[1].lower(), fields[2].lower(), value))
+    return capacitors, seen
+
+
+def coupling(path, digital=DIGITAL, sensitive=SENSITIVE):
+    """Return (capacitance in fF, digital net, sensitive net) of the largest coupling."""
+    capacitors, seen = read_capacitors(path)
+    digital_keys = {name.lower(): name for name in digital}
+    sensitive_keys = {name.lower(): name for name in sensitive}
+    grounds = {name.lower() for name in GROUNDS}
+    total = {}
+    couplings = 0
+    for first, second, value in capacitors:
         if first in grounds or second in grounds or first == second:
             continue
         couplings += 1

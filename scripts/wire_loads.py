@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from coupling import CouplingError, parse_value, read_lines
+from coupling import CouplingError, read_capacitors
 
 COLOURS = ("r", "g", "b")
 STAGES = ("PD", "receptor", "follower")
@@ -20,25 +20,13 @@ def wire_loads(path):
 
     Returns ({net: farads to ground}, {(net, net): farads}) with the nets as named above.
     """
-    lines = read_lines(path)
-    if not lines:
-        raise CouplingError(f"{path} is empty")
+    capacitors, _ = read_capacitors(path)
     names = {name.lower(): name for name in front_end_nets()}
     colour = {name.lower(): name[-1].lower() for name in front_end_nets()}
     ground = {name: 0.0 for name in names.values()}
     pairs = {}
     seen = set()
-    for number, line in lines:
-        fields = line.split()
-        if fields[0][0] not in "cC":
-            continue
-        if len(fields) < 4:
-            raise CouplingError(f"{path}:{number}: capacitor line too short: '{line}'")
-        try:
-            value = parse_value(fields[3])
-        except ValueError:
-            raise CouplingError(f"{path}:{number}: not a capacitance: '{fields[3]}'")
-        first, second = fields[1].lower(), fields[2].lower()
+    for first, second, value in capacitors:
         seen.update((first, second))
         if first == second:
             continue
