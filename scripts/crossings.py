@@ -59,6 +59,7 @@ set ngbehavior=hsa
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+PROBE = re.compile(r"\b(xdut\.)(\w+(?:\.\w+)+)", re.IGNORECASE)
 FAILURE = re.compile(r"(^|\s)Error\b|failed!|aborted", re.IGNORECASE)
 
 
@@ -140,6 +141,10 @@ def write_deck(deck, crossing, folder, pdk_root, seed, options, pixel=None):
         if not Path(pixel).is_file():
             raise CrossingError(f"cannot read {pixel}")
         files = [path for path in files if path.name != "caber_pixel.sp"] + [Path(pixel).resolve()]
+        # The extraction is flat: x1/n becomes x1_n, so a probe v(xdut.x1.n) reads v(xdut.x1_n).
+        body = [line if line.lstrip().startswith("*") else
+                PROBE.sub(lambda match: match.group(1) + match.group(2).replace(".", "_"), line)
+                for line in body]
     lines = [f"* crossing {crossing.name}: {crossing.describe()}"]
     lines += model_header(crossing, pdk_root, seed, options)
     lines += [f".include {path}" for path in files]

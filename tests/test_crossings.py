@@ -234,3 +234,16 @@ def test_missing_extracted_pixel_fails(tmp_path):
     with pytest.raises(CrossingError):
         crossings.write_deck(ROOT / "benches" / "step_1n.sp", SKEWED, tmp_path / "run", kit, 1, "",
                              tmp_path / "absent.spice")
+
+
+def test_probes_into_the_extracted_pixel_are_flattened(tmp_path):
+    kit = fake_kit(tmp_path / "kit")
+    extracted = tmp_path / "caber_pixel.spice"
+    extracted.write_text(".subckt caber_pixel VDD VSS\n.ends\n")
+    folder = tmp_path / "run"
+    crossings.write_deck(ROOT / "benches" / "noise_steady.sp", SKEWED, folder, kit, 1, "", extracted)
+    text = (folder / "run.sp").read_text()
+    assert "v(xdut.xchannel_rg_amplifier)" in text
+    assert "xdut.xchannel_rg.amplifier" not in text
+    crossings.write_deck(ROOT / "benches" / "noise_steady.sp", SKEWED, folder, kit, 1, "")
+    assert "v(xdut.xchannel_rg.amplifier)" in (folder / "run.sp").read_text()
