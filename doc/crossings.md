@@ -2,9 +2,11 @@
 
 The three sign-off corners put slow transistors with a cold die and the low supply, and fast
 transistors with a hot die and the high supply. The specification's ranges allow other
-combinations, so we ran each block's shortest bench once at six crossings, outside CI, before
-counting the corners as closed. Every figure here comes from the transistor schematic with
-junction areas and estimated wire loads. Nothing here is extracted from a layout.
+combinations, so each block's shortest bench was run once at six crossings, outside CI, before
+the corners were counted as closed. The block benches (loop, frontend, noise, channel, leak)
+simulate the transistor schematic of their block, loaded with the drawn pixel's front-end wiring
+from its extraction (`benches/wire_loads.inc`). The whole-pixel benches (step_1n and
+noise_steady) simulate the extracted pixel, capacitance only.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -16,202 +18,157 @@ junction areas and estimated wire loads. Nothing here is extracted from a layout
 | fs | fs | 1.8 V | 27 C | typical |
 
 The benches are the front end's three (loop for the receptor and amplifier phase margins,
-frontend for levels, gains and headroom, noise for the `.noise` estimate in log ratio), channel,
-leak for the injector, and step_1n for the whole pixel. We added noise_steady, the 20 pA
-steady-light bench with seeded noise currents. Each bench ran once, with seed 1 and one
-thread, in its own folder under build/crossings. The figures are the benches' own, and the
-request counts come from the event script with the post lines of the sign-off configuration.
-
-The command was
-
-```
-make crossings
-```
-
-which runs `python3 scripts/crossings.py --jobs 2`. The script writes the kit's combined-model
-header for each crossing, in the form the sign-off command writes for its own corners, inlines
-the bench's include files, and adds every cell of the pixel. The sign-off command reaches two of
-the crossings as a corner with another supply. There we also ran
+frontend for levels, gains, headroom and the common-step residual, noise for the `.noise`
+estimate in log ratio), channel, leak for the injector, step_1n for the whole pixel, and
+noise_steady, the 20 pA steady-light bench with seeded noise currents. Each bench ran once,
+with seed 1 and one thread, in its own folder under build/crossings. The figures are the
+benches' own, and the request counts come from the event script with the post lines of the
+sign-off configuration. The command was
 
 ```
-signoff sim -j 2 signoff/caber.toml step_1n loop noise noise_steady --corner ss_cold --at vdd=1.98
-signoff sim -j 2 signoff/caber.toml step_1n loop noise noise_steady --corner ff_hot --at vdd=1.62
+make crossings JOBS=7
 ```
 
-and every figure of those benches agreed with the script's to the last printed digit. The four
-other crossings need a process or a passive corner that no configured corner has, so only the
-script reaches them.
+which extracts the pixel, writes the wire loads, and runs `python3 scripts/crossings.py --jobs 7
+--extracted build/extracted/caber_pixel.spice`. The script writes the kit's combined-model header
+for each crossing in the form the sign-off command writes for its own corners, inlines the
+bench's include files, adds every block's netlist with the extraction in place of the pixel's
+schematic, and reads the extraction's nets by their flat names. The sign-off command reaches two
+of the crossings as a corner with another supply, and CI holds rows there (below). The other
+four need a process or a passive corner that no configured corner has, so only this record
+covers them.
 
 ## Results
 
-Every row held at every crossing, and no block stopped working. The tables below give each
-row's figure and a few figures that the plan budgets or that show where a margin narrows. The
-value is the worst of the bench's values for the row (the least phase margin over 20 pA to
-200 nA, the largest latency over all steps). A figure with no row is printed for comparison.
-The release step plus 20 ms of drift is held to 30 % of the nearer threshold by the plan's
-budget, not yet by a row. The full list of figures follows at the end.
+Every row held at every crossing, and no block stopped working. The tables give each row's
+figure at each crossing, as the worst of the bench's values for the row (the least phase margin
+over 20 pA to 200 nA, the largest latency over all steps). The full list of figures follows at
+the end.
 
-### Slow and cold at the high supply: ss, 1.98 V, 0 C, passives high
+### ss_cold_1v98: ss, 1.98 V, 0 C, res high, cap high
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 63.55 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 114.2 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.0156 |  |  |
-| noise | ln_rms | 0.01455 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 6.773 |  |  |
-| channel | drift_mv | 0.054 |  |  |
-| channel | offset_share_pct | 11.56 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.2421 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.01165 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.351 |  |  |
-| noise_steady | sigma_g_pa | 1.667 |  |  |
-| noise_steady | swing_rg_mv | 18.28 |  |  |
-| noise_steady | swing_bg_mv | 20 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
+| loop | receptor_pm_deg | 65.45 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 114.2 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.01565 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01381 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.02481 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 11.88 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 4258 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.2421 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.01363 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
-### Fast and hot at the low supply: ff, 1.62 V, 70 C, passives low
+### ff_hot_1v62: ff, 1.62 V, 70 C, res low, cap low
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 63.46 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 114.4 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.02363 |  |  |
-| noise | ln_rms | 0.02137 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 9.155 |  |  |
-| channel | drift_mv | 7.41 |  |  |
-| channel | offset_share_pct | 25.7 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.07247 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.007234 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.674 |  |  |
-| noise_steady | sigma_g_pa | 1.896 |  |  |
-| noise_steady | swing_rg_mv | 23.65 |  |  |
-| noise_steady | swing_bg_mv | 25.06 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
+| loop | receptor_pm_deg | 65.26 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 114.4 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.02241 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01968 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.003977 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 26.4 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 4495 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.07247 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.01094 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
-### Fast and hot with high passives: ff, 1.98 V, 70 C, res and cap high
+### ff_hot_passives_high: ff, 1.98 V, 70 C, res high, cap high
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 69.12 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 110.9 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.01693 |  |  |
-| noise | ln_rms | 0.01746 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 4.592 |  |  |
-| channel | drift_mv | 5.277 |  |  |
-| channel | offset_share_pct | 15.21 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.2178 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.0106 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.627 |  |  |
-| noise_steady | sigma_g_pa | 1.915 |  |  |
-| noise_steady | swing_rg_mv | 17.87 |  |  |
-| noise_steady | swing_bg_mv | 18.6 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
+| loop | receptor_pm_deg | 69.34 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 110.9 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.01653 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01656 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.01617 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 15.72 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 5154 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.2178 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.01402 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
-### Slow and cold with low passives: ss, 1.62 V, 0 C, res and cap low
+### ss_cold_passives_low: ss, 1.62 V, 0 C, res low, cap low
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 59.9 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 116.6 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.01833 |  |  |
-| noise | ln_rms | 0.01782 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 9.007 |  |  |
-| channel | drift_mv | -0.3912 |  |  |
-| channel | offset_share_pct | 14.72 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.009855 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.0065 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.389 |  |  |
-| noise_steady | sigma_g_pa | 1.655 |  |  |
-| noise_steady | swing_rg_mv | 24.22 |  |  |
-| noise_steady | swing_bg_mv | 26.56 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
+| loop | receptor_pm_deg | 61.59 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 116.6 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.01728 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01643 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.01238 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 14.68 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 3549 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.009855 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.01101 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
-### Slow N, fast P: sf, 1.8 V, 27 C, res and cap typical
+### sf: sf, 1.8 V, 27 C, res typical, cap typical
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 62.08 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 114.3 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.01231 |  |  |
-| noise | ln_rms | 0.01508 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 10.08 |  |  |
-| channel | drift_mv | 0.0623 |  |  |
-| channel | offset_share_pct | 16.39 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.04434 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.008595 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.386 |  |  |
-| noise_steady | sigma_g_pa | 1.608 |  |  |
-| noise_steady | swing_rg_mv | 20.93 |  |  |
-| noise_steady | swing_bg_mv | 22.9 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
+| loop | receptor_pm_deg | 63.38 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 114.3 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.01142 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01414 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.03582 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 16.47 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 4005 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.04434 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.0122 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
-### Fast N, slow P: fs, 1.8 V, 27 C, res and cap typical
+### fs: fs, 1.8 V, 27 C, res typical, cap typical
 
-| Bench | Figure | Value | Row or limit | Met |
+| Bench | Figure | Value | Row and limit | Met |
 |---|---|---|---|---|
-| loop | receptor_pm_deg | 65.57 | receptor_stability: at least 45° | yes |
-| loop | amplifier_pm_deg | 115.1 | amplifier_stability: at least 45° | yes |
-| frontend | common_residual_ln | 0.01936 |  |  |
-| noise | ln_rms | 0.01516 | receptor_noise: at most 0.0217 | yes |
-| channel | release_step_mv | 5.183 |  |  |
-| channel | drift_mv | 0.2804 |  |  |
-| channel | offset_share_pct | 8.8 | plan budget: at most 30 % | yes |
-| leak | leak_pa | 0.04434 | injector_leak: at most 2 pA (row at ff_hot) | yes |
-| step_1n | latency_ms | 0.009146 | fire_1n: at most 1 ms | yes |
-| step_1n | wrong_first | 0 | first_kind_1n: 0 | yes |
-| noise_steady | sigma_r_pa | 1.358 |  |  |
-| noise_steady | sigma_g_pa | 1.647 |  |  |
-| noise_steady | swing_rg_mv | 21.14 |  |  |
-| noise_steady | swing_bg_mv | 23.13 |  |  |
-| noise_steady | events | 0 | noise_quiet_20p: 0 | yes |
-
+| loop | receptor_pm_deg | 66.19 | receptor_stability: min 45 | yes |
+| loop | amplifier_pm_deg | 115.1 | amplifier_stability: min 45 | yes |
+| frontend | common_residual_ln | 0.01855 | frontend_common: max 0.065 | yes |
+| noise | ln_rms | 0.01421 | receptor_noise: max 0.0217 | yes |
+| channel | residual_share | 0.001851 | channel_residual: max 0.1 | yes |
+| channel | offset_share_pct | 9.399 | channel_release_drift: max 30 | yes |
+| channel | gain_open | 4309 | channel_gain: min 250 | yes |
+| leak | leak_pa | 0.04434 | injector_leak: max 2 (row set at ff_hot) | yes |
+| step_1n | wrong_first | 0 | first_kind_1n: max 0 | yes |
+| step_1n | latency_ms | 0.01268 | fire_1n: max 1 | yes |
+| noise_steady | events | 0 | noise_quiet_20p: max 0 | yes |
 
 ## Where the margins narrow
 
-The sign-off corners give these reference figures (same benches, `signoff sim` at tt, ss_cold
-and ff_hot): least receptor margin 63.2° (ff_hot), noise 0.0213 in log ratio (ff_hot), release
-step plus drift 22.1 % of the threshold (ff_hot), worst latency at 1 nA 0.0091 ms (ss_cold).
-
-**Noise at ff, 70 C, 1.62 V.** The front-end noise is 0.0214 in log ratio against 0.0217, as at
-ff_hot (0.0213). It follows the temperature and the dark current, which lowers the slope per
-e-fold of photocurrent at 20 pA, and hardly the supply. The same ff and 70 C with high
-capacitors gives 0.0175, because larger MIM units in C_M narrow the receptor's band (1.2 kHz
-at 20 pA against 1.8 kHz with low capacitors).
-So ff_hot, with low capacitors, stays the worst case for this row.
-
-**Release step and drift at ff, 70 C, 1.62 V.** The amplifier's step at reset release grows
-from 6.5 mV at ff_hot to 9.2 mV, and with 7.4 mV of drift the offset reaches 25.7 % of the ON
-threshold against the plan's 30 %. We did not isolate why the release step grows at the low
-supply. The largest release step at any crossing is 10.1 mV (sf), with almost no drift there.
+**Release step and drift at ff, 70 C, 1.62 V.** The amplifier's step at reset release grows to
+9.7 mV, and with 7.4 mV of drift the offset reaches 26.4 % of the ON threshold, against the
+30 % of the channel's row. The cause of the larger step at the low supply was not isolated. The
+largest release step at any crossing is 10.2 mV (sf), with almost no drift there.
 
 **Receptor margin with low capacitors.** At ss, 0 C, 1.62 V with low passives the least receptor
-phase margin is 59.9°, below the least of the sign-off corners (63.2°). The low capacitors make
-C_M smaller, which lightens the receptor's compensation. It keeps 15° over the row.
+phase margin is 61.6 degrees, the least of all corners and crossings. The low capacitors make C_M
+smaller, which lightens the receptor's compensation. It keeps 16 degrees over the row.
 
-**Steady light with noise.** The noise currents at 20 pA range over 1.35 to 1.67 pA rms on red
-and blue and 1.61 to 1.92 pA on green across the crossings (5 us draws). The largest move of
-an amplifier output from its released level within 20 ms is 26.6 mV (B/G, ss, 0 C, low
-passives), including the drift, against thresholds about 35 mV (OFF) and 58 mV (ON) from the
-reset level at the crossings. No crossing gave a request. This is one seeded sample at each crossing.
+**Noise at ff, 70 C, 1.62 V.** The front-end noise is 0.0197 in log ratio against 0.0217, as at
+ff_hot. It follows the temperature and the dark current, which lowers the slope per e-fold of
+photocurrent at 20 pA, and hardly the supply.
+
+**Steady light with noise.** The largest move of an amplifier output from its released level
+within 20 ms of noisy steady light at 20 pA is 29.7 mV (B/G, ff, 70 C, 1.62 V), including the
+release step and the drift, against thresholds about 35 mV (OFF) and 58 mV (ON) from the reset
+level. No crossing gave a request. This is one seeded sample at each crossing.
 
 ## Rows kept in CI
 
 The two supply crossings of the extreme corners are kept as rows of the project's own through
 `at = {vdd = ...}`: ss_cold at 1.98 V and ff_hot at 1.62 V. Each holds the receptor and
 amplifier phase margins (loop), the front-end noise (noise), and the latency and first kind at
-1 nA (step_1n). On the schematic the three benches took 48 s at ss_cold and 1.98 V and 52 s at
-ff_hot and 1.62 V, measured with `time` around `signoff sim -j 1 signoff/caber.toml step_1n loop
-noise` at each. The steady-light noise bench at the same two crossings would add 72 to 95 s
-each, which would take the total past 3 CPU minutes, so it is not a row there. Both sign-off
-commands above show these rows met. The crossings of passives
-against transistors and the sf and fs corners are not reachable through a supply alone and stay
-outside CI, in this record.
+1 nA (step_1n). The steady-light noise bench is not a row there, because it would add about 100 s
+of CPU at each. The crossings of passives against transistors and the sf and fs corners are not
+reachable through a supply alone and stay outside CI, in this record.
 
 ## All figures
 
@@ -220,13 +177,13 @@ figure more than once, for example once for each light level).
 
 | Bench | Figure | ss_cold_1v98 | ff_hot_1v62 | ff_hot_passives_high | ss_cold_passives_low | sf | fs |
 |---|---|---|---|---|---|---|---|
-| loop | receptor_unity_hz | 2.039e+06 to 3.814e+06 | 1.688e+06 to 3.247e+06 | 1.892e+06 to 2.981e+06 | 2.052e+06 to 3.871e+06 | 2.039e+06 to 3.518e+06 | 1.829e+06 to 3.651e+06 |
-| loop | receptor_loop_deg | -116.5 to -92.59 | -116.5 to -90.76 | -110.9 to -91.36 | -120.1 to -92.63 | -117.9 to -92.23 | -114.4 to -92.37 |
-| loop | receptor_pm_deg | 63.55 to 87.41 | 63.46 to 89.24 | 69.12 to 88.64 | 59.9 to 87.37 | 62.08 to 87.77 | 65.57 to 87.63 |
-| loop | receptor_corner_hz | 5.428e+04 to 5.692e+04 | 6.485e+04 to 6.932e+04 | 4.399e+04 to 4.626e+04 | 7.985e+04 to 8.535e+04 | 6.064e+04 to 6.324e+04 | 5.994e+04 to 6.396e+04 |
-| loop | tau_p_us | 2.932 | 2.454 | 3.618 | 1.993 | 2.625 | 2.655 |
-| loop | tau_n_us | 2.796 | 2.296 | 3.441 | 1.865 | 2.517 | 2.488 |
-| loop | tau_ratio | 1.049 | 1.069 | 1.052 | 1.069 | 1.043 | 1.067 |
+| loop | receptor_unity_hz | 1.559e+06 to 2.864e+06 | 1.2e+06 to 2.381e+06 | 1.356e+06 to 2.246e+06 | 1.531e+06 to 2.88e+06 | 1.44e+06 to 2.633e+06 | 1.389e+06 to 2.704e+06 |
+| loop | receptor_loop_deg | -114.6 to -91.98 | -114.7 to -89.91 | -110.7 to -90.43 | -118.4 to -91.46 | -116.6 to -91.17 | -113.8 to -91.24 |
+| loop | receptor_pm_deg | 65.45 to 88.02 | 65.26 to 90.09 | 69.34 to 89.57 | 61.59 to 88.54 | 63.38 to 88.83 | 66.19 to 88.76 |
+| loop | receptor_corner_hz | 4.931e+04 to 5.186e+04 | 5.649e+04 to 6.051e+04 | 3.995e+04 to 4.214e+04 | 6.958e+04 to 7.45e+04 | 5.408e+04 to 5.654e+04 | 5.345e+04 to 5.717e+04 |
+| loop | tau_p_us | 3.227 | 2.817 | 3.984 | 2.287 | 2.943 | 2.978 |
+| loop | tau_n_us | 3.069 | 2.63 | 3.777 | 2.136 | 2.815 | 2.784 |
+| loop | tau_ratio | 1.052 | 1.071 | 1.055 | 1.071 | 1.045 | 1.07 |
 | loop | vcas_p | 1.382 | 1.347 | 1.709 | 1.021 | 1.266 | 1.404 |
 | loop | vcas_n | 0.5448 | 0.4333 | 0.433 | 0.545 | 0.4626 | 0.531 |
 | loop | amp_unity | 3.252e+05 | 3.283e+05 | 3.438e+05 | 2.931e+05 | 3.308e+05 | 3.142e+05 |
@@ -255,45 +212,48 @@ figure more than once, for example once for each light level).
 | frontend | dark_g_pa | 0.003456 | 6.49 | 6.49 | 0.003456 | 0.08132 | 0.0814 |
 | frontend | p_load_vds_mv | 539.3 | 824.6 | 1189 | 174.8 | 478.5 | 771.5 |
 | frontend | n_load_vsd_mv | 711.9 | 578 | 940.3 | 349.4 | 706.8 | 552.7 |
-| frontend | common_residual_ln | 0.01547 to 0.0156 | 0.02108 to 0.02363 | 0.01545 to 0.01693 | 0.01351 to 0.01833 | 0.008745 to 0.01231 | 0.01201 to 0.01936 |
-| frontend | trimmed_residual_ln | 0.005084 to 0.006197 | 0.02037 to 0.02448 | 0.01341 to 0.02058 | 0.01163 to 0.01269 | 0.01012 to 0.01041 | 0.01427 to 0.0147 |
-| noise | noise_r_uv | 135.6 to 220.4 | 186.6 to 306.3 | 157.4 to 246.7 | 159.2 to 273.4 | 156.9 to 256.4 | 156.5 to 253.5 |
-| noise | noise_g_uv | 196.4 to 274.2 | 238.1 to 363.3 | 210 to 302.6 | 220.7 to 332.4 | 212.9 to 308.4 | 213.5 to 312.8 |
-| noise | ln_rms | 0.005877 to 0.01455 | 0.006996 to 0.02137 | 0.006077 to 0.01746 | 0.006717 to 0.01782 | 0.006349 to 0.01508 | 0.006332 to 0.01516 |
+| frontend | common_residual_ln | 0.01547 to 0.01565 | 0.01978 to 0.02241 | 0.01519 to 0.01653 | 0.01351 to 0.01728 | 0.008125 to 0.01142 | 0.01201 to 0.01855 |
+| frontend | trimmed_residual_ln | 0.004475 to 0.005292 | 0.01908 to 0.02325 | 0.01306 to 0.02025 | 0.009893 to 0.01134 | 0.009103 to 0.009679 | 0.01362 to 0.01378 |
+| noise | noise_r_uv | 124.7 to 209 | 164.8 to 280.9 | 144.7 to 233.5 | 140.6 to 251.2 | 141.7 to 239.6 | 141.4 to 237.2 |
+| noise | noise_g_uv | 185.6 to 260.6 | 216.5 to 335.6 | 197.5 to 285.5 | 202 to 307 | 197.9 to 285.3 | 198.4 to 291.5 |
+| noise | ln_rms | 0.005511 to 0.01381 | 0.006298 to 0.01968 | 0.005672 to 0.01656 | 0.006085 to 0.01643 | 0.00585 to 0.01414 | 0.005835 to 0.01421 |
 | channel | reset_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8933 | 0.9865 |
-| channel | released | 1.057 | 0.8703 | 1.226 | 0.6992 | 0.9034 | 0.9917 |
-| channel | drifted | 1.057 | 0.8777 | 1.231 | 0.6988 | 0.9034 | 0.992 |
-| channel | release_step_mv | 6.773 | 9.155 | 4.592 | 9.007 | 10.08 | 5.183 |
-| channel | drift_mv | 0.054 | 7.41 | 5.277 | -0.3912 | 0.0623 | 0.2804 |
-| channel | leak_fa | -0.06069 | -5.57 | -5.931 | 0.2941 | -0.0576 | -0.2592 |
-| channel | on_start | 1.526 | 1.173 | 1.385 | 1.315 | 1.405 | 1.32 |
+| channel | released | 1.057 | 0.8708 | 1.226 | 0.6992 | 0.9035 | 0.9921 |
+| channel | drifted | 1.057 | 0.8782 | 1.231 | 0.6988 | 0.9035 | 0.9923 |
+| channel | release_step_mv | 6.931 | 9.679 | 4.943 | 9.011 | 10.18 | 5.537 |
+| channel | drift_mv | 0.054 | 7.41 | 5.278 | -0.3927 | 0.0624 | 0.2807 |
+| channel | leak_fa | -0.06069 | -5.57 | -5.932 | 0.2952 | -0.05769 | -0.2595 |
+| channel | on_start | 1.416 | 0.7631 | 1.114 | 1.063 | 1.233 | 0.9707 |
 | channel | on_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8932 | 0.9865 |
-| channel | on_time | 0.02093 | 0.02097 | 0.02101 | 0.02091 | 0.02093 | 0.02098 |
-| channel | on_trip | 1.522 | 1.169 | 1.38 | 1.311 | 1.401 | 1.315 |
-| channel | on_out | 1.109 | 0.9256 | 1.286 | 0.7487 | 0.9551 | 1.049 |
-| channel | off_start | 1.501 | 1.149 | 1.36 | 1.29 | 1.381 | 1.295 |
-| channel | off_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8933 | 0.9865 |
-| channel | off_time | 0.02413 | 0.02421 | 0.02416 | 0.02415 | 0.02419 | 0.02412 |
-| channel | off_trip | 1.505 | 1.153 | 1.364 | 1.294 | 1.385 | 1.298 |
-| channel | off_out | 1.015 | 0.8203 | 1.18 | 0.6551 | 0.8557 | 0.9487 |
-| channel | on_mv | 4.392 | 4.626 | 5.045 | 4.167 | 4.354 | 4.778 |
-| channel | off_mv | 3.528 | 4.183 | 3.848 | 3.709 | 4.018 | 3.505 |
-| channel | on_out_mv | 59.06 | 64.47 | 64.86 | 58.53 | 61.86 | 62.08 |
-| channel | off_out_mv | 35.57 | 40.97 | 41.11 | 35.08 | 37.58 | 37.87 |
-| channel | offset_share_pct | 11.56 | 25.7 | 15.21 | 14.72 | 16.39 | 8.8 |
-| channel | on_step_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8933 | 0.9865 |
-| channel | off_step_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8933 | 0.9865 |
+| channel | on_time | 0.02093 | 0.02096 | 0.02101 | 0.02091 | 0.02093 | 0.02097 |
+| channel | on_trip | 1.412 | 0.7585 | 1.109 | 1.059 | 1.228 | 0.966 |
+| channel | on_out | 1.109 | 0.9259 | 1.286 | 0.7489 | 0.9554 | 1.048 |
+| channel | off_start | 1.392 | 0.7383 | 1.089 | 1.038 | 1.208 | 0.9457 |
+| channel | off_level | 1.05 | 0.8612 | 1.221 | 0.6908 | 0.8933 | 0.9866 |
+| channel | off_time | 0.02413 | 0.02422 | 0.02416 | 0.02416 | 0.02419 | 0.02414 |
+| channel | off_trip | 1.395 | 0.7425 | 1.093 | 1.042 | 1.212 | 0.9494 |
+| channel | off_out | 1.015 | 0.8202 | 1.18 | 0.6553 | 0.8556 | 0.9485 |
+| channel | on_mv | 4.359 | 4.604 | 5.029 | 4.177 | 4.371 | 4.734 |
+| channel | off_mv | 3.535 | 4.238 | 3.845 | 3.771 | 3.968 | 3.611 |
+| channel | on_out_mv | 58.8 | 64.73 | 65.03 | 58.69 | 62.2 | 61.9 |
+| channel | off_out_mv | 35.48 | 41.03 | 41.01 | 35.51 | 37.67 | 38.09 |
+| channel | offset_share_pct | 11.88 | 26.4 | 15.72 | 14.68 | 16.47 | 9.399 |
+| channel | on_step_level | 1.05 | 0.8611 | 1.221 | 0.6902 | 0.8916 | 0.9865 |
+| channel | off_step_level | 1.05 | 0.8612 | 1.221 | 0.6902 | 0.8932 | 0.9865 |
 | channel | on_crossed | 0.027 | 0.027 | 0.027 | 0.027 | 0.027 | 0.027 |
 | channel | off_crossed | 0.0275 | 0.0275 | 0.0275 | 0.0275 | 0.0275 | 0.0275 |
-| channel | on_edge | 0.027 | 0.027 | 0.027 | 0.027 | 0.027 | 0.027 |
+| channel | on_edge | 0.027 | 0.027 | 0.02701 | 0.027 | 0.027 | 0.027 |
 | channel | off_edge | 0.0275 | 0.0275 | 0.0275 | 0.0275 | 0.0275 | 0.0275 |
-| channel | delay_on_us | 2.3 | 1.97 | 2.61 | 2.21 | 2.33 | 2.61 |
-| channel | delay_off_us | 0.59 | 0.46 | 0.53 | 0.51 | 0.44 | 0.62 |
-| channel | on_rearm_level | 1.046 | 0.8619 | 1.215 | 0.692 | 0.8935 | 0.982 |
-| channel | off_rearm_level | 1.066 | 0.8756 | 1.236 | 0.7033 | 0.91 | 0.9994 |
-| channel | rearm_on_mv | -4.016 | 0.7011 | -6.236 | 1.798 | 0.2403 | -4.495 |
-| channel | rearm_off_mv | 15.77 | 14.43 | 15.36 | 13.07 | 16.72 | 12.9 |
-| channel | idd_na | 90.01 | 94.72 | 97.68 | 88.95 | 91.4 | 93.57 |
+| channel | delay_on_us | 2.67 | 2.07 | 3.19 | 2.17 | 2.72 | 2.04 |
+| channel | delay_off_us | 0.68 | 0.5 | 0.47 | 0.5 | 0.61 | 0.68 |
+| channel | on_rested | 1.057 | 0.8708 | 1.226 | 0.6992 | 0.9014 | 0.992 |
+| channel | off_rested | 1.057 | 0.8708 | 1.226 | 0.6992 | 0.9034 | 0.992 |
+| channel | on_rearm_level | 1.056 | 0.871 | 1.225 | 0.6987 | 0.9027 | 0.992 |
+| channel | off_rearm_level | 1.057 | 0.8709 | 1.226 | 0.6992 | 0.9044 | 0.9921 |
+| channel | residual_on_mv | -0.88 | 0.1632 | -0.663 | -0.4396 | 1.349 | -0.0398 |
+| channel | residual_off_mv | 0.228 | 0.0322 | 0.375 | 0.0336 | 0.9929 | 0.0705 |
+| channel | residual_share | 0.02481 | 0.003977 | 0.01617 | 0.01238 | 0.03582 | 0.001851 |
+| channel | idd_na | 89.93 | 94.51 | 97.53 | 88.95 | 91.35 | 93.41 |
 | channel | gain_open | 4258 | 4495 | 5154 | 3549 | 4005 | 4309 |
 | leak | idd_off_pa | 9.415 | 9.436 | 15.73 | 0.9027 | 3.847 | 2.765 |
 | leak | leak_r_pa | 0.2421 | 0.0723 | 0.2178 | 0.009855 | 0.04434 | 0.04434 |
@@ -309,19 +269,19 @@ figure more than once, for example once for each light level).
 | leak | idd_on_na | 3.486 | 3.496 | 3.5 | 3.479 | 3.486 | 3.493 |
 | leak | inj_r_step_na | 1.486 | 1.493 | 1.493 | 1.485 | 1.488 | 1.494 |
 | leak | inj_b_step_na | 1.486 | 1.493 | 1.493 | 1.485 | 1.488 | 1.494 |
-| step_1n | latency_ms | 0.002943 to 0.01165 | 0.002819 to 0.007234 | 0.002677 to 0.0106 | 0.002894 to 0.0065 | 0.002997 to 0.008595 | 0.002827 to 0.009146 |
+| step_1n | latency_ms | 0.006 to 0.01363 | 0.005467 to 0.01094 | 0.006081 to 0.01402 | 0.005142 to 0.01101 | 0.005746 to 0.0122 | 0.005576 to 0.01268 |
 | step_1n | wrong_first | 0 | 0 | 0 | 0 | 0 | 0 |
-| noise_steady | band_hz | 1160 to 1198 | 1800 to 1876 | 1229 to 1258 | 1703 to 1785 | 1268 to 1322 | 1254 to 1329 |
-| noise_steady | front_output_uv | 177.6 to 240.5 | 269 to 329.3 | 214.7 to 273.1 | 223.4 to 290.9 | 209.3 to 262 | 204.8 to 271.7 |
+| noise_steady | band_hz | 1050 to 1089 | 1560 to 1632 | 1112 to 1144 | 1476 to 1553 | 1125 to 1179 | 1113 to 1184 |
+| noise_steady | front_output_uv | 167.9 to 228.5 | 245.4 to 303.6 | 202.8 to 259.2 | 203.8 to 268 | 194.6 to 245.8 | 190.8 to 254.2 |
 | noise_steady | shot_fa_per_root_hz | 2.532 | 2.532 | 2.532 | 2.532 | 2.532 | 2.532 |
-| noise_steady | front_fa_per_root_hz | 3.443 to 4.625 | 4.649 to 5.434 | 4.479 to 5.502 | 3.588 to 4.582 | 3.579 to 4.41 | 3.469 to 4.552 |
-| noise_steady | band_step | 0.0058 to 0.005991 | 0.009001 to 0.009382 | 0.006146 to 0.006289 | 0.008516 to 0.008924 | 0.006338 to 0.006611 | 0.006268 to 0.006643 |
-| noise_steady | sigma_r_pa | 1.351 | 1.674 | 1.627 | 1.389 | 1.386 | 1.358 |
-| noise_steady | sigma_g_pa | 1.667 | 1.896 | 1.915 | 1.655 | 1.608 | 1.647 |
-| noise_steady | sigma_b_pa | 1.351 | 1.674 | 1.627 | 1.389 | 1.386 | 1.358 |
-| noise_steady | rg_released | 1.058 | 0.8702 | 1.225 | 0.7024 | 0.9052 | 0.9917 |
-| noise_steady | bg_released | 1.059 | 0.8721 | 1.226 | 0.7041 | 0.9066 | 0.993 |
-| noise_steady | swing_rg_mv | 18.28 | 23.65 | 17.87 | 24.22 | 20.93 | 21.14 |
-| noise_steady | swing_bg_mv | 20 | 25.06 | 18.6 | 26.56 | 22.9 | 23.13 |
-| noise_steady | drawn_rms_r | 1.008 | 1.007 | 1.008 | 1.008 | 1.007 | 1.008 |
+| noise_steady | front_fa_per_root_hz | 3.423 to 4.612 | 4.562 to 5.378 | 4.451 to 5.483 | 3.52 to 4.53 | 3.535 to 4.386 | 3.434 to 4.515 |
+| noise_steady | band_step | 0.005251 to 0.005444 | 0.007798 to 0.008161 | 0.005559 to 0.005718 | 0.007379 to 0.007766 | 0.005626 to 0.005893 | 0.005564 to 0.005922 |
+| noise_steady | sigma_r_pa | 1.347 | 1.651 | 1.62 | 1.372 | 1.376 | 1.35 |
+| noise_steady | sigma_g_pa | 1.664 | 1.88 | 1.91 | 1.641 | 1.601 | 1.637 |
+| noise_steady | sigma_b_pa | 1.346 | 1.65 | 1.619 | 1.371 | 1.375 | 1.349 |
+| noise_steady | rg_released | 1.055 | 0.8663 | 1.222 | 0.6978 | 0.9014 | 0.9886 |
+| noise_steady | bg_released | 1.054 | 0.8644 | 1.221 | 0.6961 | 0.9001 | 0.9872 |
+| noise_steady | swing_rg_mv | 18.16 | 27.82 | 23.47 | 20.81 | 19.96 | 20.35 |
+| noise_steady | swing_bg_mv | 21.07 | 29.73 | 26.34 | 22.89 | 22.84 | 23.38 |
+| noise_steady | drawn_rms_r | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 |
 | noise_steady | events | 0 | 0 | 0 | 0 | 0 | 0 |
