@@ -146,11 +146,12 @@ cases with short ngspice decks outside the project and by hand from the kit's te
        could not show the start-up.
      - high
      - ``test_start`` raises TEST after the operating point through the tester's 1 kohm with
-       ACK answering requests, and prints the time to the last request or follower move:
-       84 us at tt, 94 us at ss_cold, 62 us at ff_hot (schematic). ``test_mode`` raises TEST
-       in the run and holds ACK for 250 us after it, 2.7 times the ss_cold figure, then a
-       1 ms quiet window. The sequencer takes the same hold.
-     - ``test_settle`` (``test_start.settle_us`` at most 125 us, half the hold) and
+       ACK answering requests, and prints the time to the last request or follower move: on
+       the extracted pixel 175 us at tt, 177 us at ss_cold and 154 us at ff_hot (the schematic,
+       with lighter photodiode wiring, gave 84, 94 and 62 us). ``test_mode`` raises TEST in the
+       run and holds ACK for 400 us after it, 2.3 times the ss_cold figure, then a 1 ms quiet
+       window. The sequencer takes the same hold.
+     - ``test_settle`` (``test_start.settle_us`` at most 200 us, half the hold) and
        ``test_mode_order`` at every corner; wafer sort is pending under ``wafer-sort`` and
        ``sequencer``.
    * - 16

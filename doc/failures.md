@@ -171,3 +171,8 @@ substrate. The block benches now take these loads from `benches/wire_loads.inc`,
 `scripts/wire_loads.py` writes from the extraction and the sign-off compares with a fresh one.
 The receptor margin moved from 63.7 to 64.7 degrees at tt, because the photodiode-to-output
 wiring adds to C_M, and the noise estimate fell from 0.0213 to 0.0196 at ff_hot.
+
+**Start-up from the dark slower when drawn.** On the schematic the pixel settled 94 us after
+TEST rose at ss_cold, and test mode held ACK for 250 us. On the extracted pixel the photodiode
+nodes carry their real wiring and the start-up takes 154 to 177 us, so the settle row (half the
+hold) failed. Test mode now holds ACK for 400 us after TEST rises, 2.3 times the ss_cold figure.
