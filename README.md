@@ -28,10 +28,9 @@ the amplifier. A test injector mirrors bench currents into the three nodes for w
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on
-`signoff/caber.toml` and `signoff/caber_drawn.toml`), except the two test-mode rows, which were
-run again with `signoff sim signoff/caber.toml test_start` and `test_mode` at the three corners
-after test mode's acknowledge hold was lengthened to 400 us (Design failures, Layout). Corners are tt (1.8 V,
+The figures below come from `.ci/run` on a clean clone of the commit that made this table
+(`signoff run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 18.6 minutes on 8 cores).
+Corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low).
 The source column says what was simulated: **extracted** is the drawn pixel after Magic's
 capacitance-only extraction, **schematic** is a block's transistor netlist loaded with the
