@@ -28,10 +28,10 @@ the amplifier. A test injector mirrors bench currents into the three nodes for w
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of the commit that made this table
-(`signoff run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 18.6 minutes on 8 cores).
-Corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low).
+The figures below come from one run of `.ci/run` on a clean clone of the pixel as committed
+here (`signoff run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 18.6 minutes on
+8 cores). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot
+(ff, 1.98 V, 70 C, passives low).
 The source column says what was simulated: **extracted** is the drawn pixel after Magic's
 capacitance-only extraction, **schematic** is a block's transistor netlist loaded with the
 drawn pixel's front-end wiring (`benches/wire_loads.inc`). The model does not exist yet.
