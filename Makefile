@@ -4,13 +4,13 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
+.PHONY: all configs layout wire-loads sequencer plot-layout demo test pytest signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout wire-loads
+all: configs layout wire-loads sequencer
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -35,6 +35,20 @@ build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py
 	$(PYTHON) scripts/wire_loads.py build/extracted/caber_pixel.spice \
 	    --source "signoff extract signoff/caber_drawn.toml caber_pixel" > $@.new
 	mv $@.new $@
+
+# The sequencer's testbench and reset test, built by Icarus from source.
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+SEQUENCER_VVP := build/sequencer/caber_sequencer_tb.vvp build/sequencer/caber_sequencer_reset_tb.vvp
+
+sequencer: $(SEQUENCER_VVP)
+
+build/sequencer/caber_sequencer_tb.vvp: rtl/caber_sequencer.sv tb/caber_pixel_behaviour.sv tb/caber_sequencer_tb.sv
+	@mkdir -p build/sequencer
+	$(IVERILOG) -o $@ $^
+
+build/sequencer/caber_sequencer_reset_tb.vvp: rtl/caber_sequencer.sv tb/caber_sequencer_reset_tb.sv
+	@mkdir -p build/sequencer
+	$(IVERILOG) -o $@ $^
 
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
