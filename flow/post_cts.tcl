@@ -1,0 +1,8 @@
+# Timing repair after clock tree synthesis, against the built tree
+
+set ::clock_tree_built 1
+source $::env(CABER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
