@@ -176,3 +176,19 @@ wiring adds to C_M, and the noise estimate fell from 0.0213 to 0.0196 at ff_hot.
 TEST rose at ss_cold, and test mode held ACK for 250 us. On the extracted pixel the photodiode
 nodes carry their real wiring and the start-up takes 154 to 177 us, so the settle row (half the
 hold) failed. Test mode now holds ACK for 400 us after TEST rises, 2.3 times the ss_cold figure.
+
+## Sequencer
+
+**Testbench cases ended before the verdict.** Each case first waited with join_any on the
+behavioural pixel's task and on the verdict. The pixel's task returns after its last answer, about
+3 ms before PASS, so every passing case was reported as having no verdict. The pixel now starts in
+a fork of its own (join_none), and the case waits only for the verdict or the 20 ms limit.
+
+**Behavioural pixel did not compile.** A task argument named `release` is a Verilog keyword (force
+and release), and Icarus reported syntax errors. The argument is now release_delay.
+
+**Flow's slack report failed.** flow/slack.tcl first called sta::find_corner, which this
+OpenROAD's timer no longer has (its corners are now called scenes), and the final report step
+stopped. The script now uses `sta::worst_slack -corner NAME -max` (and -min). After the failure,
+a second `make` took the report step as done because its log existed, so flow/run.sh empties its
+work folder before every run.
