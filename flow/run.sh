@@ -3,6 +3,8 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
+: "${FLOW_HOME:?must name the stock flow folder (flow/ of OpenROAD-flow-scripts)}"
+: "${PDK_ROOT:?must name the folder that holds sky130A}"
 
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")/orfs
 rm -rf "$work"

@@ -161,12 +161,14 @@ Each is a patch that the sign-off applies to a copy of the project, and each is 
 |---|---|---|
 | ack_across_pd: ACK_RG run on metal3 across the PD_R lane without a strap; LVS still matches | `tests/faults/ack_across_pd.patch` | digital_coupling (0.057 fF) |
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
+| fixed_ack_pulse: the sequencer's ACK is a fixed two-clock pulse that does not wait for the request to fall | `tests/faults/fixed_ack_pulse.patch` | sequencer_bench (11 failures, from a patched copy run by hand; the sign-off's fault check not yet run on it) |
 
 ## Open items
 
-Not built yet: the Verilog-A model and its agreement row, the wafer-sort sequencer with its bench,
-reset test and OpenROAD flow, the wafer-sort bench, the planted fault that moves a figure of the
-model and the logic fault. Each is a row of `signoff/pending`, which `make test` prints.
+Not built yet: the Verilog-A model and its agreement row, the wafer-sort bench and the planted
+fault that moves a figure of the model. Each is a row of `signoff/pending`, which `make test`
+prints. The wafer-sort sequencer, its bench, reset test and OpenROAD flow are described in
+doc/sequencer.md.
 
 ## Ports
 
@@ -200,6 +202,10 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `rtl/caber_sequencer.sv` | the wafer-sort sequencer (SystemVerilog) |
+| `tb/` | the sequencer's testbench, behavioural pixel and reset test (`make sequencer`) |
+| `flow/` | the sequencer through the stock OpenROAD flow (`flow/run.sh`) |
+| `scripts/flow_report.py` | reads the flow's reports and prints violations and worst slack |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
 | `doc/` | design review, design failures, corner crossings, plots |
 
@@ -216,7 +222,7 @@ make test
 `make test` draws the layout, writes the wire loads from its extraction, runs the pytest tests
 and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is
-where the pixel stands until the model and the sequencer are built. `.ci/run` does the same in CI, installing the Python packages in a
+where the pixel stands until the model and the wafer-sort bench are built. `.ci/run` does the same in CI, installing the Python packages in a
 virtual environment of its own.
 
 The block benches load the front ends with `benches/wire_loads.inc`, written from the extraction

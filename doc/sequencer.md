@@ -28,7 +28,9 @@ through two flops.
 In reset, ACK_RG and ACK_BG are high and every other output is low. We hold the ACK lines high
 whenever no sort runs (in reset, during the start-up hold and after the verdict), so the channels'
 amplifiers stay reset and their summing nodes have a DC path at ngspice's operating point.
-TEST and both SEL lines fall with the verdict.
+TEST and both SEL lines fall with the verdict. A bench should hold reset_n low across at least
+two clock edges. A simulator that starts with reset_n already low may see no falling edge, and
+the flops are then cleared by the clock edges in reset.
 
 ## Timing
 
