@@ -170,5 +170,5 @@ cannot be read.
 | die | 85.5 um × 85.5 um |
 | standard cells, fill and taps aside | 214, 44 of them flops |
 
-The run took 2.5 minutes on two cores. Both corners are timed on the one extraction that the flow
+Each run took 2.5 to 3 minutes on two cores (about 4 CPU-minutes). Both corners are timed on the one extraction that the flow
 makes. The stock KLayout deck has no npc.2 rule, so the tie cell's padding is not checked by it.
