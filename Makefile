@@ -4,13 +4,13 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
+.PHONY: all configs layout wire-loads cosim plot-layout demo test pytest signoff crossings wafer-sort-wrong clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout wire-loads
+all: configs layout wire-loads cosim
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -36,6 +36,15 @@ build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py
 	    --source "signoff extract signoff/caber_drawn.toml caber_pixel" > $@.new
 	mv $@.new $@
 
+# The sequencer compiled for Icarus, as the wafer-sort deck's d_cosim loads it.
+COSIM := build/caber_sequencer_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s caber_sequencer_cosim -o $@ tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
+
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
 
@@ -56,6 +65,21 @@ signoff: layout wire-loads
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
 crossings: wire-loads
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
+
+# Wafer sort on a wrong pixel, outside CI: a copy of the project with the planted red-step
+# slip, its layout built and matched by LVS, and the wafer_sort bench at tt. It must end in FAIL,
+# so the target fails unless the run prints pass = 0.
+WRONG := build/wafer_sort_wrong
+
+wafer-sort-wrong:
+	rm -rf $(WRONG)
+	mkdir -p $(WRONG)
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- . $(WRONG)
+	cd $(WRONG) && patch -p1 --quiet < tests/cases/wafer_sort_wrong_step.patch
+	$(MAKE) -C $(WRONG) layout cosim
+	cd $(WRONG) && signoff extract signoff/caber_drawn.toml caber_pixel
+	cd $(WRONG) && signoff sim signoff/caber.toml wafer_sort --corner tt | tee wafer_sort.log
+	grep -q 'pass = 0' $(WRONG)/build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt/run.log
 
 clean:
 	rm -rf build
