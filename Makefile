@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads cosim plot-layout demo test pytest signoff crossings wafer-sort-wrong clean
+.PHONY: all configs layout wire-loads cosim plot-layout demo test pytest signoff crossings wafer-sort wafer-sort-wrong clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -65,6 +65,12 @@ signoff: layout wire-loads
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
 crossings: wire-loads
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
+
+# The wafer-sort figure: the sequencer in Icarus on the extracted pixel at tt.
+wafer-sort: layout cosim
+	signoff sim signoff/caber.toml wafer_sort --corner tt
+	$(PYTHON) scripts/plot_wafer_sort.py build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt doc/plots/wafer_sort.png \
+	    --title "Caber wafer sort, typical corner, extracted pixel, sequencer in Icarus through d_cosim"
 
 # Wafer sort on a wrong pixel, outside CI: a copy of the project with the planted red-step
 # slip, its layout built and matched by LVS, and the wafer_sort bench at tt. It must end in FAIL,

@@ -176,3 +176,11 @@ wiring adds to C_M, and the noise estimate fell from 0.0213 to 0.0196 at ff_hot.
 TEST rose at ss_cold, and test mode held ACK for 250 us. On the extracted pixel the photodiode
 nodes carry their real wiring and the start-up takes 154 to 177 us, so the settle row (half the
 hold) failed. Test mode now holds ACK for 400 us after TEST rises, 2.3 times the ss_cold figure.
+
+## Wafer sort
+
+**Tester lines fought the pixel's pins.** The first wafer-sort deck named the sequencer's digital
+nodes after its ports (test, ack_rg, pass). ngspice folds case, so each of those was also the
+analog pin of the same name, and TEST sat at 3.27 V on a 1.8 V supply while PASS only reached
+vdd/2. The digital nodes now carry a `_bit` suffix. The deck's own result vector had shadowed the
+PASS node in the same way, and it has another name too.
