@@ -38,13 +38,17 @@ vclock CLOCK_LEVEL 0 pulse(0 {vdd} 0 10n 10n {5u-10n} 10u)
 vreset RESET_LEVEL 0 pwl(0 0 {reset_release} 0 {reset_release+10n} {vdd})
 
 * tester inputs at vdd/2
-* One threshold passes no unknown state to the sequencer. A request between two thresholds
-* would reach the logic as X, and an X on a synchroniser's input is a pass or a fail that
-* the silicon's flip-flop would settle one way or the other.
+* The bridges use one threshold, so a request on its way up never reaches the logic as X.
+* Icarus would carry an X through the synchronisers into the sequencer's state, where a
+* real flip-flop settles to 0 or 1.
 asense [%vd(CLOCK_LEVEL 0) %vd(RESET_LEVEL 0) %vd(REQ_ON_RG 0) %vd(REQ_OFF_RG 0) %vd(REQ_ON_BG 0) %vd(REQ_OFF_BG 0)]
 + [clock_bit reset_n_bit request_on_rg_bit request_off_rg_bit request_on_bg_bit request_off_bg_bit] wafer_sense
 
 * sequencer
+* d_cosim holds its outputs low until Icarus first runs, just after t = 0, so the operating
+* point has both ACK lines low and the channels' summing nodes without a DC path. ngspice
+* reaches it by gmin stepping, and the sequencer's reset values reach the pins about 10 ns
+* later. A missing .vvp draws only a warning from d_cosim, and the run then ends in pass = 0.
 * Digital nodes carry a _bit suffix. ngspice folds case, so a digital node test would be the
 * analog node TEST, and the two drivers then fought on one node.
 asequencer [clock_bit reset_n_bit request_on_rg_bit request_off_rg_bit request_on_bg_bit request_off_bg_bit]
@@ -60,6 +64,8 @@ rsel_b SEL_B_DRIVE SEL_B 1k
 rack_rg ACK_RG_DRIVE ACK_RG 1k
 rack_bg ACK_BG_DRIVE ACK_BG 1k
 
+* The bridges' 1 ns stands for the tester's input comparators, and d_cosim's 1 ns for the
+* logic's clock to output.
 .model wafer_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model wafer_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/caber_sequencer_cosim.vvp"] delay=1n
 .model wafer_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n)
