@@ -4,13 +4,13 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads cosim plot-layout demo test pytest signoff crossings wafer-sort wafer-sort-wrong clean
+.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout wire-loads cosim
+all: configs layout wire-loads
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -36,14 +36,18 @@ build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py
 	    --source "signoff extract signoff/caber_drawn.toml caber_pixel" > $@.new
 	mv $@.new $@
 
-# The sequencer compiled for Icarus, as the wafer-sort deck's d_cosim loads it.
+# The sequencer compiled for Icarus, as the wafer-sort deck's d_cosim loads it. The wrapper's
+# timescale sets d_cosim's time step, and the sequencer, which has no delays, inherits it.
+.PHONY: cosim wafer-sort wafer-sort-wrong
 COSIM := build/caber_sequencer_cosim.vvp
+
+all: cosim
 
 cosim: $(COSIM)
 
 $(COSIM): tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -s caber_sequencer_cosim -o $@ tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
+	iverilog -g2012 -Wall -Wno-timescale -s caber_sequencer_cosim -o $@ tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
 
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
