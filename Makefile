@@ -74,7 +74,7 @@ crossings: wire-loads
 wafer-sort: layout cosim
 	signoff sim signoff/caber.toml wafer_sort --corner tt
 	$(PYTHON) scripts/plot_wafer_sort.py build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt doc/plots/wafer_sort.png \
-	    --title "Caber wafer sort, typical corner, extracted pixel, sequencer in Icarus through d_cosim"
+	    --title "Caber wafer sort, wafer_sort bench at tt, extracted pixel, sequencer in Icarus"
 
 # Wafer sort on a wrong pixel, outside CI: a copy of the project with the planted red-step
 # slip, its layout built and matched by LVS, and the wafer_sort bench at tt. It must end in FAIL,
