@@ -4,13 +4,13 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads sequencer plot-layout demo test pytest signoff crossings clean
+.PHONY: all configs layout wire-loads sequencer cosim plot-layout demo test pytest signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout wire-loads sequencer
+all: configs layout wire-loads sequencer cosim
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -50,6 +50,17 @@ build/sequencer/caber_sequencer_reset_tb.vvp: rtl/caber_sequencer.sv tb/caber_se
 	@mkdir -p build/sequencer
 	$(IVERILOG) -o $@ $^
 
+# The sequencer compiled for Icarus, as the wafer-sort deck's d_cosim loads it. The wrapper's
+# timescale sets d_cosim's time step, and the sequencer, which has no delays, inherits it.
+.PHONY: wafer-sort wafer-sort-wrong
+COSIM := build/caber_sequencer_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s caber_sequencer_cosim -o $@ tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
+
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
 
@@ -70,6 +81,27 @@ signoff: layout wire-loads
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
 crossings: wire-loads
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
+
+# The wafer-sort figure: the sequencer in Icarus on the extracted pixel at tt.
+wafer-sort: layout cosim
+	signoff sim signoff/caber.toml wafer_sort --corner tt
+	$(PYTHON) scripts/plot_wafer_sort.py build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt doc/plots/wafer_sort.png \
+	    --title "Caber wafer sort, wafer_sort bench at tt, extracted pixel, sequencer in Icarus"
+
+# Wafer sort on a wrong pixel, outside CI: a copy of the project with the planted red-step
+# slip, its layout built and matched by LVS, and the wafer_sort bench at tt. It must end in FAIL,
+# so the target fails unless the run prints pass = 0.
+WRONG := build/wafer_sort_wrong
+
+wafer-sort-wrong:
+	rm -rf $(WRONG)
+	mkdir -p $(WRONG)
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- . $(WRONG)
+	cd $(WRONG) && patch -p1 --quiet < tests/cases/wafer_sort_wrong_step.patch
+	$(MAKE) -C $(WRONG) layout cosim
+	cd $(WRONG) && signoff extract signoff/caber_drawn.toml caber_pixel
+	cd $(WRONG) && signoff sim signoff/caber.toml wafer_sort --corner tt | tee wafer_sort.log
+	grep -q 'pass = 0' $(WRONG)/build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt/run.log
 
 clean:
 	rm -rf build

@@ -192,3 +192,11 @@ OpenROAD's timer no longer has (its corners are now called scenes), and the fina
 stopped. The script now uses `sta::worst_slack -corner NAME -max` (and -min). After the failure,
 a second `make` took the report step as done because its log existed, so flow/run.sh empties its
 work folder before every run.
+
+## Wafer sort
+
+**Tester lines fought the pixel's pins.** The first wafer-sort deck named the sequencer's digital
+nodes after its ports (test, ack_rg, pass). ngspice folds case, so each of those was also the
+analog pin of the same name, and TEST sat at 3.27 V on a 1.8 V supply while PASS only reached
+vdd/2. The digital nodes now carry a `_bit` suffix. The deck's own result vector had shadowed the
+PASS node in the same way, and it has another name too.
