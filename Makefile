@@ -5,6 +5,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all configs layout wire-loads sequencer plot-layout demo test pytest signoff crossings clean
+.PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -70,6 +71,35 @@ signoff: layout wire-loads
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
 crossings: wire-loads
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
+
+# Records outside CI, on the model fitted at tt by the model bench. The fit's printed lines are
+# in the bench's command.log; the comparison decks run on the extracted pixel by records-pixel.
+RECORDS := build/records
+RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
+RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
+COMPARISONS := swing swing_fast colour_1n brightness_625_1n brightness_460_1n
+
+records: records-frequency records-colour records-brightness
+
+records-fit: layout model
+	signoff sim signoff/caber.toml model --corner tt --out $(RECORDS)/fit
+
+records-frequency: records-fit
+	$(PYTHON) scripts/records.py frequency $(RECORDS_ARGS) --copy doc/plots/events_frequency.png
+
+records-colour: records-fit
+	$(PYTHON) scripts/records.py colour $(RECORDS_ARGS) --copy doc/plots/colour_sweep.png
+
+records-brightness: records-fit
+	$(PYTHON) scripts/records.py brightness $(RECORDS_ARGS) --copy doc/plots/brightness_steps.png
+
+# The same decks on the extracted pixel at tt, one at a time.
+records-pixel: layout records
+	$(PYTHON) scripts/records.py decks --check
+	@for bench in $(COMPARISONS); do \
+	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
+	done
+	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT)
 
 clean:
 	rm -rf build

@@ -74,8 +74,8 @@ def swing_timing(frequency):
     """Settling and judged cycles, time step and stop time of a swing deck."""
     period = 1 / frequency
     settle = max(1, math.ceil(0.2e-3 / period))
-    cycles = 2 if frequency < 10 else 5 if frequency < 1e3 else 10
-    step = min(10e-6, period / 400)
+    cycles = 2 if frequency < 10 else 3 if frequency < 1e3 else 5
+    step = period / 1000 if period > 10e-3 else min(10e-6, period / 400)
     return {"period": period, "settle": settle, "cycles": cycles, "step": step,
             "stop": HOLD + (settle + cycles) * period}
 
@@ -747,7 +747,7 @@ def record_brightness(model, out, jobs, copy):
 # ---------------------------------------------------------------------------------------------
 # figures of one comparison run, for signoff's post step
 
-def measure(name, folder, vdd):
+def comparison_figures(name, folder, vdd=VDD):
     point = COMPARISONS.get(name)
     if point is None:
         raise RecordsError(f"'{name}' is not one of {', '.join(COMPARISONS)}")
@@ -756,8 +756,10 @@ def measure(name, folder, vdd):
         timing = swing_point(point["frequency"], point.get("settle"), point.get("cycles"))
         time, requests = requests_of(folder, vdd)
         result = per_cycle(time, requests, HOLD, timing["period"], timing["settle"], timing["cycles"])
-        for key in ("on_rg", "off_rg", "on_bg", "off_bg", "least_on_rg", "least_off_rg"):
-            figures[key if key.startswith("least") else f"{key}_per_cycle"] = result[key]
+        for key in ("on_rg", "off_rg", "on_bg", "off_bg"):
+            figures[f"{key}_per_cycle"] = result[key]
+        figures["least_on_rg"] = result["least_on_rg"]
+        figures["least_off_rg"] = result["least_off_rg"]
     elif point["kind"] == "colour":
         time, requests = requests_of(folder, vdd)
         starts = colour_timing(point["path"], point["leg"], 0)["starts"]
@@ -770,8 +772,25 @@ def measure(name, folder, vdd):
     else:
         dwell, rate, _ = brightness_settings(point["level_name"])
         figures = brightness_margins(folder, brightness_timing(dwell, rate), vdd)
-    for key, value in figures.items():
-        events.figure(key, value)
+    return figures
+
+
+MODEL_FOLDERS = {"swing": "frequency", "colour": "colour", "brightness": "brightness"}
+
+
+def compare(out, fit):
+    """The comparison decks' figures on the extracted pixel beside the model's."""
+    rows = []
+    for name, point in COMPARISONS.items():
+        pixel = comparison_figures(name, Path(out) / "pixel" / name / "spec" / name / "tt")
+        model = comparison_figures(name, Path(out) / MODEL_FOLDERS[point["kind"]] / f"compare_{name}")
+        for key in pixel:
+            rows.append([name, key, pixel[key], model[key]])
+    write_table(Path(out) / "comparison", ["deck", "figure", "extracted_pixel", "model"], rows,
+                "Comparison decks, extracted pixel and model at tt",
+                [f"Pixel runs by `signoff sim records/caber_records.toml DECK --corner tt`; model "
+                 f"fitted by the run whose log is {fit}."])
+    return rows
 
 
 # ---------------------------------------------------------------------------------------------
@@ -793,6 +812,9 @@ def main(argv=None):
     one.add_argument("name")
     one.add_argument("folder")
     one.add_argument("--vdd")
+    table = commands.add_parser("compare", help="the comparison decks, pixel beside model")
+    table.add_argument("--out", default=str(ROOT / "build" / "records"))
+    table.add_argument("--fit", required=True)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "decks":
@@ -810,7 +832,10 @@ def main(argv=None):
                 raise RecordsError(f"stale: {', '.join(stale)}")
         elif arguments.command == "measure":
             vdd = events.supply(arguments.vdd)
-            measure(arguments.name, arguments.folder, vdd)
+            for key, value in comparison_figures(arguments.name, arguments.folder, vdd).items():
+                events.figure(key, value)
+        elif arguments.command == "compare":
+            compare(arguments.out, arguments.fit)
         else:
             model = Model(arguments.fit, arguments.osdi, arguments.va)
             record = {"frequency": record_frequency, "colour": record_colour,
