@@ -5,7 +5,6 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all configs layout wire-loads sequencer plot-layout demo test pytest signoff crossings clean
-.PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -78,6 +77,8 @@ RECORDS := build/records
 RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
 RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
 COMPARISONS := swing swing_fast colour_1n brightness_625_1n brightness_460_1n
+
+.PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 
 records: records-frequency records-colour records-brightness
 

@@ -8,7 +8,7 @@ vctrl_g CTRL_G 0 sin(1 0.4 5000 {hold} 0 180)
 vctrl_b CTRL_B 0 1
 
 * settling cycles 1, judged cycles 5
-.tran 5e-07 0.0017 0 5e-07
+.tran 5e-07 0.0017005 0 5e-07
 
 .control
 save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)

@@ -76,8 +76,10 @@ def swing_timing(frequency):
     settle = max(1, math.ceil(0.2e-3 / period))
     cycles = 2 if frequency < 10 else 3 if frequency < 1e3 else 5
     step = period / 1000 if period > 10e-3 else min(10e-6, period / 400)
+    # One step more than the cycles, so that the run's last time point never falls short of
+    # the last cycle's end.
     return {"period": period, "settle": settle, "cycles": cycles, "step": step,
-            "stop": HOLD + (settle + cycles) * period}
+            "stop": HOLD + (settle + cycles) * period + step}
 
 
 def swing_deck(frequency, bench):
@@ -498,6 +500,8 @@ class Model:
 
     def write(self, folder, text, deck_folder):
         folder = Path(folder)
+        if not RUN:
+            return folder
         folder.mkdir(parents=True, exist_ok=True)
         for name in ("requests.txt", "amplifier.txt", "run.log"):
             (folder / name).unlink(missing_ok=True)
@@ -524,7 +528,12 @@ def run_ngspice(folder):
     return folder
 
 
+RUN = True
+
+
 def run_all(folders, jobs):
+    if not RUN:
+        return [Path(folder) for folder in folders]
     jobs = max(1, min(jobs, 2))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(run_ngspice, folders))
@@ -645,7 +654,8 @@ def record_colour(model, out, jobs, copy):
         if run.name.startswith("sweep"):
             traces.append((level_name, requests, path, leg))
     write_table(folder / "colour_sweep",
-                ["level", "run", "leg", "kind", "events", "expected"], rows,
+                ["level", "run", "leg"] + list(events.KINDS)
+                + [f"expected_{kind}" for kind in events.KINDS], rows,
                 "Requests in colour sweeps, model",
                 [f"Model fitted by the run whose log is {model.fit}. Expected counts are each "
                  "leg's change of ln ratio over the model's threshold of that kind at 1 nA."])
@@ -665,27 +675,30 @@ def record_colour(model, out, jobs, copy):
             axis.plot(starts, expected, "--", color=colour, linewidth=0.8)
         axis.set_ylabel(f"{level_name}A\nrequests")
         axis.grid(True, alpha=0.3)
-    np.atleast_1d(axes)[0].legend(fontsize=7, ncol=4)
-    np.atleast_1d(axes)[0].set_title(" → ".join(f"{split}" for split in COLOUR_PATH)
-                                     + " nm, cumulative (dashed: expected), model, tt")
+    np.atleast_1d(axes)[0].set_title("Sweep " + ", ".join(f"{split}" for split in COLOUR_PATH)
+                                     + " nm (model, tt); dashed: expected", fontsize=10)
     np.atleast_1d(axes)[-1].set_xlabel("time (s)")
-    figure.tight_layout()
+    handles, labels = np.atleast_1d(axes)[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     save_plot(figure, folder / "colour_sweep.png", copy)
     return rows
 
 
 def colour_rows(level_name, run_name, time, requests, path, leg, thresholds):
+    """One row a leg: requests of each kind, then the expected counts."""
     starts = colour_timing(path, leg, 0)["starts"]
     rows = []
     steady = window_counts(requests, HOLD, starts[0])
-    rows.append([level_name, run_name, f"steady {path[0]}", "all", sum(steady.values()), 0.0])
+    rows.append([level_name, run_name, f"steady {path[0]}"] + [steady[kind] for kind in events.KINDS]
+                + [0.0] * len(events.KINDS))
     for index, (first, second) in enumerate(zip(path[:-1], path[1:])):
         stop = starts[index + 1] if index + 2 < len(path) else time[-1] * (1 + events.END_TOLERANCE)
         counts = window_counts(requests, starts[index], stop)
         expected = expected_counts(first, second, thresholds)
-        for kind in events.KINDS:
-            rows.append([level_name, run_name, f"{first}->{second}", kind, counts[kind],
-                         expected[kind]])
+        rows.append([level_name, run_name, f"{first} to {second}"]
+                    + [counts[kind] for kind in events.KINDS]
+                    + [expected[kind] for kind in events.KINDS])
     return rows
 
 
@@ -806,6 +819,8 @@ def main(argv=None):
         record.add_argument("--out", default=str(ROOT / "build" / "records"))
         record.add_argument("--jobs", type=int, default=1)
         record.add_argument("--copy", help="also save the plot here")
+        record.add_argument("--no-run", action="store_true",
+                            help="tables and plots from the runs already in --out")
     decks = commands.add_parser("decks", help="write the comparison decks into records/")
     decks.add_argument("--check", action="store_true", help="fail if a written deck differs")
     one = commands.add_parser("measure", help="figures of one comparison run")
@@ -837,6 +852,8 @@ def main(argv=None):
         elif arguments.command == "compare":
             compare(arguments.out, arguments.fit)
         else:
+            global RUN
+            RUN = not arguments.no_run
             model = Model(arguments.fit, arguments.osdi, arguments.va)
             record = {"frequency": record_frequency, "colour": record_colour,
                       "brightness": record_brightness}[arguments.command]
