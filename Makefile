@@ -76,7 +76,7 @@ crossings: wire-loads
 RECORDS := build/records
 RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
 RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
-COMPARISONS := swing swing_fast colour_1n brightness_625_1n brightness_460_1n
+COMPARISONS := swing swing_fast swing_50k colour_1n brightness_625_1n brightness_460_1n
 
 .PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 
@@ -100,7 +100,7 @@ records-pixel: layout records
 	@for bench in $(COMPARISONS); do \
 	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
 	done
-	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT)
+	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots
 
 clean:
 	rm -rf build

@@ -211,6 +211,7 @@ COMPARISONS = {
     "swing": {"kind": "swing", "deck": "benches/swing.sp", "frequency": 70.0,
               "settle": 1, "cycles": 5},
     "swing_fast": {"kind": "swing", "deck": "records/swing_fast.sp", "frequency": 5e3},
+    "swing_50k": {"kind": "swing", "deck": "records/swing_50k.sp", "frequency": 5e4},
     "colour_1n": {"kind": "colour", "deck": "records/colour_1n.sp", "level": 1.0,
                   "path": (625, 525, 460), "leg": 7e-3, "tail": 1e-3, "step": 5e-6},
     "brightness_625_1n": {"kind": "brightness", "deck": "records/brightness_625_1n.sp",
@@ -589,7 +590,7 @@ def record_frequency(model, out, jobs, copy):
         model.write(run, swing_deck(frequency, ROOT / "benches" / "pixel_bench.inc"), ROOT)
         points.append((frequency, run, swing_point(frequency)))
     comparison = []
-    for name in ("swing", "swing_fast"):
+    for name in ("swing", "swing_fast", "swing_50k"):
         point = COMPARISONS[name]
         deck = ROOT / point["deck"]
         run = folder / f"compare_{name}"
@@ -613,21 +614,32 @@ def record_frequency(model, out, jobs, copy):
                 [f"Model fitted by the run whose log is {model.fit}. Rows compare_* run the "
                  "comparison decks."])
 
+    frequency_plot(curves, [], folder / "events_frequency.png", copy)
+    return rows
+
+
+def frequency_plot(curves, pixel, path, copy):
+    """Model curves and, where given, the extracted pixel's points, as (frequency, figures)."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     frequencies = [frequency for frequency, _ in curves]
-    for key, label, style in (("on_rg", "R/G ON", "o-"), ("off_rg", "R/G OFF", "s-"),
-                              ("bg", "B/G ON + OFF", "^-")):
+    for key, label, style, colour in (("on_rg", "R/G ON", "o-", "tab:red"),
+                                      ("off_rg", "R/G OFF", "s-", "tab:orange"),
+                                      ("bg", "B/G ON + OFF", "^-", "tab:blue")):
         axes.semilogx(frequencies, [figures[key] for _, figures in curves], style, label=label,
-                      markersize=4)
+                      markersize=4, color=colour)
+        if pixel:
+            axes.semilogx([frequency for frequency, _ in pixel],
+                          [figures[key] for _, figures in pixel], style[0], color=colour,
+                          markersize=9, markerfacecolor="none",
+                          label=f"{label}, extracted pixel")
     axes.set_xlabel("swing frequency (Hz)")
     axes.set_ylabel("requests per cycle")
-    axes.set_title("R and G at 1 nA ±40 %, out of phase (model, tt)")
+    axes.set_title("R and G at 1 nA ±40 %, out of phase (lines: model; tt)", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    save_plot(figure, folder / "events_frequency.png", copy)
-    return rows
+    save_plot(figure, path, copy)
 
 
 def record_colour(model, out, jobs, copy):
@@ -735,26 +747,35 @@ def record_brightness(model, out, jobs, copy):
                  "largest move from its level at the release over the nearer trip level, worse "
                  "channel; 1 or more means a request."])
 
+    brightness_plot(rows, {}, folder / "brightness_steps.png", copy)
+    return rows
+
+
+def brightness_plot(rows, pixel, path, copy):
+    """Margins of the model's sweep rows, with the requests of each bar above it, and the
+    extracted pixel's margins, keyed by (split, level), where given."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    sweeps = [row for row in rows if row[2].startswith("steps")]
-    labels = [f"{row[0]}\n{row[1]}" for row in sweeps]
+    sweeps = [row for row in rows if str(row[2]).startswith("steps")]
     positions = np.arange(len(sweeps))
-    axes.bar(positions - 0.2, [row[5] for row in sweeps], 0.4, label="2x")
-    axes.bar(positions + 0.2, [row[6] for row in sweeps], 0.4, label="10x")
-    for position, row in zip(positions, sweeps):
-        fired = row[3] + row[4]
-        if fired:
-            axes.annotate(f"{fired} ev", (position, max(row[5], row[6])), ha="center",
+    for offset, column, events_column, label in ((-0.2, 5, 3, "2x"), (0.2, 6, 4, "10x")):
+        heights = [float(row[column]) for row in sweeps]
+        axes.bar(positions + offset, heights, 0.4, label=f"{label}, model")
+        for position, height, row in zip(positions, heights, sweeps):
+            axes.annotate(str(row[events_column]), (position + offset, height), ha="center",
                           va="bottom", fontsize=7)
+        marked = [(position + offset, pixel[(int(row[0]), row[1])][label])
+                  for position, row in zip(positions, sweeps) if (int(row[0]), row[1]) in pixel]
+        if marked:
+            axes.plot(*zip(*marked), "kD", markersize=5, markerfacecolor="none",
+                      label=f"{label}, extracted pixel" if label == "2x" else None)
     axes.axhline(1, color="k", linewidth=0.8, linestyle="--")
-    axes.set_xticks(positions, labels, fontsize=7)
-    axes.set_ylabel("move / nearer trip")
-    axes.set_title("Common steps up and back, split (nm) and level (model, tt)")
-    axes.legend()
+    axes.set_xticks(positions, [f"{row[0]} nm\n{row[1]}A" for row in sweeps], fontsize=7)
+    axes.set_ylabel("largest move / nearer trip")
+    axes.set_title("Common steps up and back; numbers are requests (tt)", fontsize=10)
+    axes.legend(fontsize=7)
     figure.tight_layout()
-    save_plot(figure, folder / "brightness_steps.png", copy)
-    return rows
+    save_plot(figure, path, copy)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -791,14 +812,43 @@ def comparison_figures(name, folder, vdd=VDD):
 MODEL_FOLDERS = {"swing": "frequency", "colour": "colour", "brightness": "brightness"}
 
 
-def compare(out, fit):
-    """The comparison decks' figures on the extracted pixel beside the model's."""
-    rows = []
+def compare(out, fit, plots):
+    """The comparison decks' figures on the extracted pixel beside the model's, and the
+    frequency record's plot with the pixel's points."""
+    rows, swings, margins = [], [], {}
     for name, point in COMPARISONS.items():
         pixel = comparison_figures(name, Path(out) / "pixel" / name / "spec" / name / "tt")
         model = comparison_figures(name, Path(out) / MODEL_FOLDERS[point["kind"]] / f"compare_{name}")
         for key in pixel:
             rows.append([name, key, pixel[key], model[key]])
+        if point["kind"] == "swing":
+            swings.append((point["frequency"], {
+                "on_rg": pixel["on_rg_per_cycle"], "off_rg": pixel["off_rg_per_cycle"],
+                "bg": pixel["on_bg_per_cycle"] + pixel["off_bg_per_cycle"]}))
+        if point["kind"] == "brightness":
+            margins[(point["split"], point["level_name"])] = {"2x": pixel["margin_2x"],
+                                                              "10x": pixel["margin_10x"]}
+    curves = []
+    try:
+        with open(Path(out) / "frequency" / "events_frequency.csv") as handle:
+            for row in csv.DictReader(handle):
+                if row["run"].startswith("f"):
+                    curves.append((float(row["frequency_hz"]), {
+                        "on_rg": float(row["on_rg"]), "off_rg": float(row["off_rg"]),
+                        "bg": float(row["on_bg"]) + float(row["off_bg"])}))
+    except (OSError, KeyError, ValueError) as error:
+        raise RecordsError(f"cannot read the frequency record's table: {error}")
+    if not curves:
+        raise RecordsError("the frequency record's table holds no sweep")
+    frequency_plot(curves, sorted(swings), Path(out) / "frequency" / "events_frequency.png",
+                   plots and Path(plots) / "events_frequency.png")
+    try:
+        with open(Path(out) / "brightness" / "brightness_steps.csv") as handle:
+            sweeps = list(csv.reader(handle))[1:]
+    except OSError as error:
+        raise RecordsError(f"cannot read the brightness record's table: {error}")
+    brightness_plot(sweeps, margins, Path(out) / "brightness" / "brightness_steps.png",
+                    plots and Path(plots) / "brightness_steps.png")
     write_table(Path(out) / "comparison", ["deck", "figure", "extracted_pixel", "model"], rows,
                 "Comparison decks, extracted pixel and model at tt",
                 [f"Pixel runs by `signoff sim records/caber_records.toml DECK --corner tt`; model "
@@ -830,6 +880,7 @@ def main(argv=None):
     table = commands.add_parser("compare", help="the comparison decks, pixel beside model")
     table.add_argument("--out", default=str(ROOT / "build" / "records"))
     table.add_argument("--fit", required=True)
+    table.add_argument("--plots", help="also save the frequency and brightness plots here")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "decks":
@@ -850,7 +901,7 @@ def main(argv=None):
             for key, value in comparison_figures(arguments.name, arguments.folder, vdd).items():
                 events.figure(key, value)
         elif arguments.command == "compare":
-            compare(arguments.out, arguments.fit)
+            compare(arguments.out, arguments.fit, arguments.plots)
         else:
             global RUN
             RUN = not arguments.no_run
