@@ -33,7 +33,6 @@ LEVELS = {"20p": 0.02, "1n": 1.0, "200n": 200.0}
 SWING_FREQUENCIES = (1, 3, 10, 30, 70, 200, 500, 1e3, 2e3, 3e3, 5e3, 1e4, 2e4, 5e4, 1e5)
 COLOUR_PATH = (625, 525, 460, 525, 625)
 COLOUR_LEG = 0.1
-FACTORS = (2, 10)
 
 # The pixel's amplifier outputs and the model's inner nodes that stand for them.
 PIXEL_AMPLIFIERS = ("xdut.xchannel_rg.amplifier", "xdut.xchannel_bg.amplifier")
@@ -204,6 +203,34 @@ def brightness_settings(level_name):
     return 2e-3, 100.0, 5e-6
 
 
+def common_timing(dwell):
+    t_step = HOLD + 0.5e-3
+    return {"t_step": t_step, "t_back": t_step + dwell, "stop": t_step + 2 * dwell}
+
+
+def common_deck(split, level, factor, dwell, bench, step):
+    """One common step up and back, for requests alone."""
+    t = common_timing(dwell)
+    red, green, blue = SPLITS[split]
+    edge = 1e-6
+    points = [(0, 1), (t["t_step"], 1), (t["t_step"] + edge, factor), (t["t_back"], factor),
+              (t["t_back"] + edge, 1)]
+    common = " ".join(f"{moment:.9g} {value:g}" for moment, value in points)
+    return f"""* Caber record: {factor}x step of all three currents at {level:g} nA per junction, {split} nm split
+.include {bench}
+.param hold={HOLD:g} level={level:.9g} share_r={red:g} share_g={green:g} share_b={blue:g}
+
+vcommon COMMON 0 pwl({common})
+bctrl_r CTRL_R 0 v={{3*level*share_r*v(COMMON)}}
+bctrl_g CTRL_G 0 v={{3*level*share_g*v(COMMON)}}
+bctrl_b CTRL_B 0 v={{3*level*share_b*v(COMMON)}}
+
+.tran {step:.6g} {t['stop']:.9g} 0 {step:.6g}
+
+{requests_control()}
+"""
+
+
 # ---------------------------------------------------------------------------------------------
 # comparison points: decks in records/, run on the extracted pixel by signoff and on the model
 
@@ -214,6 +241,8 @@ COMPARISONS = {
     "swing_50k": {"kind": "swing", "deck": "records/swing_50k.sp", "frequency": 5e4},
     "colour_1n": {"kind": "colour", "deck": "records/colour_1n.sp", "level": 1.0,
                   "path": (625, 525, 460), "leg": 7e-3, "tail": 1e-3, "step": 5e-6},
+    "common_625_20p": {"kind": "common", "deck": "records/common_625_20p.sp", "split": 625,
+                       "level_name": "20p", "factor": 2, "dwell": 8e-3, "step": 20e-6},
     "brightness_625_1n": {"kind": "brightness", "deck": "records/brightness_625_1n.sp",
                           "split": 625, "level_name": "1n"},
     "brightness_460_1n": {"kind": "brightness", "deck": "records/brightness_460_1n.sp",
@@ -229,6 +258,9 @@ def comparison_deck(name):
     elif point["kind"] == "colour":
         text = colour_deck(point["level"], point["path"], point["leg"], point["tail"], bench,
                            point["step"])
+    elif point["kind"] == "common":
+        text = common_deck(point["split"], LEVELS[point["level_name"]], point["factor"],
+                           point["dwell"], bench, point["step"])
     else:
         dwell, rate, step = brightness_settings(point["level_name"])
         text = brightness_deck(point["split"], LEVELS[point["level_name"]], dwell, rate, bench,
@@ -730,7 +762,9 @@ def record_brightness(model, out, jobs, copy):
         run = folder / f"compare_{name}"
         model.write(run, deck.read_text(), deck.parent)
         points.append((point["split"], point["level_name"], run))
-    run_all([run for _, _, run in points], jobs)
+    deck = ROOT / COMPARISONS["common_625_20p"]["deck"]
+    common_run = model.write(folder / "compare_common_625_20p", deck.read_text(), deck.parent)
+    run_all([run for _, _, run in points] + [common_run], jobs)
 
     rows = []
     for split, level_name, run in points:
@@ -803,13 +837,21 @@ def comparison_figures(name, folder, vdd=VDD):
             stop = starts[index + 1] if index + 2 < len(path) else time[-1] * (1 + events.END_TOLERANCE)
             for kind, count in window_counts(requests, starts[index], stop).items():
                 figures[f"{kind}_{first}_{second}"] = count
+    elif point["kind"] == "common":
+        time, requests = requests_of(folder, vdd)
+        t = common_timing(point["dwell"])
+        figures["events_up"] = sum(window_counts(requests, HOLD, t["t_back"]).values())
+        figures["events_back"] = sum(window_counts(requests, t["t_back"], t["stop"]).values())
+        if time[-1] * (1 + events.END_TOLERANCE) < t["stop"]:
+            raise RecordsError("the run ends before its window")
     else:
         dwell, rate, _ = brightness_settings(point["level_name"])
         figures = brightness_margins(folder, brightness_timing(dwell, rate), vdd)
     return figures
 
 
-MODEL_FOLDERS = {"swing": "frequency", "colour": "colour", "brightness": "brightness"}
+MODEL_FOLDERS = {"swing": "frequency", "colour": "colour", "brightness": "brightness",
+                 "common": "brightness"}
 
 
 def compare(out, fit, plots):
