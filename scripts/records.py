@@ -802,7 +802,7 @@ def brightness_plot(rows, pixel, path, copy):
                   for position, row in zip(positions, sweeps) if (int(row[0]), row[1]) in pixel]
         if marked:
             axes.plot(*zip(*marked), "kD", markersize=5, markerfacecolor="none",
-                      label=f"{label}, extracted pixel" if label == "2x" else None)
+                      label="extracted pixel" if label == "2x" else None)
     axes.axhline(1, color="k", linewidth=0.8, linestyle="--")
     axes.set_xticks(positions, [f"{row[0]} nm\n{row[1]}A" for row in sweeps], fontsize=7)
     axes.set_ylabel("largest move / nearer trip")

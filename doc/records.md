@@ -67,13 +67,34 @@ Red and green swing ±40 % about 1 nA, out of phase, with blue at 1 nA (the spec
 Each run releases ACK at 0.5 ms and starts the swing there, skips one cycle (or 0.2 ms, whichever
 is longer), and counts the next two cycles below 10 Hz, three up to 1 kHz, and five above.
 
-FREQUENCY_TABLE
+| Frequency (Hz) | Cycles | R/G ON | R/G OFF | B/G ON | B/G OFF | Fewest R/G ON, OFF in a cycle |
+|---|---|---|---|---|---|---|
+| 1 | 2 | 9 | 11.5 | 4 | 5 | 9, 11 |
+| 3 | 2 | 9 | 11.5 | 4 | 5 | 9, 11 |
+| 10 | 3 | 9 | 11.7 | 4 | 5 | 9, 11 |
+| 30 | 3 | 8.67 | 11.3 | 4 | 5 | 8, 11 |
+| 70 | 3 | 8 | 10.7 | 4 | 5 | 7, 10 |
+| 200 | 3 | 7.33 | 10.3 | 3 | 4 | 7, 10 |
+| 500 | 3 | 6.67 | 9.33 | 3 | 4 | 6, 9 |
+| 1000 | 5 | 5.6 | 7.8 | 3 | 4 | 5, 7 |
+| 2000 | 5 | 4.8 | 6.8 | 3 | 4 | 4, 6 |
+| 3000 | 5 | 4 | 5 | 2 | 3 | 4, 5 |
+| 5000 | 5 | 3 | 4 | 2 | 2.4 | 3, 4 |
+| 10000 | 5 | 2 | 3 | 1 | 1.6 | 2, 3 |
+| 20000 | 5 | 1 | 2 | 1 | 1 | 1, 2 |
+| 50000 | 5 | 1 | 0 | 1 | 0 | 1, 0 |
+| 100000 | 5 | 0.4 | 0.4 | 0 | 0 | 0, 0 |
 
-Below about 30 Hz the counts are set by the thresholds alone: ln(R/G) moves 1.69 from peak to
-peak, which gives nine ON and eleven to twelve OFF a cycle, and ln(B/G) half as many. From about
-100 Hz each request takes a larger share of the swing, because the ratio keeps moving through
-the comparator's delay and the readout's 1 us wait and 10 us ACK, during which the channel is
-held in reset. By 5 kHz the R/G requests are a third of the low-frequency count.
+At low frequency ln(R/G) moves 1.69 from peak to peak, which over the model's thresholds is 9.8
+ON and 12.5 OFF, and the model gives 9 and 11.5. A half cycle gives up to one request fewer,
+because the amplifier is part of the way toward the other trip when the ratio turns. ln(B/G)
+moves half as far. From about 30 Hz each request takes a larger share of the swing, because the
+ratio keeps moving through the comparator's delay and the readout's 1 us wait and 10 us ACK,
+during which the channel is held in reset. By 5 kHz the R/G requests are a third of the
+low-frequency count, by 20 kHz one ON and two OFF a cycle remain, and at 100 kHz fewer than one.
+At 50 kHz the model gives one R/G ON and one B/G ON a cycle and no OFF. A swing that fired by
+its size would give both kinds, so we read this as a drift of the ratios' mean, which these runs
+do not show directly.
 
 ![Requests per cycle against frequency](plots/events_frequency.png)
 
@@ -82,7 +103,23 @@ held in reset. By 5 kHz the R/G requests are a third of the low-frequency count.
 The light moves from the 625 nm split to 525 nm and 460 nm and back, 100 ms a leg, at 20 pA,
 1 nA and 200 nA. Each cell gives the model's requests and, in parentheses, the expected count.
 
-COLOUR_TABLE
+| Level | Leg (nm) | R/G ON | R/G OFF | B/G ON | B/G OFF |
+|---|---|---|---|---|---|
+| 20 pA | steady 625 | 0 | 0 | 0 | 0 |
+| 20 pA | 625 to 525 | 0 | 4 (5.1) | 1 (2.0) | 0 |
+| 20 pA | 525 to 460 | 0 | 9 (9.0) | 2 (2.0) | 0 |
+| 20 pA | 460 to 525 | 6 (7.0) | 0 | 0 | 1 (2.6) |
+| 20 pA | 525 to 625 | 4 (4.0) | 0 | 0 | 2 (2.6) |
+| 1 nA | steady 625 | 0 | 0 | 0 | 0 |
+| 1 nA | 625 to 525 | 0 | 5 (5.1) | 2 (2.0) | 0 |
+| 1 nA | 525 to 460 | 0 | 9 (9.0) | 2 (2.0) | 0 |
+| 1 nA | 460 to 525 | 7 (7.0) | 0 | 0 | 2 (2.6) |
+| 1 nA | 525 to 625 | 4 (4.0) | 0 | 0 | 3 (2.6) |
+| 200 nA | steady 625 | 0 | 0 | 0 | 0 |
+| 200 nA | 625 to 525 | 0 | 5 (5.1) | 2 (2.0) | 0 |
+| 200 nA | 525 to 460 | 0 | 9 (9.0) | 2 (2.0) | 0 |
+| 200 nA | 460 to 525 | 7 (7.0) | 0 | 0 | 2 (2.6) |
+| 200 nA | 525 to 625 | 4 (4.0) | 0 | 0 | 3 (2.6) |
 
 ![Colour sweeps](plots/colour_sweep.png)
 
@@ -91,7 +128,17 @@ COLOUR_TABLE
 All three currents step up by 2x, dwell, step back, then do the same with 10x, under each split.
 The dwell is 2 ms (5 ms at 20 pA), and the specification expects no request.
 
-BRIGHTNESS_TABLE
+| Split (nm) | Level | Requests, 2x | Requests, 10x | Margin, 2x | Margin, 10x |
+|---|---|---|---|---|---|
+| 625 | 20 pA | 5 | 12 | 2.28 | 7 |
+| 625 | 1 nA | 1 | 2 | 2.17 | 4.68 |
+| 625 | 200 nA | 0 | 0 | 0.196 | 0.315 |
+| 525 | 20 pA | 3 | 11 | 1.67 | 4.68 |
+| 525 | 1 nA | 1 | 2 | 1.26 | 2.95 |
+| 525 | 200 nA | 0 | 0 | 0.193 | 0.315 |
+| 460 | 20 pA | 1 | 13 | 1.57 | 4.83 |
+| 460 | 1 nA | 0 | 3 | 1.14 | 3.24 |
+| 460 | 200 nA | 0 | 0 | 0.194 | 0.315 |
 
 ![Common steps](plots/brightness_steps.png)
 
@@ -100,8 +147,69 @@ BRIGHTNESS_TABLE
 Each comparison deck ran on the extracted pixel by `signoff sim records/caber_records.toml BENCH
 --corner tt` and on the model. The 70 Hz swing is the CI bench `benches/swing.sp` as it is.
 
-COMPARISON_TABLE
+The swing at three frequencies, requests per cycle:
+
+| Deck | Frequency | R/G ON, extracted / model | R/G OFF | B/G ON | B/G OFF |
+|---|---|---|---|---|---|
+| `benches/swing.sp` | 70 Hz | 8.6 / 8.0 | 10.8 / 10.6 | 4 / 4 | 5 / 5 |
+| `records/swing_fast.sp` | 5 kHz | 3 / 3 | 4 / 4 | 2 / 2 | 3 / 2.4 |
+| `records/swing_50k.sp` | 50 kHz | 1 / 1 | 0 / 0 | 0 / 1 | 1 / 0 |
+
+The colour sweep `records/colour_1n.sp` runs 625 to 525 to 460 nm at 1 nA, 7 ms a leg. Neither
+source fires in the 0.5 ms of steady light before it, and neither gives a request of another
+kind. The expected counts use each source's own thresholds.
+
+| Leg (nm) | R/G OFF, extracted / model | Expected, extracted / model | B/G ON, extracted / model | Expected, extracted / model |
+|---|---|---|---|---|
+| 625 to 525 | 4 / 5 | 5.2 / 5.1 | 2 / 1 | 2.0 / 2.0 |
+| 525 to 460 | 9 / 8 | 9.1 / 9.0 | 2 / 3 | 2.1 / 2.0 |
+
+The common steps (`records/brightness_625_1n.sp`, `records/brightness_460_1n.sp` at 1 nA, and
+`records/common_625_20p.sp`, a 2x step up for 8 ms and back at 20 pA):
+
+| Deck | Requests, 2x | Requests, 10x | Margin, 2x | Margin, 10x |
+|---|---|---|---|---|
+| 625 nm, 1 nA, extracted | 1 | 2 | 2.11 | 5.21 |
+| 625 nm, 1 nA, model | 1 | 2 | 2.17 | 4.68 |
+| 460 nm, 1 nA, extracted | 0 | 1 | 1.08 | 2.19 |
+| 460 nm, 1 nA, model | 0 | 3 | 1.14 | 3.24 |
+| 625 nm, 20 pA, extracted | 2 up, 3 back | | | |
+| 625 nm, 20 pA, model | 2 up, 3 back | | | |
+
+The trip levels that the margins divide by agree within 0.6 mV (ON 61.8 to 62.4 mV, OFF 37.7
+to 38.6 mV). At 20 pA both sources give R/G ON then R/G OFF on the step up (extracted at 1.038
+and 1.267 ms, model at 1.028 and 1.232 ms) and R/G OFF, R/G OFF, R/G ON on the step back.
+`make records-pixel` writes every figure of both sources to `build/records/comparison.md`.
 
 ## Failures and disagreements
 
-FAILURES
+**Common steps fire under the colour splits.** The specification's common-step rows (2x, and
+10x as a stretch) are met with all three junctions at 1 nA, but not once a split makes the
+currents unequal. On the extracted pixel at 1 nA, a 2x step under the 625 nm split fires R/G
+OFF as the light steps back down, and a 10x step fires under both the 625 nm and the 460 nm
+split. Under 460 nm the 2x step does not fire, though its margin is 1.08. At 20 pA under the 625 nm
+split a 2x step fires five requests. The model agrees on these and adds, from runs that were not
+repeated on the pixel, requests on 2x and 10x steps under every split at 20 pA and under 525 nm
+at 1 nA. At 200 nA no step fires, with margins of 0.19 to 0.32. We read the cause as the
+receptors' unequal currents: at 625 nm red carries four times green's current, so its receptor
+settles about four times faster, and after a common edge the two follower outputs do not cancel
+until both have settled. On the pixel at 1 nA the amplifier's kick lasts a few microseconds; at
+20 pA the requests come 9 to 467 us after an edge. The pixel is not changed here, and the
+case stands as unmet.
+
+**B/G at 50 kHz.** The extracted pixel gives one B/G OFF a cycle and the model one B/G ON. R/G
+agrees (one ON a cycle, no OFF). The cause is not traced here. One difference that bears on a
+drift at this frequency is that the model's receptor is linear about its settled level, while
+the pixel's feedback device is exponential.
+
+**10x step at 460 nm.** The model fires three requests where the pixel fires one, and its margin
+is 3.24 against 2.19.
+
+**Colour sweeps at 20 pA.** The model's counts fall short of the expected count by up to 1.6
+requests a leg (B/G OFF 1 against 2.6 from 460 to 525 nm). The expected count leaves out the dark
+current, which lowers the ratios' change at 20 pA; with the fit's dark current the first leg's
+B/G ON is 1.8 rather than 2.0.
+
+**Smaller differences.** At 70 Hz the model gives 8.0 R/G ON a cycle against 8.6, and at 5 kHz
+2.4 B/G OFF against 3. In the 1 nA colour sweep one R/G OFF and one B/G ON fall into the other
+leg, with equal totals.
