@@ -195,8 +195,8 @@ work folder before every run.
 
 ## Records
 
-Figures are from the fitted model and from the extracted pixel at tt, as doc/records.md gives
-them.
+Figures are from the fitted model and from the extracted pixel at tt, as the Records document
+gives them.
 
 **Common steps fire under the colour splits.** At 1 nA per junction the extracted pixel fires
 on a common step once a split leaves the three currents unequal: under the 625 nm split a 2x step
