@@ -103,5 +103,36 @@ wafer-sort-wrong:
 	cd $(WRONG) && signoff sim signoff/caber.toml wafer_sort --corner tt | tee wafer_sort.log
 	grep -q 'pass = 0' $(WRONG)/build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt/run.log
 
+# Records outside CI, on the model fitted at tt by the model bench. The fit's printed lines are
+# in the bench's command.log; the comparison decks run on the extracted pixel by records-pixel.
+RECORDS := build/records
+RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
+RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
+COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p brightness_625_1n brightness_460_1n
+
+.PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
+
+records: records-frequency records-colour records-brightness
+
+records-fit: layout model
+	signoff sim signoff/caber.toml model --corner tt --out $(RECORDS)/fit
+
+records-frequency: records-fit
+	$(PYTHON) scripts/records.py frequency $(RECORDS_ARGS) --copy doc/plots/events_frequency.png
+
+records-colour: records-fit
+	$(PYTHON) scripts/records.py colour $(RECORDS_ARGS) --copy doc/plots/colour_sweep.png
+
+records-brightness: records-fit
+	$(PYTHON) scripts/records.py brightness $(RECORDS_ARGS) --copy doc/plots/brightness_steps.png
+
+# The same decks on the extracted pixel at tt, one at a time.
+records-pixel: layout records
+	$(PYTHON) scripts/records.py decks --check
+	@for bench in $(COMPARISONS); do \
+	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
+	done
+	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots
+
 clean:
 	rm -rf build

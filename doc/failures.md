@@ -200,3 +200,26 @@ nodes after its ports (test, ack_rg, pass). ngspice folds case, so each of those
 analog pin of the same name, and TEST sat at 3.27 V on a 1.8 V supply while PASS only reached
 vdd/2. The digital nodes now carry a `_bit` suffix. The deck's own result vector had shadowed the
 PASS node in the same way, and it has another name too.
+
+## Records
+
+Figures are from the fitted model and from the extracted pixel at tt, as the Records document
+gives them.
+
+**Common steps fire under the colour splits.** At 1 nA per junction the extracted pixel fires
+on a common step once a split leaves the three currents unequal: under the 625 nm split a 2x step
+fires R/G OFF as the light steps back down, and a 10x step fires under both the 625 nm and
+460 nm splits. At 20 pA under the 625 nm split a 2x step fires five requests. The model fires
+on the same edges. With red four times green (625 nm) the red receptor settles about four times
+faster than green, so after a common edge the two follower outputs do not cancel until both have
+settled, and the amplifier kicks past its trip. The specification's common-step rows, with all
+three junctions at 1 nA, stay silent. Nothing is changed in the pixel here; the records list the
+case as unmet.
+
+**Model runs at 1 Hz took minutes.** The first swing decks kept the 10 us time step of the
+70 Hz bench at every frequency, so a three-second run needed 300,000 steps, and it was stopped
+after two minutes. The step is now a thousandth of the period below 100 Hz.
+
+**Swing runs ended short of their last cycle.** The stop time, printed to nine digits, fell a
+few parts in 1e10 short of the last cycle's end, and the count refused the run. Each swing run
+now goes one step past it.
