@@ -4,16 +4,25 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs layout wire-loads plot-layout demo test pytest signoff crossings clean
+.PHONY: all configs model layout wire-loads plot-layout demo test pytest signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS := build/layout/caber_pixel.gds
 
-all: configs layout wire-loads
+all: configs model layout wire-loads
 
 configs:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# The Verilog-A pixel model, compiled for ngspice's OSDI loader.
+OSDI := build/caber_pixel.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/caber_pixel.va
+	@mkdir -p build
+	openvaf model/caber_pixel.va -o $@
 
 # The pixel's GDS, drawn by one Magic script in batch. The old GDS goes first, so that a
 # script error, after which Magic still exits cleanly, leaves no GDS behind.

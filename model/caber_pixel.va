@@ -1,0 +1,229 @@
+// Caber pixel, continuous-time behavioural model
+//
+// Ports are those of the transistor pixel (cells/caber_pixel.sp), so a bench instantiates either.
+// Every parameter is fitted per corner from block simulations of the transistor pixel
+// (scripts/model_fit.py), which prints the values it sets; the model itself has no temperature
+// or supply law. The rest keep the defaults below.
+//
+// Signal chain, per colour and channel:
+//   photodiode node   held at photodiode_*_level through photodiode_conductance; the current
+//                     taken there, plus the injector's and the dark current, is the receptor's I
+//   receptor          C dV/dt = (I / slope) (V_settled - V), V_settled = level -+ slope ln(I / 1 nA)
+//                     (falls with light for red and blue, rises for green), so tau = C slope / I
+//   follower          level + gain (V_receptor - receptor level at 1 nA)
+//   channel           C_colour and C_green from the followers, C_F and C_S on the summing node;
+//                     amplifier of finite gain A with output level amplifier_level at its input
+//                     balance; reset switch a conductance closed by ACK above vdd/2
+//   release step      charge delivered to the summing node as ACK falls through vdd/4, after the
+//                     reset has opened, sized so that the amplifier output moves by *_release_step
+//   comparators       stages that integrate the tanh-limited overdrive of the amplifier output
+//                     past amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
+//                     at *_speed_*, between 0 and 1 V; REQ_ON and REQ_OFF follow the stages
+//                     through a conductance
+//
+// The bias lines VB_* are loads of nothing: the fit holds only at the bias the benches give.
+// IBASE and ISTEP are resistive loads whose currents, with TEST high, join the receptors'
+// currents (ISTEP into red with SEL_R high, into blue with SEL_B high), as the injector's
+// mirrors do. No supply current is modelled.
+
+`include "disciplines.vams"
+
+module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN,
+                   VB_SFP, VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG,
+                   REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP);
+
+    inout VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
+          VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG,
+          REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+    electrical VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
+               VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG,
+               REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+
+    electrical receptor_r, receptor_g, receptor_b;
+    electrical summing_rg, amplifier_rg, summing_bg, amplifier_bg, released_rg, released_bg;
+    electrical on_rg, off_rg, on_bg, off_bg;
+
+    // photodiode nodes
+    parameter real photodiode_red_level = 1.3 from (0:inf);         // V, PD_R at 1 nA
+    parameter real photodiode_green_level = 0.45 from (0:inf);      // V, PD_G at 1 nA
+    parameter real photodiode_blue_level = 1.3 from (0:inf);        // V, PD_B at 1 nA
+    parameter real photodiode_conductance = 1e-3 from (0:inf);      // S, hold of each PD node
+
+    // receptors: slope n U_T per e-fold, output at 1 nA, pole capacitance, dark current
+    parameter real receptor_red_slope = 0.035 from (0:inf);         // V
+    parameter real receptor_red_level = 1.0;                        // V
+    parameter real receptor_red_capacitance = 60e-15 from (0:inf);  // F
+    parameter real receptor_red_dark = 1e-15 from (0:inf);          // A
+    parameter real receptor_green_slope = 0.035 from (0:inf);       // V
+    parameter real receptor_green_level = 0.8;                      // V
+    parameter real receptor_green_capacitance = 60e-15 from (0:inf);// F
+    parameter real receptor_green_dark = 1e-15 from (0:inf);        // A
+    parameter real receptor_blue_slope = 0.035 from (0:inf);        // V
+    parameter real receptor_blue_level = 1.0;                       // V
+    parameter real receptor_blue_capacitance = 60e-15 from (0:inf); // F
+    parameter real receptor_blue_dark = 1e-15 from (0:inf);         // A
+
+    // followers: small-signal gain and output at 1 nA
+    parameter real follower_red_gain = 0.85;                        // V/V
+    parameter real follower_red_level = 1.2;                        // V
+    parameter real follower_green_gain = 0.85;                      // V/V
+    parameter real follower_green_level = 0.5;                      // V
+    parameter real follower_blue_gain = 0.85;                       // V/V
+    parameter real follower_blue_level = 1.2;                       // V
+
+    // channels: input capacitors, trip points from the reset level, release step
+    parameter real capacitor_feedback = 17e-15 from (0:inf);        // F, C_F
+    parameter real capacitor_summing = 30e-15 from [0:inf);         // F, C_S, input gate and wiring
+    parameter real rg_capacitor_colour = 204e-15 from (0:inf);      // F, C_P from red
+    parameter real rg_capacitor_green = 204e-15 from (0:inf);       // F, C_N from green
+    parameter real rg_trip_on = 0.06;                               // V
+    parameter real rg_trip_off = -0.04;                             // V
+    parameter real rg_release_step = 0.006;                         // V
+    parameter real bg_capacitor_colour = 204e-15 from (0:inf);      // F, C_P from blue
+    parameter real bg_capacitor_green = 204e-15 from (0:inf);       // F, C_N from green
+    parameter real bg_trip_on = 0.06;                               // V
+    parameter real bg_trip_off = -0.04;                             // V
+    parameter real bg_release_step = 0.006;                         // V
+
+    // amplifier and reset
+    parameter real amplifier_gain = 5000 from (1:inf);              // V/V, open loop
+    parameter real amplifier_level = 1.0;                           // V, output at reset
+    parameter real amplifier_transconductance = 1e-6 from (0:inf);  // S
+    parameter real amplifier_capacitance = 40e-15 from (0:inf);     // F, output node
+    parameter real reset_conductance = 1e-5 from (0:inf);           // S, switch closed
+    parameter real reset_leakage = 1e-16 from [0:inf);              // S, switch open
+    parameter real reset_edge = 0.05 from (0:inf);                  // V, tanh width on ACK
+
+    // comparators and request drivers
+    parameter real rg_speed_on = 1e7 from (0:inf);                  // 1/(V s), stage slew per overdrive
+    parameter real rg_speed_off = 1e7 from (0:inf);                 // 1/(V s)
+    parameter real bg_speed_on = 1e7 from (0:inf);                  // 1/(V s)
+    parameter real bg_speed_off = 1e7 from (0:inf);                 // 1/(V s)
+    parameter real comparator_width = 0.05 from (0:inf);            // V, overdrive at which a stage's slew saturates
+    parameter real clamp_rate = 1e9 from (0:inf);                   // 1/s, stage held to its rails
+    parameter real clamp_edge = 2e-3 from (0:inf);                  // V, softness of the rails
+    parameter real request_conductance = 1e-4 from (0:inf);         // S
+
+    // injector
+    parameter real injector_resistance = 1e6 from (0:inf);          // ohm, IBASE and ISTEP loads
+    parameter real injector_gain = 1.0 from [0:inf);                // A/A
+
+    real vdd, test_on, red_select, blue_select, base_current, step_current;
+    real current_r, current_g, current_b;
+    real light_r, light_g, light_b, settled_r, settled_g, settled_b, tau_r, tau_g, tau_b;
+    real divisor_rg, divisor_bg, closed_rg, closed_bg;
+
+    analog begin
+        vdd = V(VDD, VSS);
+
+        // injector
+        test_on = 0.5 * (1 + tanh((V(TEST, VSS) - vdd / 2) / reset_edge));
+        red_select = 0.5 * (1 + tanh((V(SEL_R, VSS) - vdd / 2) / reset_edge));
+        blue_select = 0.5 * (1 + tanh((V(SEL_B, VSS) - vdd / 2) / reset_edge));
+        base_current = V(IBASE, VSS) / injector_resistance;
+        step_current = V(ISTEP, VSS) / injector_resistance;
+        I(IBASE, VSS) <+ base_current;
+        I(ISTEP, VSS) <+ step_current;
+
+        // photodiode nodes
+        I(PD_R, VSS) <+ photodiode_conductance * (V(PD_R, VSS) - photodiode_red_level);
+        I(PD_G, VSS) <+ photodiode_conductance * (V(PD_G, VSS) - photodiode_green_level);
+        I(PD_B, VSS) <+ photodiode_conductance * (V(PD_B, VSS) - photodiode_blue_level);
+        // The smooth floor keeps the current positive while a bench edge drives a PD node
+        // the other way.
+        light_r = photodiode_conductance * (V(PD_R, VSS) - photodiode_red_level)
+                  + injector_gain * test_on * (base_current + red_select * step_current);
+        light_g = photodiode_conductance * (photodiode_green_level - V(PD_G, VSS))
+                  + injector_gain * test_on * base_current;
+        light_b = photodiode_conductance * (V(PD_B, VSS) - photodiode_blue_level)
+                  + injector_gain * test_on * (base_current + blue_select * step_current);
+        current_r = receptor_red_dark + 0.5 * (light_r + sqrt(light_r * light_r + 1e-32));
+        current_g = receptor_green_dark + 0.5 * (light_g + sqrt(light_g * light_g + 1e-32));
+        current_b = receptor_blue_dark + 0.5 * (light_b + sqrt(light_b * light_b + 1e-32));
+
+        // Receptors: the feedback device's transconductance I/slope pulls the output toward
+        // its log level against C, so tau = C slope / I. The node is scaled to 1 pF, which
+        // keeps its conductance above the pivot tolerance in the dark.
+        settled_r = receptor_red_level - receptor_red_slope * ln(current_r / 1e-9);
+        settled_g = receptor_green_level + receptor_green_slope * ln(current_g / 1e-9);
+        settled_b = receptor_blue_level - receptor_blue_slope * ln(current_b / 1e-9);
+        tau_r = receptor_red_capacitance * receptor_red_slope / current_r;
+        tau_g = receptor_green_capacitance * receptor_green_slope / current_g;
+        tau_b = receptor_blue_capacitance * receptor_blue_slope / current_b;
+        I(receptor_r, VSS) <+ 1e-12 * ddt(V(receptor_r, VSS)) + 1e-12 / tau_r * (V(receptor_r, VSS) - settled_r);
+        I(receptor_g, VSS) <+ 1e-12 * ddt(V(receptor_g, VSS)) + 1e-12 / tau_g * (V(receptor_g, VSS) - settled_g);
+        I(receptor_b, VSS) <+ 1e-12 * ddt(V(receptor_b, VSS)) + 1e-12 / tau_b * (V(receptor_b, VSS) - settled_b);
+
+        // channel input capacitors, from the followers' outputs
+        I(summing_rg, VSS) <+ rg_capacitor_colour * ddt(V(summing_rg, VSS)
+            - follower_red_level - follower_red_gain * (V(receptor_r, VSS) - receptor_red_level));
+        I(summing_rg, VSS) <+ rg_capacitor_green * ddt(V(summing_rg, VSS)
+            - follower_green_level - follower_green_gain * (V(receptor_g, VSS) - receptor_green_level));
+        I(summing_bg, VSS) <+ bg_capacitor_colour * ddt(V(summing_bg, VSS)
+            - follower_blue_level - follower_blue_gain * (V(receptor_b, VSS) - receptor_blue_level));
+        I(summing_bg, VSS) <+ bg_capacitor_green * ddt(V(summing_bg, VSS)
+            - follower_green_level - follower_green_gain * (V(receptor_g, VSS) - receptor_green_level));
+        I(summing_rg, VSS) <+ capacitor_summing * ddt(V(summing_rg, VSS));
+        I(summing_bg, VSS) <+ capacitor_summing * ddt(V(summing_bg, VSS));
+        I(summing_rg, amplifier_rg) <+ capacitor_feedback * ddt(V(summing_rg, amplifier_rg));
+        I(summing_bg, amplifier_bg) <+ capacitor_feedback * ddt(V(summing_bg, amplifier_bg));
+
+        // amplifiers: inverting, gain A about amplifier_level
+        I(amplifier_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(amplifier_rg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(amplifier_rg, VSS));
+        I(amplifier_bg, VSS) <+ amplifier_transconductance * (V(summing_bg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(amplifier_bg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(amplifier_bg, VSS));
+
+        // reset switches
+        closed_rg = 0.5 * (1 + tanh((V(ACK_RG, VSS) - vdd / 2) / reset_edge));
+        closed_bg = 0.5 * (1 + tanh((V(ACK_BG, VSS) - vdd / 2) / reset_edge));
+        I(summing_rg, amplifier_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, amplifier_rg);
+        I(summing_bg, amplifier_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, amplifier_bg);
+
+        // Release step: a charge that follows ACK through vdd/4, where the switch is already
+        // open, so the charge lands on C_F whole. As ACK rises the opposite charge comes first
+        // and the closing switch clears it. The ACK law drives a node of its own, so that the
+        // charge is linear in a node voltage: a ddt of the tanh itself did not conserve charge
+        // in ngspice (the step came out 0.5 to 2.6 times its size with the ACK edge).
+        divisor_rg = capacitor_feedback + (capacitor_feedback + capacitor_summing
+            + rg_capacitor_colour + rg_capacitor_green) / amplifier_gain;
+        divisor_bg = capacitor_feedback + (capacitor_feedback + capacitor_summing
+            + bg_capacitor_colour + bg_capacitor_green) / amplifier_gain;
+        I(released_rg, VSS) <+ V(released_rg, VSS) - 0.5 * (1 - tanh((V(ACK_RG, VSS) - vdd / 4) / reset_edge));
+        I(released_bg, VSS) <+ V(released_bg, VSS) - 0.5 * (1 - tanh((V(ACK_BG, VSS) - vdd / 4) / reset_edge));
+        I(summing_rg, VSS) <+ ddt(rg_release_step * divisor_rg * V(released_rg, VSS));
+        I(summing_bg, VSS) <+ ddt(bg_release_step * divisor_bg * V(released_bg, VSS));
+
+        // Comparators: each stage integrates the amplifier's overdrive past its trip point,
+        // as the real stage's weak load does, and is held between 0 and 1 V. A ramp of R V/s
+        // then crosses the stage's midpoint sqrt(R / speed) past the trip point.
+        I(on_rg, VSS) <+ 1e-12 * (ddt(V(on_rg, VSS)) - rg_speed_on * comparator_width
+            * tanh((V(amplifier_rg, VSS) - amplifier_level - rg_trip_on) / comparator_width)
+            + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_rg, VSS) - 1) / clamp_edge))
+                            - clamp_edge * ln(1 + limexp(-V(on_rg, VSS) / clamp_edge))));
+        I(off_rg, VSS) <+ 1e-12 * (ddt(V(off_rg, VSS)) - rg_speed_off * comparator_width
+            * tanh((amplifier_level + rg_trip_off - V(amplifier_rg, VSS)) / comparator_width)
+            + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_rg, VSS) - 1) / clamp_edge))
+                            - clamp_edge * ln(1 + limexp(-V(off_rg, VSS) / clamp_edge))));
+        I(on_bg, VSS) <+ 1e-12 * (ddt(V(on_bg, VSS)) - bg_speed_on * comparator_width
+            * tanh((V(amplifier_bg, VSS) - amplifier_level - bg_trip_on) / comparator_width)
+            + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_bg, VSS) - 1) / clamp_edge))
+                            - clamp_edge * ln(1 + limexp(-V(on_bg, VSS) / clamp_edge))));
+        I(off_bg, VSS) <+ 1e-12 * (ddt(V(off_bg, VSS)) - bg_speed_off * comparator_width
+            * tanh((amplifier_level + bg_trip_off - V(amplifier_bg, VSS)) / comparator_width)
+            + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_bg, VSS) - 1) / clamp_edge))
+                            - clamp_edge * ln(1 + limexp(-V(off_bg, VSS) / clamp_edge))));
+
+        // request drivers
+        I(REQ_ON_RG, VSS) <+ request_conductance * (V(REQ_ON_RG, VSS)
+            - 0.5 * vdd * (1 + tanh((V(on_rg, VSS) - 0.5) / 0.05)));
+        I(REQ_OFF_RG, VSS) <+ request_conductance * (V(REQ_OFF_RG, VSS)
+            - 0.5 * vdd * (1 + tanh((V(off_rg, VSS) - 0.5) / 0.05)));
+        I(REQ_ON_BG, VSS) <+ request_conductance * (V(REQ_ON_BG, VSS)
+            - 0.5 * vdd * (1 + tanh((V(on_bg, VSS) - 0.5) / 0.05)));
+        I(REQ_OFF_BG, VSS) <+ request_conductance * (V(REQ_OFF_BG, VSS)
+            - 0.5 * vdd * (1 + tanh((V(off_bg, VSS) - 0.5) / 0.05)));
+    end
+endmodule

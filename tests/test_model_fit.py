@@ -1,0 +1,223 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RAMP_COLUMNS = ["v(req_on_rg)", "v(xdut.xchannel_rg_amplifier)"]
+
+
+# waveform files
+
+def test_ramp_case_reads():
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_ramp.txt", RAMP_COLUMNS)
+    assert len(time) == 41
+    assert time[-1] == pytest.approx(1e-3)
+    assert signals["v(xdut.xchannel_rg_amplifier)"][-1] == pytest.approx(0.956)
+
+
+def test_truncated_line_fails():
+    with pytest.raises(FitError, match="fields"):
+        model_fit.read_wrdata(CASES / "model_fit_truncated.txt", RAMP_COLUMNS)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(FitError, match="not a number"):
+        model_fit.read_wrdata(CASES / "model_fit_garbled.txt", RAMP_COLUMNS)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FitError, match="cannot read"):
+        model_fit.read_wrdata(tmp_path / "absent.txt", RAMP_COLUMNS)
+
+
+def test_wrong_columns_fail():
+    with pytest.raises(FitError, match="header"):
+        model_fit.read_wrdata(CASES / "model_fit_ramp.txt", ["v(req_off_rg)", RAMP_COLUMNS[1]])
+
+
+def test_header_only_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" time v(a)\n 0 1\n")
+    with pytest.raises(FitError, match="fewer than two"):
+        model_fit.read_wrdata(path, ["v(a)"])
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(a)\n 0 1\n 2e-6 1\n 1e-6 1\n")
+    with pytest.raises(FitError, match="decreases"):
+        model_fit.read_wrdata(path, ["v(a)"])
+
+
+def test_missing_measure_line_fails():
+    text = (CASES / "model_fit_leakage.log").read_text()
+    assert model_fit.echoed(text, "leak_green") == pytest.approx(2.5e-15)
+    with pytest.raises(FitError, match="leak_blue missing"):
+        model_fit.echoed(text, "leak_blue")
+
+
+# measurements
+
+def test_trip_point_of_the_ramp_case():
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_ramp.txt", RAMP_COLUMNS)
+    level, rate = model_fit.trip_point(time, signals["v(xdut.xchannel_rg_amplifier)"],
+                                       signals["v(req_on_rg)"], 0.9, 0.93, 0.2e-3, 1e-3)
+    # request at 0.7375 ms, amplifier 0.95075 V, 20 V/s
+    assert level == pytest.approx(0.02075, abs=1e-6)
+    assert rate == pytest.approx(20.0, rel=1e-6)
+
+
+def test_trip_point_without_request_fails():
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_ramp.txt", RAMP_COLUMNS)
+    with pytest.raises(FitError, match="no request"):
+        model_fit.trip_point(time, signals["v(xdut.xchannel_rg_amplifier)"],
+                             signals["v(req_on_rg)"], 0.9, 0.93, 0.2e-3, 0.7e-3)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 1, 101)
+    signal = np.where(time < 0.5, time, 1 - time)
+    assert model_fit.crossing(time, signal, 0.25, 0, 1) == pytest.approx(0.25)
+    assert model_fit.crossing(time, signal, 0.25, 0, 1, rising=False) == pytest.approx(0.75)
+    assert model_fit.crossing(time, signal, 0.25, 0.3, 0.7) is None
+
+
+def test_value_outside_the_waveform_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(FitError, match="outside"):
+        model_fit.value_at(time, time, 1.5)
+
+
+@pytest.mark.parametrize("tau", [2e-6, 130e-6])
+@pytest.mark.parametrize("size", [0.01, -0.003])
+def test_time_constant_of_a_single_pole(tau, size):
+    step = 10e-6
+    time = np.concatenate((np.linspace(0, step, 11), step + np.geomspace(tau / 1000, 20 * tau, 400)))
+    signal = 0.8 + size * (1 - np.exp(-np.clip(time - step, 0, None) / tau))
+    assert model_fit.time_constant(time, signal, step, time[-1]) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_without_a_step_fails():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(FitError, match="no step"):
+        model_fit.time_constant(time, np.full_like(time, 0.5), 1e-4, 1e-3)
+
+
+def test_ramp_threshold_from_a_known_request():
+    time = np.linspace(0, 10e-3, 1001)
+    request = np.where(time >= 5e-3, 1.8, 0.0)
+    # 40 per second from 1 ms, request between 4.99 and 5 ms: crossing at 4.995 ms
+    assert model_fit.ramp_threshold(time, request, 0.9, 1e-3, 40, 8e-3) == pytest.approx(0.1598)
+    assert math.isnan(model_fit.ramp_threshold(time, request, 0.9, 1e-3, 40, 3e-3))
+
+
+# fit arithmetic
+
+def test_dark_current_recovered():
+    slope, dark = 0.034, 2e-12
+    low, high = 20e-12, 1e-9
+    local = [slope * current / (current + dark) for current in (low, high)]
+    assert model_fit.dark_current(local[0], local[1], low, high) == pytest.approx(dark, rel=1e-9)
+
+
+def test_no_dark_current_when_the_low_slope_is_steeper():
+    assert model_fit.dark_current(0.035, 0.034, 20e-12, 1e-9) == 0
+
+
+@pytest.mark.parametrize("colour, green", [(194e-15, 195e-15), (150e-15, 210e-15)])
+def test_input_capacitors_round_trip(colour, green):
+    feedback, summing, gain = 17e-15, 30e-15, 5000
+    divisor = feedback + (feedback + summing + colour + green) / gain
+    fitted = model_fit.input_capacitors(-colour / divisor, -green / divisor, feedback, summing, gain)
+    assert fitted[0] == pytest.approx(colour, rel=1e-9)
+    assert fitted[1] == pytest.approx(green, rel=1e-9)
+
+
+def test_non_inverting_gain_fails():
+    with pytest.raises(FitError, match="not inverting"):
+        model_fit.input_capacitors(11.0, -11.0, 17e-15, 30e-15, 5000)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparator_trip_and_speed(sign):
+    trip, speed = sign * 0.0586, 3.4e6
+    trips = [(trip + sign * math.sqrt(rate / speed), sign * rate) for rate in (52.0, 13.0)]
+    fitted_trip, fitted_speed = model_fit.comparator(trips)
+    assert fitted_trip == pytest.approx(trip, rel=1e-9)
+    assert fitted_speed == pytest.approx(speed, rel=1e-6)
+    fitted_trip, fitted_speed = model_fit.comparator(trips[::-1])
+    assert fitted_trip == pytest.approx(trip, rel=1e-9)
+
+
+def test_comparator_with_rates_of_both_signs_fails():
+    with pytest.raises(FitError, match="one sign"):
+        model_fit.comparator([(0.06, 52.0), (0.06, -13.0)])
+
+
+def test_worst_error_in_either_order():
+    pixel = {"on_rg": 0.16, "off_rg": 0.13, "on_bg": 0.17, "off_bg": 0.12}
+    model = {"on_rg": 0.17, "off_rg": 0.13, "on_bg": 0.17, "off_bg": 0.15}
+    error, kind = model_fit.worst_error(model, pixel)
+    assert (error, kind) == (pytest.approx(0.25), "off_bg")
+    reordered = {kind: model[kind] for kind in reversed(list(model))}
+    assert model_fit.worst_error(reordered, dict(reversed(list(pixel.items())))) == (
+        pytest.approx(0.25), "off_bg")
+    # the model low by the same share counts alike
+    model["off_bg"] = 0.09
+    assert model_fit.worst_error(model, pixel)[0] == pytest.approx(0.25)
+
+
+def test_missing_threshold_fails():
+    pixel = {"on_rg": 0.16, "off_rg": 0.13}
+    with pytest.raises(FitError, match="missing"):
+        model_fit.worst_error({"on_rg": 0.16, "off_rg": math.nan}, pixel)
+
+
+# netlist probes
+
+FLAT = """.subckt caber_pixel VDD VSS
+X1 receptor_r receptor_g receptor_b follower_r follower_g follower_b VSS VSS nfet
+X2 xchannel_rg_amplifier xchannel_bg_amplifier VSS VSS nfet
+.ends
+"""
+
+
+def test_flat_probes():
+    probes = model_fit.Probes(FLAT)
+    assert probes["amplifier_rg"] == "xdut.xchannel_rg_amplifier"
+    assert probes["receptor_g"] == "xdut.receptor_g"
+
+
+def test_hierarchical_probes():
+    text = FLAT.replace("X2 xchannel_rg_amplifier xchannel_bg_amplifier VSS VSS nfet",
+                        "xchannel_rg a b caber_channel\nxchannel_bg a b caber_channel\n"
+                        "X3 amplifier VSS nfet")
+    assert model_fit.Probes(text)["amplifier_bg"] == "xdut.xchannel_bg.amplifier"
+
+
+def test_missing_net_fails():
+    with pytest.raises(FitError, match="follower_b"):
+        model_fit.Probes(FLAT.replace("follower_b", "follower_x"))
+
+
+# the command
+
+def test_command_without_its_environment_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_fit.py"),
+                             "--osdi", str(tmp_path / "absent.osdi")],
+                            capture_output=True, text=True, env=env, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert "firing_error" not in result.stdout
