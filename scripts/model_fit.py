@@ -57,7 +57,11 @@ CHANNEL_RAMPS = (("on", 160.0, 0.7e-3), ("off", 160.0, 2.7e-3),
                  ("on", 40.0, 4.7e-3), ("off", 40.0, 12.3e-3))
 CHANNEL_SLOPE_SPAN = 100e-6
 
-# Comparison ramps, the threshold bench's form at 1 nA.
+# Comparison ramps, the threshold bench's form at 1 nA, with red and blue moving in opposite
+# directions: red up and blue down from RAMP_UP, and back after a forced reset. Each channel
+# then gives ON in one phase and OFF in the other, and the colours move independently, as the
+# model's colour paths assume. A common ramp of red and blue would hide any coupling between
+# the two colour paths.
 RAMP_HOLD = 0.5e-3
 RAMP_UP = 1e-3
 RAMP_RATE = 40.0
@@ -365,7 +369,7 @@ def ramp_deck(title, header, netlist, extra=()):
               ".func ramp_ln(t) {rate*min(max(t-t_up, 0), travel/rate)"
               " - rate*min(max(t-t_down, 0), travel/rate)}",
               "bctrl_r CTRL_R 0 v={exp(ramp_ln(time))}",
-              "bctrl_b CTRL_B 0 v={exp(ramp_ln(time))}",
+              "bctrl_b CTRL_B 0 v={exp(-ramp_ln(time))}",
               "vctrl_g CTRL_G 0 1",
               f".tran 5u {ramp_end():.9g}", ".control",
               "save " + " ".join(f"v({net})" for net in nets), "run"]
@@ -495,7 +499,7 @@ def measure_channel(time, signals, probes, vdd):
 def ramp_thresholds(time, signals, vdd):
     result = {}
     for kind in KINDS:
-        start = RAMP_UP if kind.startswith("on") else ramp_down()
+        start = RAMP_UP if kind in ("on_rg", "off_bg") else ramp_down()
         result[kind] = ramp_threshold(time, signals[f"v(req_{kind})"], vdd / 2, start,
                                       RAMP_RATE, RAMP_WITHIN)
     return result
