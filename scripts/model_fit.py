@@ -394,7 +394,7 @@ def leakage_deck(header, levels):
     return "\n".join(lines) + "\n"
 
 
-def model_lines(parameters, osdi):
+def model_lines(parameters):
     names = sorted(parameters)
     lines = [f".subckt caber_pixel {PORTS}",
              f"ncaber {PORTS} caber_pixel_fitted",
@@ -551,7 +551,8 @@ def fit(frontend, leakage, channel):
 
 # Printed names and scales: parameters in SI go out in the units of their names.
 SCALES = (("_capacitance", "_ff", 1e15), ("_capacitor_colour", "_ff", 1e15),
-          ("_capacitor_green", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
+          ("_capacitor_green", "_ff", 1e15), ("capacitor_feedback", "_ff", 1e15),
+          ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
           ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3))
 
 
@@ -613,6 +614,9 @@ def main(argv=None):
         channel = measure_channel(time, signals, probes, vdd)
 
         parameters = fit(frontend, leakage, channel)
+        card = [f"* Caber pixel model fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "
+                "written by scripts/model_fit.py; load build/caber_pixel.osdi first"]
+        (folder / "caber_pixel_fitted.inc").write_text("\n".join(card + model_lines(parameters)) + "\n")
 
         deck, columns = ramp_deck("pixel on the threshold ramps", header, netlist)
         run_ngspice(folder / "pixel", deck)
@@ -620,7 +624,7 @@ def main(argv=None):
         pixel = ramp_thresholds(time, signals, vdd)
 
         deck, columns = ramp_deck("model on the threshold ramps", header, None,
-                                  model_lines(parameters, osdi))
+                                  model_lines(parameters))
         run_ngspice(folder / "model", deck, osdi)
         time, signals = read_wrdata(folder / "model" / "ramps.txt", columns)
         model = ramp_thresholds(time, signals, vdd)

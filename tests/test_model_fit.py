@@ -221,3 +221,10 @@ def test_command_without_its_environment_fails(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert "firing_error" not in result.stdout
+
+
+def test_printed_names_carry_their_units():
+    assert model_fit.printed("capacitor_feedback", 17e-15) == ("capacitor_feedback_ff", pytest.approx(17))
+    assert model_fit.printed("rg_trip_off", -0.0375) == ("rg_trip_off_mv", pytest.approx(-37.5))
+    assert model_fit.printed("receptor_red_dark", 2e-12) == ("receptor_red_dark_pa", pytest.approx(2))
+    assert model_fit.printed("amplifier_gain", 5000) == ("amplifier_gain", 5000)

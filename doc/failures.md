@@ -176,3 +176,29 @@ wiring adds to C_M, and the noise estimate fell from 0.0213 to 0.0196 at ff_hot.
 TEST rose at ss_cold, and test mode held ACK for 250 us. On the extracted pixel the photodiode
 nodes carry their real wiring and the start-up takes 154 to 177 us, so the settle row (half the
 hold) failed. Test mode now holds ACK for 400 us after TEST rises, 2.3 times the ss_cold figure.
+
+## Model
+
+**Receptor would not start.** The first receptor was the feedback device's law itself,
+C dV/dt = 1 nA exp(±(V − level)/slope) − I. Far from its level, at the operating point's first
+guess, the node's conductance fell to 1e-19 S and ngspice reported a singular matrix on the green
+receptor. The receptor is now a pole about its log level, C dV/dt = (I/slope)(V_settled − V),
+which has the same small-signal tau = C slope / I and no exponential in the node voltage.
+
+**Release step of the wrong size and sign.** The release step was first a ddt of a tanh of ACK.
+In ngspice that charge was not conserved: a 5 mV step came out as −10.8 mV on the bench, and
+as 2.7 mV to 13 mV on a small deck, depending on the ACK edge and the time step. The tanh now
+drives an internal node, and the charge onto the summing node is linear in that node's voltage.
+The step is then 5.000 mV for any edge.
+
+**ON threshold 5.5 % high.** The trip points were first read on green ramps of 100 per second in
+log ratio. At that rate the ON comparator, whose stage runs at 11 nA, answers about 2 mV past its
+static trip point, against about 1 mV on the comparison's 40 per second, so the model's ON sat
+at 0.178 against the pixel's 0.169 at tt. The model's comparators now integrate their overdrive,
+and the fit takes the trip point and this speed from ramps at 160 and 40 per second. The error
+at tt fell from 0.056 to 0.024.
+
+**A colour coupling hidden by the common ramp.** On the threshold bench's ramp, red and blue
+rise and fall together. A pixel whose blue feedback partly follows red then gives the same B/G
+thresholds as a sound one, while its B/G channel answers red alone. The comparison ramps now
+move red and blue in opposite directions.
