@@ -1,9 +1,11 @@
 // Caber pixel, continuous-time behavioural model
 //
 // Ports are those of the transistor pixel (cells/caber_pixel.sp), so a bench instantiates either.
-// Every parameter is fitted per corner from block simulations of the transistor pixel
-// (scripts/model_fit.py), which prints the values it sets; the model itself has no temperature
-// or supply law. The rest keep the defaults below.
+// scripts/model_fit.py fits the colour, receptor, follower, channel input, trip, speed, release
+// and level parameters at each corner from block simulations of the transistor pixel and prints
+// them. C_F, C_S and the amplifier's gain keep their defaults (the fit sets C_P and C_N against
+// them, and only the ratios reach the outputs), as do the speed and edge parameters of the reset,
+// request and injector terms. The model has no temperature or supply law of its own.
 //
 // Signal chain, per colour and channel:
 //   photodiode node   held at photodiode_*_level through photodiode_conductance; the current

@@ -34,7 +34,8 @@ here (`signoff run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 18.6
 (ff, 1.98 V, 70 C, passives low).
 The source column says what was simulated: **extracted** is the drawn pixel after Magic's
 capacitance-only extraction, **schematic** is a block's transistor netlist loaded with the
-drawn pixel's front-end wiring (`benches/wire_loads.inc`). The model does not exist yet.
+drawn pixel's front-end wiring (`benches/wire_loads.inc`). The Verilog-A model's agreement
+is in the section Model, from runs made after this one.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -121,6 +122,54 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 ![Swing bench](doc/plots/swing.png)
 
+## Model
+
+`model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 26
+ports, compiled by OpenVAF (`make model` writes `build/caber_pixel.osdi`). Each photodiode node
+is held at its level, and the current taken there, with the injector's and a dark current, is
+the receptor's light. A receptor is a pole about its log level, with slope n·U_T and
+tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
+summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
+and the step at reset release as a charge that follows ACK's fall once the reset is open. Its
+comparator stages integrate the amplifier's overdrive past their trip points, so a fast ramp
+trips them late, as it does the pixel's. The model has no drift, no supply current and no bias
+lines: its parameters hold at the benches' bias and at the corner they were fitted at. The
+parameters, with their units, are listed at the top of the file.
+
+The `model` bench (`scripts/model_fit.py`) fits the model at each corner from simulations of the
+extracted pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at
+20 pA, 1 nA and 200 nA, which gives each receptor's slope, level, pole and dark current, and
+each follower's gain. With ACK released at 1 nA, it reads the release step, the closed-loop gain
+from 1.05x steps of each colour, and the amplifier's level at each request on green ramps of 160
+and 40 per second in log ratio, which give each comparator's trip point and speed. It then runs
+the pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
+opposite directions so that the colour paths move independently, and prints the largest
+relative error of the four thresholds in log ratio. The fitted model card is left in the run
+folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
+`osdi build/caber_pixel.osdi` in its `.spiceinit` (or `pre_osdi` in `.control`).
+
+| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 2.4 min |
+| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 2.4 min |
+| ff_hot | 0.171 / 0.119 | 0.180 / 0.118 | 0.172 / 0.120 | 0.180 / 0.119 | 0.053 (R/G ON) | 2.0 min |
+
+| Fitted at tt / ss_cold / ff_hot | Value |
+|---|---|
+| Receptor slope, red / green, mV per e-fold | 34.2 / 34.0, 31.7 / 31.3, 38.6 / 38.5 |
+| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 83 (2.9), 98 (3.2), 72 (2.8) |
+| Dark current, red, pA | 1.2, 1.7, 8.2 |
+| Follower gain, red / green | 0.827 / 0.822, 0.831 / 0.827, 0.815 / 0.813 |
+| R/G C_P / C_N against C_F of 17 fF, fF | 194 / 195, 196 / 196, 193 / 193 |
+| R/G trip points ON / OFF from the reset level, mV | 58.9 / −37.5, 55.4 / −34.7, 61.9 / −40.0 |
+| R/G release step, mV | 5.4, 5.3, 0.66 |
+
+The figures come from `signoff sim signoff/caber.toml model --corner CORNER` on the extracted
+pixel (pixel) and on the model fitted in the same run (model). The dark current is fitted from
+the fall of each receptor's slope between 1 nA and 20 pA, so at tt and ss_cold it stands for
+that fall more than for leakage. At ff_hot the pixel's amplifier drifts toward ON after the
+release, which the model leaves out, and its ON thresholds sit 5 % above the pixel's.
+
 ## Layout
 
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
@@ -161,12 +210,13 @@ Each is a patch that the sign-off applies to a copy of the project, and each is 
 |---|---|---|
 | ack_across_pd: ACK_RG run on metal3 across the PD_R lane without a strap; LVS still matches | `tests/faults/ack_across_pd.patch` | digital_coupling (0.057 fF) |
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
+| blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.65, 1.62, 1.66 at tt, ss_cold, ff_hot): the pixel's B/G thresholds fall to 0.065 to 0.078 |
 
 ## Open items
 
-Not built yet: the Verilog-A model and its agreement row, the wafer-sort sequencer with its bench,
-reset test and OpenROAD flow, the wafer-sort bench, the planted fault that moves a figure of the
-model and the logic fault. Each is a row of `signoff/pending`, which `make test` prints.
+Not built yet: the wafer-sort sequencer with its bench, reset test and OpenROAD flow, the
+wafer-sort bench, the model's records (event count against stimulus frequency, colour sweeps)
+and the logic fault. Each is a row of `signoff/pending`, which `make test` prints.
 
 ## Ports
 
@@ -199,6 +249,8 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
+| `model/caber_pixel.va` | the Verilog-A pixel model (`make model`) |
+| `scripts/model_fit.py` | the model bench: block measurements, fit, and thresholds of model and pixel |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
 | `doc/` | design review, design failures, corner crossings, plots |
