@@ -394,6 +394,16 @@ def leakage_deck(header, levels):
     return "\n".join(lines) + "\n"
 
 
+def bench_leakage(text):
+    """Each bench junction's dark current in its light's direction, from the leakage deck's log.
+
+    A hold source's current is the current into its positive node. Red and blue leak into PD_R
+    and PD_B, as their light does, and on into the source; green's light and leakage leave PD_G,
+    so they come out of the source."""
+    signs = {"red": 1, "green": -1, "blue": 1}
+    return {colour: max(sign * echoed(text, f"leak_{colour}"), 0.0) for colour, sign in signs.items()}
+
+
 def model_lines(parameters):
     names = sorted(parameters)
     lines = [f".subckt caber_pixel {PORTS}",
@@ -602,11 +612,7 @@ def main(argv=None):
 
         levels = {colour: frontend[colour]["pd_level"] for colour in COLOURS}
         text = run_ngspice(folder / "leakage", leakage_deck(header, levels))
-        # the hold sources' currents run into the junctions: positive into PD_R and PD_B's
-        # anodes is light's direction only for green, so signs follow each junction
-        leakage = {"red": -echoed(text, "leak_red"), "green": echoed(text, "leak_green"),
-                   "blue": -echoed(text, "leak_blue")}
-        leakage = {colour: max(value, 0.0) for colour, value in leakage.items()}
+        leakage = bench_leakage(text)
 
         deck, columns = channel_deck(header, netlist, probes)
         run_ngspice(folder / "channel", deck)

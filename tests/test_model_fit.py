@@ -228,3 +228,15 @@ def test_printed_names_carry_their_units():
     assert model_fit.printed("rg_trip_off", -0.0375) == ("rg_trip_off_mv", pytest.approx(-37.5))
     assert model_fit.printed("receptor_red_dark", 2e-12) == ("receptor_red_dark_pa", pytest.approx(2))
     assert model_fit.printed("amplifier_gain", 5000) == ("amplifier_gain", 5000)
+
+
+def test_bench_leakage_takes_each_junction_in_its_light_direction():
+    text = "leak_red = 5.35892E-12\nleak_green = -6.48967E-12\nleak_blue = 5.0E-12\n"
+    leakage = model_fit.bench_leakage(text)
+    assert leakage == {"red": pytest.approx(5.35892e-12), "green": pytest.approx(6.48967e-12),
+                       "blue": pytest.approx(5.0e-12)}
+
+
+def test_bench_leakage_without_blue_fails():
+    with pytest.raises(FitError, match="leak_blue missing"):
+        model_fit.bench_leakage((CASES / "model_fit_leakage.log").read_text())
