@@ -150,15 +150,15 @@ folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 
 | Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | CPU |
 |---|---|---|---|---|---|---|
-| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 2.4 min |
-| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 2.4 min |
-| ff_hot | 0.171 / 0.119 | 0.180 / 0.118 | 0.172 / 0.120 | 0.180 / 0.119 | 0.053 (R/G ON) | 2.0 min |
+| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 2.2 min |
+| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 2.1 min |
+| ff_hot | 0.171 / 0.119 | 0.179 / 0.118 | 0.172 / 0.120 | 0.179 / 0.118 | 0.047 (R/G ON) | 2.5 min |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
 | Receptor slope, red / green, mV per e-fold | 34.2 / 34.0, 31.7 / 31.3, 38.6 / 38.5 |
 | Receptor pole capacitance, red, fF (tau at 1 nA, us) | 83 (2.9), 98 (3.2), 72 (2.8) |
-| Dark current, red, pA | 1.2, 1.7, 8.2 |
+| Dark current beyond the bench junction's, red, pA | 1.2, 1.7, 2.9 |
 | Follower gain, red / green | 0.827 / 0.822, 0.831 / 0.827, 0.815 / 0.813 |
 | R/G C_P / C_N against C_F of 17 fF, fF | 194 / 195, 196 / 196, 193 / 193 |
 | R/G trip points ON / OFF from the reset level, mV | 58.9 / −37.5, 55.4 / −34.7, 61.9 / −40.0 |
@@ -168,7 +168,7 @@ The figures come from `signoff sim signoff/caber.toml model --corner CORNER` on 
 pixel (pixel) and on the model fitted in the same run (model). The dark current is fitted from
 the fall of each receptor's slope between 1 nA and 20 pA, so at tt and ss_cold it stands for
 that fall more than for leakage. At ff_hot the pixel's amplifier drifts toward ON after the
-release, which the model leaves out, and its ON thresholds sit 5 % above the pixel's.
+release, which the model leaves out, and the model's ON thresholds sit 5 % above the pixel's.
 
 ## Layout
 
@@ -210,7 +210,7 @@ Each is a patch that the sign-off applies to a copy of the project, and each is 
 |---|---|---|
 | ack_across_pd: ACK_RG run on metal3 across the PD_R lane without a strap; LVS still matches | `tests/faults/ack_across_pd.patch` | digital_coupling (0.057 fF) |
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
-| blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.65, 1.62, 1.66 at tt, ss_cold, ff_hot): the pixel's B/G thresholds fall to 0.065 to 0.078 |
+| blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.65, 1.62, 1.64 at tt, ss_cold, ff_hot): the pixel's B/G thresholds fall to 0.065 to 0.078 |
 
 ## Open items
 
