@@ -202,3 +202,10 @@ at tt fell from 0.056 to 0.024.
 rise and fall together. A pixel whose blue feedback partly follows red then gives the same B/G
 thresholds as a sound one, while its B/G channel answers red alone. The comparison ramps now
 move red and blue in opposite directions.
+
+**Bench junction leakage counted twice.** The fit subtracts the bench junctions' own leakage
+from the dark current it finds, since the model's photodiode nodes pass that leakage on as
+light. The first version read the hold sources' currents with the wrong signs, found no bench
+leakage, and at ff_hot gave the red receptor 8.2 pA of dark current of its own on top of the
+junction's 5.4 pA. Each junction's leakage is now taken in its light's direction, and the red
+receptor's own dark current at ff_hot is 2.9 pA. The thresholds at 1 nA moved by less than 1 %.
