@@ -223,3 +223,36 @@ after two minutes. The step is now a thousandth of the period below 100 Hz.
 **Swing runs ended short of their last cycle.** The stop time, printed to nine digits, fell a
 few parts in 1e10 short of the last cycle's end, and the count refused the run. Each swing run
 now goes one step past it.
+
+## Model
+
+**Receptor would not start.** The first receptor was the feedback device's law itself,
+C dV/dt = 1 nA exp(±(V − level)/slope) − I. Far from its level, at the operating point's first
+guess, the node's conductance fell to 1e-19 S and ngspice reported a singular matrix on the green
+receptor. The receptor is now a pole about its log level, C dV/dt = (I/slope)(V_settled − V),
+which has the same small-signal tau = C slope / I and no exponential in the node voltage.
+
+**Release step of the wrong size and sign.** The release step was first a ddt of a tanh of ACK.
+In ngspice that charge was not conserved: a 5 mV step came out as −10.8 mV on the bench, and
+as 2.7 mV to 13 mV on a small deck, depending on the ACK edge and the time step. The tanh now
+drives an internal node, and the charge onto the summing node is linear in that node's voltage.
+The step is then 5.000 mV for any edge.
+
+**ON threshold 5.5 % high.** The trip points were first read on green ramps of 100 per second in
+log ratio. At that rate the ON comparator, whose stage runs at 11 nA, answers about 2 mV past its
+static trip point, against about 1 mV on the comparison's 40 per second, so the model's ON sat
+at 0.178 against the pixel's 0.169 at tt. The model's comparators now integrate their overdrive,
+and the fit takes the trip point and this speed from ramps at 160 and 40 per second. The error
+at tt fell from 0.056 to 0.024.
+
+**A colour coupling hidden by the common ramp.** On the threshold bench's ramp, red and blue
+rise and fall together. A pixel whose blue feedback partly follows red then gives the same B/G
+thresholds as a sound one, while its B/G channel answers red alone. The comparison ramps now
+move red and blue in opposite directions.
+
+**Bench junction leakage counted twice.** The fit subtracts the bench junctions' own leakage
+from the dark current it finds, since the model's photodiode nodes pass that leakage on as
+light. The first version read the hold sources' currents with the wrong signs, found no bench
+leakage, and at ff_hot gave the red receptor 8.2 pA of dark current of its own on top of the
+junction's 5.4 pA. Each junction's leakage is now taken in its light's direction, and the red
+receptor's own dark current at ff_hot is 2.9 pA. The thresholds at 1 nA moved by less than 1 %.
