@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs model layout wire-loads sequencer cosim plot-layout demo test pytest signoff crossings clean
+.PHONY: all configs model layout wire-loads sequencer cosim plot-layout demo test pytest signoff crossings datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -142,6 +142,15 @@ records-pixel: layout records
 	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
 	done
 	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots
+
+# The datasheet's rows and curves from the last `make signoff` (outside CI). RUN names that run
+# in the datasheet.
+RUN ?= signoff run of this tree
+SPEC := build/signoff/caber/spec
+
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py signoff/caber.toml $(SPEC)/values.csv --run "$(RUN)" --update doc/datasheet.md
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc/plots
 
 clean:
 	rm -rf build

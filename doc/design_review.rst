@@ -3,8 +3,7 @@ Design review of the Caber plan
 
 The plan was read, before any design work, by reviewers who had only the specification and the
 plan, and who worked concrete cases through it. The table keeps each failing case, how severe it
-was, what the plan changed, and what now covers it. A case covered by a part that is not built
-yet names that part's key in ``signoff/pending``. The numbers in the cases are hand calculations
+was, what the plan changed, and what now covers it. The numbers in the cases are hand calculations
 from the kit's model files, made when the plan was read; the figures that cover them come from
 the benches named.
 
@@ -30,8 +29,8 @@ cases with short ngspice decks outside the project and by hand from the kit's te
      - The ON comparator's load is below I_DIFF and the OFF comparator's above it. The sign
        chain is written out in the channel's netlist.
      - ``step_1n``: each step's first request must be of the expected kind (``wrong_first``,
-       a row of the project's own, and ``latency_ms``); ``test_mode``; wafer sort is pending
-       under ``wafer-sort``.
+       a row of the project's own, and ``latency_ms``); ``test_mode``; ``wafer_sort``, in which
+       each dwell's first request is of its kind at every corner.
    * - 2
      - The comparators rest at opposite levels. With one inverter on each, one request rests
        asserted, the readout resets every 3 us and the steady benches count thousands of
@@ -111,11 +110,11 @@ cases with short ngspice decks outside the project and by hand from the kit's te
        during settling, and a 1.5x step gives two ONs, so a phase that ends at its first
        event leaves a late OFF in the next phase.
      - high
-     - The sequencer holds ACK from TEST's rise for five time constants at ss_cold, waits for
-       a quiet window, uses fixed SEL dwells, and accepts one to three requests of the
-       expected kind in each phase.
-     - Pending under ``sequencer`` and ``wafer-sort``; ``test_mode`` shows the kinds in order
-       on the transistor pixel.
+     - The sequencer holds ACK from TEST's rise for a settle time (entry 15 replaced five
+       time constants with a start-up transient: 400 us), waits for a quiet window, uses
+       fixed SEL dwells, and accepts one to three requests of the expected kind in each phase.
+     - ``sequencer_bench`` (two and three requests a dwell pass, four fail); ``wafer_sort`` at
+       every corner; ``test_mode`` shows the kinds in order on the transistor pixel.
    * - 13
      - CI time: 117 runs of 2 minutes on 7 free cores, with extraction and faults, is about
        38 minutes, and a 1 MHz co-simulation clock forces 2,000 timepoints a millisecond.
@@ -150,10 +149,11 @@ cases with short ngspice decks outside the project and by hand from the kit's te
        the extracted pixel 175 us at tt, 177 us at ss_cold and 154 us at ff_hot (the schematic,
        with lighter photodiode wiring, gave 84, 94 and 62 us). ``test_mode`` raises TEST in the
        run and holds ACK for 400 us after it, 2.3 times the ss_cold figure, then a 1 ms quiet
-       window. The sequencer takes the same hold.
+       window. The sequencer (``rtl/caber_sequencer.sv``) takes the same hold, 40 clocks of
+       its 100 kHz clock.
      - ``test_settle`` (``test_start.settle_us`` at most 200 us, half the hold) and
-       ``test_mode_order`` at every corner; wafer sort is pending under ``wafer-sort`` and
-       ``sequencer``.
+       ``test_mode_order`` at every corner; ``wafer_sort``, the sequencer in Icarus on the
+       extracted pixel, at every corner, with no request outside its dwell.
    * - 16
      - No limit held the coupling into the photodiode nets. At tt, 20 pA and steady light,
        0.2 fF from ACK_RG to PD_R moved the released R/G output by -40 mV and 0.3 fF fired
@@ -178,12 +178,14 @@ cases with short ngspice decks outside the project and by hand from the kit's te
      - ``steady_margin`` releases the pixel at 20 pA, holds the light for 20 ms, then finds
        each channel's trip levels at the amplifier output from ramps that start at forced
        resets, and prints the largest move from the reset level over the nearer trip level.
-       The model, which must apply the measured release step, is pending under ``model``, and
-       the fault that moves a figure of the model under ``circuit-fault-model``.
+       The model applies the release step that its bench measures at each corner as a charge
+       onto the summing node once the reset has opened. The model fault is a feedback finger
+       of the blue receptor gated by the red receptor, a cross term that no block fit has.
      - ``release_drift_20p`` at 0.3 of the nearer threshold, every corner, on the extracted
        pixel; ``channel_release_drift`` on the channel alone, which the planted fault
-       ``single_pfet_reset`` (a reset switch of one pfet) must fail at ff_hot; model
-       agreement pending under ``model``.
+       ``single_pfet_reset`` (a reset switch of one pfet) must fail at ff_hot;
+       ``model_agreement`` at every corner, which the planted fault ``blue_finger_on_red``
+       must fail.
    * - 18
      - A checkerboard capacitor map cannot share bottom plates, since like units touch only at
        corners. Separate plates need 1.2 um between bottom plates (capm.2b) and 1.34 um from a

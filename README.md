@@ -255,24 +255,30 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `tb/` | the sequencer's testbench, behavioural pixel and reset test (`make sequencer`) |
 | `flow/` | the sequencer through the stock OpenROAD flow (`flow/run.sh`) |
 | `scripts/flow_report.py` | reads the flow's reports and prints violations and worst slack |
+| `tb/caber_sequencer_cosim.sv` | the sequencer with one input and one output vector, as the wafer-sort deck's d_cosim loads it (`make cosim`) |
+| `scripts/plot_wafer_sort.py` | draws the wafer-sort run (`make wafer-sort`) |
+| `records/`, `scripts/records.py` | the model's records and their comparison decks for the extracted pixel (`make records`, `make records-pixel`) |
+| `scripts/datasheet_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows and its curves from a sign-off run (`make datasheet`) |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
-| `doc/` | design review, design failures, corner crossings, plots |
+| `doc/` | datasheet, records, sequencer, design review, design failures, corner crossings, plots |
 
 ## Set-up and test
 
-The kit is SKY130 under `$PDK_ROOT`, with ngspice, Magic, Netgen and KLayout, and the sign-off
-command `signoff`, which the project needs and does not contain. Then:
+The kit is SKY130 under `$PDK_ROOT`, with ngspice, Magic, Netgen, KLayout, OpenVAF, Icarus
+Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`), and the
+sign-off command `signoff`, which the project needs and does not contain. Then:
 
 ```
 python3 -m pip install pytest matplotlib numpy
 make test
 ```
 
-`make test` draws the layout, writes the wire loads from its extraction, runs the pytest tests
-and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is
-where the pixel stands until the model and the wafer-sort bench are built. `.ci/run` does the same in CI, installing the Python packages in a
-virtual environment of its own.
+`make test` compiles the model and the sequencer, draws the layout, writes the wire loads from
+its extraction, runs the pytest tests and then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list. `.ci/run` does the same in CI, installing the Python packages in a virtual environment of
+its own.
 
 The block benches load the front ends with `benches/wire_loads.inc`, written from the extraction
 by `make wire-loads`, and the sign-off fails when the committed file differs from a fresh one.
