@@ -3,9 +3,11 @@
 These records run the pixel's Verilog-A model through stimuli that are too long for CI: a swing
 of rising frequency, long colour sweeps through the three splits, and common steps of brightness
 under each split. Each record is also checked at one or more points on the extracted pixel, with
-the same deck run on both. A figure marked *model* comes from model/caber_pixel.va fitted at tt.
-A figure marked *extracted* comes from the drawn pixel after Magic's capacitance-only extraction,
-simulated at tt (tt process, 1.8 V, 27 C). Nothing here runs in CI.
+the same deck run on both. The last section gives the wafer sort, the sequencer against the
+extracted pixel. A figure marked *model* comes from model/caber_pixel.va fitted at tt. A figure
+marked *extracted* comes from the drawn pixel after Magic's capacitance-only extraction,
+simulated at tt (tt process, 1.8 V, 27 C) unless a corner is named. Of all this, only the
+wafer_sort bench runs in CI, as a sign-off row.
 
 ## Running them
 
@@ -17,6 +19,8 @@ simulated at tt (tt process, 1.8 V, 27 C). Nothing here runs in CI.
 | `make records-brightness` | `scripts/records.py brightness` on the model | `build/records/brightness/`, `doc/plots/brightness_steps.png` |
 | `make records` | the three records above | |
 | `make records-pixel` | each comparison deck by `signoff sim records/caber_records.toml BENCH --corner tt`, then `scripts/records.py compare` | `build/records/pixel/`, `build/records/comparison.md`, both plots redrawn with the pixel's points |
+| `make wafer-sort` | `signoff sim signoff/caber.toml wafer_sort --corner tt` on the extracted pixel, then `scripts/plot_wafer_sort.py` | `doc/plots/wafer_sort.png` |
+| `make wafer-sort-wrong` | the wafer_sort bench at tt on a copy of the project with a deliberate test bug | `build/wafer_sort_wrong/` |
 
 `scripts/records.py` writes each model deck, runs ngspice with one thread and at most two runs at
 once, counts requests with `scripts/events.py`, and writes a table (Markdown and CSV) and a plot
@@ -28,16 +32,24 @@ and the amplifier probes renamed to the model's inner nodes. `records/caber_reco
 sign-off configuration of its own, with the pixel's cell and SPICE settings and these benches
 only, and no rows.
 
-The figures below come from one fit, `signoff sim signoff/caber.toml model --corner tt` on the
-model and fit as first committed (d70d5ec). It printed firing_error = 0.0239 and these
-thresholds, in ln(ratio), from ramps at 1 nA:
+The model figures below come from one fit, `make records-fit` (`signoff sim signoff/caber.toml
+model --corner tt`) on the model and fit of main at commit 064400d, and the records run on it by
+`make records JOBS=2`. The fit printed firing_error = 0.0230 and these thresholds, in ln(ratio),
+from the comparison ramps at 1 nA, which move red and blue in opposite directions:
 
 | Threshold | Extracted | Model |
 |---|---|---|
 | R/G ON | 0.169 | 0.173 |
-| R/G OFF | 0.132 | 0.135 |
-| B/G ON | 0.168 | 0.172 |
-| B/G OFF | 0.132 | 0.134 |
+| R/G OFF | 0.133 | 0.135 |
+| B/G ON | 0.170 | 0.173 |
+| B/G OFF | 0.133 | 0.134 |
+
+The extracted pixel's comparison runs were not repeated for these figures. They were made by
+`make records-pixel` from the same cells, layout and comparison decks (`scripts/records.py decks
+--check` finds no deck changed), and that target would run them again. The comparison was
+redrawn instead by its last step alone, `python3 scripts/records.py compare --out build/records
+--fit build/records/fit/spec/model/tt/command.log --plots doc/plots`, which takes the model's
+side from the comparison runs of `make records`.
 
 ### Definitions
 
@@ -51,7 +63,7 @@ holds.
 
 The expected count of a leg is its change of ln ratio over the threshold of the kind it moves
 toward, taken from the fit's model thresholds above. It leaves out the dark current, which the
-fit puts at 1.1 to 1.2 pA a junction and which compresses the ratios at 20 pA.
+fit puts at 1.0 to 1.2 pA a junction and which compresses the ratios at 20 pA.
 
 The margin of a common step is the amplifier output's largest move from its level just before
 the release, over the stepped window, divided by the nearer of its two trip levels, for the
@@ -71,15 +83,15 @@ is longer), and counts the next two cycles below 10 Hz, three up to 1 kHz, and f
 |---|---|---|---|---|---|---|
 | 1 | 2 | 9 | 11.5 | 4 | 5 | 9, 11 |
 | 3 | 2 | 9 | 11.5 | 4 | 5 | 9, 11 |
-| 10 | 3 | 9 | 11.7 | 4 | 5 | 9, 11 |
+| 10 | 3 | 8.67 | 11 | 4 | 5 | 8, 11 |
 | 30 | 3 | 8.67 | 11.3 | 4 | 5 | 8, 11 |
 | 70 | 3 | 8 | 10.7 | 4 | 5 | 7, 10 |
-| 200 | 3 | 7.33 | 10.3 | 3 | 4 | 7, 10 |
+| 200 | 3 | 7.67 | 10.7 | 3 | 4 | 7, 10 |
 | 500 | 3 | 6.67 | 9.33 | 3 | 4 | 6, 9 |
 | 1000 | 5 | 5.6 | 7.8 | 3 | 4 | 5, 7 |
 | 2000 | 5 | 4.8 | 6.8 | 3 | 4 | 4, 6 |
 | 3000 | 5 | 4 | 5 | 2 | 3 | 4, 5 |
-| 5000 | 5 | 3 | 4 | 2 | 2.4 | 3, 4 |
+| 5000 | 5 | 3 | 4 | 2 | 2.6 | 3, 4 |
 | 10000 | 5 | 2 | 3 | 1 | 1.6 | 2, 3 |
 | 20000 | 5 | 1 | 2 | 1 | 1 | 1, 2 |
 | 50000 | 5 | 1 | 0 | 1 | 0 | 1, 0 |
@@ -87,14 +99,14 @@ is longer), and counts the next two cycles below 10 Hz, three up to 1 kHz, and f
 
 At low frequency ln(R/G) moves 1.69 from peak to peak, which over the model's thresholds is 9.8
 ON and 12.5 OFF, and the model gives 9 and 11.5. A half cycle gives up to one request fewer,
-because the amplifier is part of the way toward the other trip when the ratio turns. ln(B/G)
-moves half as far. From about 30 Hz each request takes a larger share of the swing, because the
-ratio keeps moving through the comparator's delay and the readout's 1 us wait and 10 us ACK,
-during which the channel is held in reset. By 5 kHz the R/G requests are a third of the
-low-frequency count, by 20 kHz one ON and two OFF a cycle remain, and at 100 kHz fewer than one.
-At 50 kHz the model gives one R/G ON and one B/G ON a cycle and no OFF. A swing that fired by
-its size would give both kinds, so we read this as a drift of the ratios' mean, which these runs
-do not show directly.
+because the amplifier is part of the way toward the other trip when the ratio turns, and at 10
+and 30 Hz one cycle in three gives one R/G ON fewer. ln(B/G) moves half as far. From about 70 Hz
+each request takes a larger share of the swing, because the ratio keeps moving through the
+comparator's delay and the readout's 1 us wait and 10 us ACK, during which the channel is held
+in reset. By 5 kHz the R/G requests are a third of the low-frequency count, by 20 kHz one ON and
+two OFF a cycle remain, and at 100 kHz fewer than one. At 50 kHz the model gives one R/G ON and
+one B/G ON a cycle and no OFF. A swing that fired by its size would give both kinds, so we read
+this as a drift of the ratios' mean, which these runs do not show directly.
 
 ![Requests per cycle against frequency](plots/events_frequency.png)
 
@@ -130,13 +142,13 @@ The dwell is 2 ms (5 ms at 20 pA), and the specification expects no request.
 
 | Split (nm) | Level | Requests, 2x | Requests, 10x | Margin, 2x | Margin, 10x |
 |---|---|---|---|---|---|
-| 625 | 20 pA | 5 | 12 | 2.28 | 7 |
-| 625 | 1 nA | 1 | 2 | 2.17 | 4.68 |
+| 625 | 20 pA | 5 | 12 | 2.28 | 7.02 |
+| 625 | 1 nA | 1 | 2 | 2.17 | 4.69 |
 | 625 | 200 nA | 0 | 0 | 0.196 | 0.315 |
-| 525 | 20 pA | 3 | 11 | 1.67 | 4.68 |
+| 525 | 20 pA | 1 | 11 | 1.66 | 4.68 |
 | 525 | 1 nA | 1 | 2 | 1.26 | 2.95 |
 | 525 | 200 nA | 0 | 0 | 0.193 | 0.315 |
-| 460 | 20 pA | 1 | 13 | 1.57 | 4.83 |
+| 460 | 20 pA | 1 | 13 | 1.57 | 4.85 |
 | 460 | 1 nA | 0 | 3 | 1.14 | 3.24 |
 | 460 | 200 nA | 0 | 0 | 0.194 | 0.315 |
 
@@ -152,7 +164,7 @@ The swing at three frequencies, requests per cycle:
 | Deck | Frequency | R/G ON, extracted / model | R/G OFF | B/G ON | B/G OFF |
 |---|---|---|---|---|---|
 | `benches/swing.sp` | 70 Hz | 8.6 / 8.0 | 10.8 / 10.6 | 4 / 4 | 5 / 5 |
-| `records/swing_fast.sp` | 5 kHz | 3 / 3 | 4 / 4 | 2 / 2 | 3 / 2.4 |
+| `records/swing_fast.sp` | 5 kHz | 3 / 3 | 4 / 4 | 2 / 2 | 3 / 2.6 |
 | `records/swing_50k.sp` | 50 kHz | 1 / 1 | 0 / 0 | 0 / 1 | 1 / 0 |
 
 The colour sweep `records/colour_1n.sp` runs 625 to 525 to 460 nm at 1 nA, 7 ms a leg. Neither
@@ -170,7 +182,7 @@ The common steps (`records/brightness_625_1n.sp`, `records/brightness_460_1n.sp`
 | Deck | Requests, 2x | Requests, 10x | Margin, 2x | Margin, 10x |
 |---|---|---|---|---|
 | 625 nm, 1 nA, extracted | 1 | 2 | 2.11 | 5.21 |
-| 625 nm, 1 nA, model | 1 | 2 | 2.17 | 4.68 |
+| 625 nm, 1 nA, model | 1 | 2 | 2.17 | 4.69 |
 | 460 nm, 1 nA, extracted | 0 | 1 | 1.08 | 2.19 |
 | 460 nm, 1 nA, model | 0 | 3 | 1.14 | 3.24 |
 | 625 nm, 20 pA, extracted | 2 up, 3 back | | | |
@@ -178,7 +190,7 @@ The common steps (`records/brightness_625_1n.sp`, `records/brightness_460_1n.sp`
 
 The trip levels that the margins divide by agree within 0.6 mV (ON 61.8 to 62.4 mV, OFF 37.7
 to 38.6 mV). At 20 pA both sources give R/G ON then R/G OFF on the step up (extracted at 1.038
-and 1.267 ms, model at 1.028 and 1.232 ms) and R/G OFF, R/G OFF, R/G ON on the step back.
+and 1.267 ms, model at 1.028 and 1.230 ms) and R/G OFF, R/G OFF, R/G ON on the step back.
 `make records-pixel` writes every figure of both sources to `build/records/comparison.md`.
 
 ## Failures and disagreements
@@ -190,7 +202,9 @@ OFF as the light steps back down, and a 10x step fires under both the 625 nm and
 split. Under 460 nm the 2x step does not fire, though its margin is 1.08. At 20 pA under the 625 nm
 split a 2x step fires five requests. The model agrees on these and adds, from runs that were not
 repeated on the pixel, requests on 2x and 10x steps under every split at 20 pA and under 525 nm
-at 1 nA. At 200 nA no step fires, with margins of 0.19 to 0.32. We read the cause as the
+at 1 nA. Its counts at 20 pA rest on small differences: a fit whose green dark current was
+1.09 pA, against 1.01 pA in this one, gave three requests on the 2x step under 525 nm where this
+fit gives one. At 200 nA no step fires, with margins of 0.19 to 0.32. We read the cause as the
 receptors' unequal currents: at 625 nm red carries four times green's current, so its receptor
 settles about four times faster, and after a common edge the two follower outputs do not cancel
 until both have settled. On the pixel at 1 nA the amplifier's kick lasts a few microseconds; at
@@ -211,5 +225,49 @@ current, which lowers the ratios' change at 20 pA; with the fit's dark current t
 B/G ON is 1.8 rather than 2.0.
 
 **Smaller differences.** At 70 Hz the model gives 8.0 R/G ON a cycle against 8.6, and at 5 kHz
-2.4 B/G OFF against 3. In the 1 nA colour sweep one R/G OFF and one B/G ON fall into the other
+2.6 B/G OFF against 3. In the 1 nA colour sweep one R/G OFF and one B/G ON fall into the other
 leg, with equal totals.
+
+## Wafer sort
+
+The wafer_sort bench runs the SystemVerilog sequencer in Icarus, inside ngspice through
+d_cosim, against the extracted pixel in the dark. The 100 kHz bench clock, with 10 ns edges, and
+the four request lines reach the sequencer through bridges at vdd/2; its TEST, SEL_R, SEL_B,
+ACK_RG and ACK_BG reach the pixel through bridges with 10 ns edges and 1 kohm. IBASE is 1 nA and
+ISTEP 0.5 nA. The deck prints `pass = 1` only if PASS rose and FAIL never did.
+
+### The pixel as drawn
+
+`signoff sim signoff/caber.toml wafer_sort --corner tt,ss_cold -j 2`, then the same with
+`--corner ff_hot`, on the extracted pixel:
+
+| Corner | pass | PASS rose (ms) | R/G ON | R/G OFF | B/G ON | B/G OFF |
+|---|---|---|---|---|---|---|
+| tt | 1 | 13.46 | 1 at 1.497 ms | 1 at 4.464 ms | 1 at 7.518 ms | 1 at 10.466 ms |
+| ss_cold | 1 | 13.46 | 1 at 1.503 ms | 1 at 4.465 ms | 1 at 7.523 ms | 1 at 10.466 ms |
+| ff_hot | 1 | 13.46 | 1 at 1.491 ms | 1 at 4.464 ms | 1 at 7.513 ms | 1 at 10.466 ms |
+
+TEST rises at 0.06 ms and both ACK lines are released at 0.46 ms. SEL_R is high from 1.46 to
+4.46 ms and SEL_B from 7.46 to 10.46 ms. Each request comes 4 to 63 us into its dwell (an OFF
+request 4 to 6 us after its select line falls), ACK answers it 22 to 26 us later at tt and holds
+for three clocks, and no other request arrives. tt and ss_cold took 10.1 minutes of CPU
+together, run side by side, and ff_hot 4.9 minutes. The plot is the tt run, drawn by
+`make wafer-sort` from that run's folder.
+
+![Wafer sort at tt, extracted pixel](plots/wafer_sort.png)
+
+### A wrong pixel
+
+`make wafer-sort-wrong` copies the project to build/wafer_sort_wrong and applies the deliberate
+test bug in tests/cases/wafer_sort_wrong_step.patch, in which the red step mirror drains into the
+blue output, in the netlist and the layout. It then builds the layout, matches it by LVS with
+`signoff extract signoff/caber_drawn.toml caber_pixel`, and runs the wafer_sort bench at tt. The
+target succeeds only if that run prints `pass = 0`. It is outside CI.
+
+| Corner | pass | FAIL rose (ms) | Requests |
+|---|---|---|---|
+| tt | 0 | 1.52 | B/G ON at 1.497 ms, in the red dwell |
+
+netgen reported that the circuits match uniquely, and the whole target took 5.0 minutes of CPU.
+The sequencer raised FAIL on the first request of the wrong kind and parked both ACK lines high,
+so no further request followed.
