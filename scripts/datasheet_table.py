@@ -27,6 +27,7 @@ SOURCES = {
     "channel": "schematic",
     "readout": "bench readout (XSPICE)",
     "model": "model against extracted",
+    "wafer_sort": "extracted, sequencer RTL in Icarus",
     "sequencer": "RTL (Icarus)",
     "flow": "routed gates (OpenROAD)",
     "coupling": "extracted (capacitance)",
@@ -167,8 +168,8 @@ def condition_text(conditions):
 
 
 def table(rows, values, corners_of=None):
-    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Conditions | Source |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | What it holds | Limit | tt | ss_cold | ff_hot | Conditions | Source |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         bench = row["figure"].split(".")[0]
@@ -188,7 +189,8 @@ def table(rows, values, corners_of=None):
                 texts.append("not measured")
             else:
                 texts.append("")
-        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(texts)} | "
+        about = row.get("about", "").replace("|", "/")
+        lines.append(f"| {label} | {about} | {limit_text(row)} | {' | '.join(texts)} | "
                      f"{condition_text(conditions)} | {source} |")
     return "\n".join(lines)
 

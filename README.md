@@ -28,14 +28,17 @@ the amplifier. A test injector mirrors bench currents into the three nodes for w
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the pixel as committed
-here (`signoff run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 18.6 minutes on
-8 cores). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot
-(ff, 1.98 V, 70 C, passives low).
+Both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
+is caught. The figures come from one run of `.ci/run` on a clean clone (commit 97fc7c7: `signoff
+run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 28.4 minutes on 8 cores, with
+another simulation job sharing the machine for part of it). Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low). The
+datasheet, doc/datasheet.md, lists every row at every corner from the same run.
 The source column says what was simulated: **extracted** is the drawn pixel after Magic's
 capacitance-only extraction, **schematic** is a block's transistor netlist loaded with the
-drawn pixel's front-end wiring (`benches/wire_loads.inc`). The Verilog-A model's agreement
-is in the section Model, from runs made after this one.
+drawn pixel's front-end wiring (`benches/wire_loads.inc`), **model** is the Verilog-A model
+fitted in the same run, and **RTL** and **routed gates** are the sequencer in Icarus and after
+the OpenROAD flow. Rows with no corner show under tt.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -56,6 +59,12 @@ is in the section Model, from runs made after this one.
 | injector_leak | leak.leak_pa, worst | ≤ 2 pA (ff_hot) | | | 0.218 | schematic |
 | threshold_sigma_rg | threshold.on_rg_ln, sigma/mean | ≤ 0.25 | 0.088 to 0.105 over 0, 27, 70 C, 24 samples each | | | extracted |
 | threshold_sigma_bg | threshold.on_bg_ln, sigma/mean | ≤ 0.25 | 0.095 to 0.113 over 0, 27, 70 C, 24 samples each | | | extracted |
+| model_agreement | model.firing_error | ≤ 0.2 | 0.023 | 0.021 | 0.047 | model against extracted |
+| wafer_sort | wafer_sort.pass | 1 | 1 | 1 | 1 | extracted, sequencer RTL in Icarus |
+| sequencer_bench | sequencer.failures | 0 | 0 | | | RTL |
+| sequencer_reset | sequencer.reset_unknowns | 0 | 0 | | | RTL |
+| sequencer_route | flow.violations | 0 | 0 | | | routed gates, sky130hd |
+| sequencer_slack | flow.slack_ns, worst of slow and fast | ≥ 0 ns | 0.107 (hold, fast) | | | routed gates, sky130hd |
 | fire_1n (signoff/caber_drawn.toml) | step_1n.latency_ms, worst | ≤ 1 ms | 0.0123 | 0.0129 | 0.0119 | extracted |
 
 Rows of the project's own:
@@ -170,6 +179,29 @@ the fall of each receptor's slope between 1 nA and 20 pA, so at tt and ss_cold i
 that fall more than for leakage. At ff_hot the pixel's amplifier drifts toward ON after the
 release, which the model leaves out, and the model's ON thresholds sit 5 % above the pixel's.
 
+## Wafer sort
+
+`rtl/caber_sequencer.sv` is the wafer-sort tester's logic: TEST with both ACK lines held for
+400 us, a 1 ms quiet window, then 3 ms dwells of SEL_R high and low and SEL_B high and low, each
+accepting one to three requests of its kind through a four-phase handshake, and PASS after the
+four in order. Its design, timing, testbench and OpenROAD flow are in the document Wafer-sort
+sequencer. The `wafer_sort` deck runs it in Icarus through ngspice's d_cosim against the
+extracted pixel in the dark, from a 100 kHz bench clock, its outputs reaching the pixel through
+1 kohm with 10 ns edges. It passes at every corner, with one request of each kind 4 to 63 us
+into its dwell, and `make wafer-sort-wrong` shows a wrong pixel (the red step into the blue
+junction) failing it (the Records document, Wafer sort).
+
+The sequencer's ACK lasts at least one 10 us clock, not the 2 us of the first plan: one clock at
+100 kHz is 10 us, and the pixel needs 10 us (above).
+
+## Records
+
+`make records` runs the fitted model through a swing from 1 Hz to 100 kHz, colour sweeps through
+the 625, 525 and 460 nm splits at 20 pA, 1 nA and 200 nA, and common steps of 2x and 10x under
+each split; `make records-pixel` runs the comparison decks on the extracted pixel. The Records
+document holds the tables, the comparisons and what failed, and the datasheet shows the curves.
+Neither runs in CI.
+
 ## Layout
 
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
@@ -204,18 +236,23 @@ and diffusion, or both.
 
 ## Planted faults
 
-Each is a patch that the sign-off applies to a copy of the project, and each is caught.
+Each is a patch that the sign-off applies to a copy of the project, and each was caught in the
+CI run above.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | ack_across_pd: ACK_RG run on metal3 across the PD_R lane without a strap; LVS still matches | `tests/faults/ack_across_pd.patch` | digital_coupling (0.057 fF) |
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
-| fixed_ack_pulse: the sequencer's ACK is a fixed two-clock pulse that does not wait for the request to fall | `tests/faults/fixed_ack_pulse.patch` | sequencer_bench (11 failures, from a patched copy run by hand; the sign-off's fault check not yet run on it) |
-| blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.65, 1.62, 1.64 at tt, ss_cold, ff_hot): the pixel's B/G thresholds fall to 0.065 to 0.078 |
+| fixed_ack_pulse: the sequencer's ACK is a fixed two-clock pulse that does not wait for the request to fall | `tests/faults/fixed_ack_pulse.patch` | sequencer_bench (11 failures) |
+| blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.62 to 1.65): the pixel's B/G thresholds fall to 0.065 to 0.078 while the fitted model's stay near 0.17 and 0.13 |
 
 ## Open items
 
-None of the specification is left unbuilt; `signoff/pending` is empty.
+None. Every row, cell and fault of the specification is built and met, and `signoff/pending` is
+empty. The weak points that no row holds are written down in the datasheet's Known limits: common
+brightness steps fire under unequal colour (the Records document), quiet_1n_margin (a stretch
+row) is missed at 0.57, release_drift_20p reaches 0.36 in one mismatch sample of eight, and the
+pixel is larger than it need be.
 
 ## Ports
 
