@@ -419,6 +419,11 @@ def run_ngspice(folder, deck, osdi=None):
     (folder / "run.sp").write_text(deck)
     init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
     (folder / ".spiceinit").write_text(init)
+    return run_written(folder)
+
+
+def run_written(folder):
+    """Run the run.sp already in folder; its log, or FitError on any ngspice failure."""
     with open(folder / "run.log", "w") as log:
         process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT)

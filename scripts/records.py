@@ -7,7 +7,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import events  # noqa: E402
+import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 HOLD = 0.5e-3
@@ -38,12 +38,6 @@ COLOUR_LEG = 0.1
 PIXEL_AMPLIFIERS = ("xdut.xchannel_rg.amplifier", "xdut.xchannel_bg.amplifier")
 MODEL_AMPLIFIERS = ("n.xdut.ncaber#amplifier_rg", "n.xdut.ncaber#amplifier_bg")
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 # The kit's typical models, as the sign-off header loads them for the tt corner.
 KIT_FILES = ("continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
@@ -54,8 +48,6 @@ KIT_FILES = ("continuous/parameters_fet_tt.spice", "continuous/parameters_res_no
              "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
              "rescap/res_typical__cap_typical__lin.spice")
 
-FAILURE = re.compile(r"(^|\s)Error\b|failed!|aborted|Timestep too small|singular matrix",
-                     re.IGNORECASE)
 
 # Printed units of the fit's names, back to SI.
 UNITS = {"_ff": 1e-15, "_pa": 1e-12, "_mv": 1e-3, "_v": 1.0, "_us": 1e-6}
@@ -541,21 +533,16 @@ class Model:
         body = model_deck(text, deck_folder)
         title, rest = body.split("\n", 1)
         (folder / "run.sp").write_text(f"{title}\n{self.header}{model_lines(self.values)}{rest}\n.end\n")
-        (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {self.osdi}\n")
+        (folder / ".spiceinit").write_text(model_fit.SPICEINIT + f"osdi {self.osdi}\n")
         return folder
 
 
 def run_ngspice(folder):
     folder = Path(folder)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise RecordsError(f"ngspice exited with {process.returncode} in {folder}")
-    bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise RecordsError(f"{folder}: {bad[0]}")
+    try:
+        model_fit.run_written(folder)
+    except model_fit.FitError as error:
+        raise RecordsError(str(error)) from None
     if not (folder / "requests.txt").is_file():
         raise RecordsError(f"{folder}: the run wrote no requests")
     return folder
