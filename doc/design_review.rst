@@ -11,6 +11,11 @@ Entries 1 to 13 come from the first review of the plan. Entry 14 comes from a se
 the plan and the specification, which found one more case. Entries 15 to 18 come from the
 review of the first cut and of the plan for layout, logic and model; that reviewer worked its
 cases with short ngspice decks outside the project and by hand from the kit's tech file.
+Entries 19 to 24 come from the third review, of the plan beyond the specification (the plan,
+section Beyond the specification); that reviewer worked its cases by hand and with short ngspice
+decks of the schematic cells outside the project, and found entry 24 by simulating the extracted
+pixel with a rippled supply. Parts of that plan that are not built yet stand in
+``signoff/pending`` under keys with no colon, and the entries name those keys.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +204,65 @@ cases with short ngspice decks outside the project and by hand from the kit's te
        channel's netlist.
      - DRC and LVS of ``signoff/caber_drawn.toml`` (no violation, match); ``fire_1n`` on the
        extracted pixel at every corner; ``threshold_sigma_*`` on the schematic.
+   * - 19
+     - The built receptors cannot be swapped onto SKY130's n+ / p-well / deep n-well stack. A P
+       receptor holds its node at 1.32 V (tt), 1.00 V (ss_cold) and 1.69 V (ff_hot) and an N
+       receptor at 0.50, 0.55 and 0.43 V, so with the p-well on a P receptor and n+ and deep
+       n-well on N receptors both stack junctions are forward-biased by 0.46 to 1.26 V, and a
+       2,000 um² stack passes 0.59 uA at ss_cold, far above any photocurrent.
+     - high
+     - The p-well must sit lowest: the stacked photodiode needs receptors that hold a
+       current-in node near ground and current-out nodes high. The photodiode is re-planned
+       before it is scheduled.
+     - Pending key ``stacked-photodiode``; nothing is built for it yet.
+   * - 20
+     - A light window of 20 % at a 100 um pitch carries 2.6 pF (p-well), 2.0 pF (n+) and
+       0.8 pF (deep n-well) at tt, against the bench junctions' 40 fF. With eight C_M units the
+       receptor's C_M/C_PD falls to 0.03 (rule at least 0.16), about 20° of phase margin;
+       restoring it needs about 45 units a receptor and a time constant 5.5 times longer.
+     - high
+     - The array tile reserves its window unconnected; the receptors, C_M, time constant and
+       latency are re-derived for the diode's capacitance with the photodiode, and checked
+       against receptor_stability before the pitch is final.
+     - Pending keys ``tile`` (the reserved window) and ``stacked-photodiode``.
+   * - 21
+     - A pole in the three followers is not one pole: their time constants mismatch by about
+       6 % (sigma of the 1/4 current sources, 40 samples at tt), which alone leaves ln k times
+       that mismatch over e of transit, 0.048 of log ratio per sigma on a 10x step, about 0.6 of
+       the near trip at 1.5 sigma.
+     - high
+     - The shared pole goes after the sum, where mismatch cannot split it.
+     - COVERED_21
+   * - 22
+     - Separate allowances add up to a trip. A 3 % slope mismatch leaves 0.58 of the trip on a
+       10x step; with half the trip for transit and 0.16 for the release step the sum is about
+       1.2 trips with every allowance met. The slope match needed is 1.9 % or better at 1 nA
+       and 1.1 % or better at 140 nA.
+     - medium
+     - One additive budget a row: transit, static residual, release step and mismatch together
+       stay under the nearer trip with margin, and each colour-step row prints its largest move
+       as a share of the nearer trip.
+     - COVERED_22
+   * - 23
+     - A whole 16 x 16 array in transistors is about 79,000 devices. One extracted pixel takes
+       about 5 CPU-minutes for 13.5 ms of wafer sort, so the array needs some 20 CPU-hours a
+       corner, against a CI budget of 200 core-minutes.
+     - high
+     - The transistor proof is a small array of extracted tiles with the real periphery at
+       every corner in CI; the 16 x 16 bench runs the fitted model in every tile as a recorded
+       make target.
+     - Pending key ``array``; nothing is built for it yet.
+   * - 24
+     - The red and blue paths follow VDD and the green path follows VSS, and the amplifier's
+       input and the comparators' trips are referred to VDD, so a supply change reaches the
+       amplifier output as about 12.7 times itself against trips of +60 and -38 mV. On the
+       extracted pixel at tt and 1 nA, with VDD and the bias supply rippled together from 1 ms,
+       5 mV peak at 1 kHz fired 24 to 33 requests of each kind in 20 ms, 20 mV fired 100 to 141,
+       and 2 mV fired none. In an array the handshake's switching currents on a shared supply
+       would fire the pixels.
+     - high
+     - The tile gives the handshake and line drivers their own supply and keeps their ground
+       currents off the pixel's; the datasheet states the pixel supply's ripple tolerance from a
+       bench; the array feeds the pixels from a quiet rail.
+     - Pending key ``tile`` (its supply rows and the ripple figure); the datasheet's Known
+       limits state the finding until then.
