@@ -198,18 +198,6 @@ def command_swing(arguments, time, requests):
     figure("rg_minus_bg", rg_events - bg_events)
 
 
-def command_ramp(arguments, time, requests):
-    start = seconds(arguments.start, "--start")
-    rate = seconds(arguments.rate, "--rate")
-    if rate <= 0:
-        raise EventsError("--rate must be positive")
-    check_span(time, start, start, "the ramp start")
-
-    for kind in ("on_rg", "on_bg"):
-        first = next((t for t, seen_kind in requests if seen_kind == kind and t >= start), None)
-        figure(f"{kind}_ln", math.nan if first is None else rate * (first - start))
-
-
 def command_thresholds(arguments, time, requests):
     """ON and OFF thresholds in log ratio from ramps that each start from a reset.
 
@@ -295,11 +283,6 @@ def build_parser():
     swing.add_argument("--skip", type=int, required=True, metavar="K")
     swing.add_argument("--cycles", type=int, required=True, metavar="N")
     swing.set_defaults(run=command_swing)
-
-    ramp = commands.add_parser("ramp", parents=[common], help="log ratio at the first ON")
-    ramp.add_argument("--start", required=True, metavar="T0")
-    ramp.add_argument("--rate", required=True, metavar="R")
-    ramp.set_defaults(run=command_ramp)
 
     thresholds = commands.add_parser("thresholds", parents=[common],
                                      help="ON and OFF thresholds from ramps up and down")

@@ -96,17 +96,17 @@ def test_threshold_is_half_the_supply(tmp_path):
         for moment, level in zip(time, [0, 0, 1.8, 1.8]):
             handle.write(f" {moment:.10e}  {level:.10e}  0  0  0\n")
     path = str(tmp_path / "requests.txt")
+    # R/G ON rises linearly from 2 ms to 3 ms; a step at 1 ms sees it at the crossing of vdd/2.
+    step = ("steps", path, "--within", "3e-3", "--step", "1e-3:on_rg")
 
-    at_full = run("ramp", path, "--start", "1e-3", "--rate", "1000", vdd=1.8)
-    assert values_of(at_full, "on_rg_ln") == pytest.approx([1.5])
+    at_full = run(*step, vdd=1.8)
+    assert values_of(at_full, "latency_ms") == pytest.approx([1.5])
 
-    from_environment = run("ramp", path, "--start", "1e-3", "--rate", "1000", vdd=None,
-                           environment={"SIGNOFF_VDD": "1.2"})
-    assert values_of(from_environment, "on_rg_ln") == pytest.approx([1 + 1 / 3])
+    from_environment = run(*step, vdd=None, environment={"SIGNOFF_VDD": "1.2"})
+    assert values_of(from_environment, "latency_ms") == pytest.approx([1 + 1 / 3])
 
-    option_wins = run("ramp", path, "--start", "1e-3", "--rate", "1000", vdd=3.0,
-                      environment={"SIGNOFF_VDD": "1.2"})
-    assert values_of(option_wins, "on_rg_ln") == pytest.approx([1 + 5 / 6])
+    option_wins = run(*step, vdd=3.0, environment={"SIGNOFF_VDD": "1.2"})
+    assert values_of(option_wins, "latency_ms") == pytest.approx([1 + 5 / 6])
 
 
 def test_no_supply_fails(tmp_path):
@@ -238,29 +238,31 @@ def test_swing_past_the_end_fails(tmp_path):
               "--cycles", "5"), "outside the waveform")
 
 
-# ramp
+# thresholds
 
 
 @pytest.mark.parametrize("on_rg, on_bg", [(4e-3, 6e-3), (6e-3, 4e-3)])
-def test_ramp_thresholds_in_either_order(tmp_path, on_rg, on_bg):
-    pulses = {"on_rg": [(0.5e-3, 0.6e-3), (on_rg, on_rg + 1e-3)], "on_bg": [(on_bg, on_bg + 1e-3)]}
-    path = write(tmp_path / "requests.txt", pulses, 10e-3)
-    result = run("ramp", str(path), "--start", "2e-3", "--rate", "20")
+def test_thresholds_first_request_of_each_kind_in_either_order(tmp_path, on_rg, on_bg):
+    # An ON before the up ramp starts is no threshold; each kind's first request in its ramp is.
+    pulses = {"on_rg": [(0.5e-3, 0.6e-3), (on_rg, on_rg + 1e-3)], "on_bg": [(on_bg, on_bg + 1e-3)],
+              "off_rg": [(10e-3 + on_rg, 11e-3 + on_rg)], "off_bg": [(10e-3 + on_bg, 11e-3 + on_bg)]}
+    path = write(tmp_path / "requests.txt", pulses, 20e-3)
+    result = run("thresholds", str(path), "--phase", "2e-3:12e-3:20:6e-3")
     names, values = zip(*figures(result))
-    assert names == ("on_rg_ln", "on_bg_ln")
-    assert values == pytest.approx((20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3)))
+    assert names == ("on_rg_ln", "on_bg_ln", "off_rg_ln", "off_bg_ln", "least_ln", "greatest_ln")
+    assert values == pytest.approx((20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3),
+                                    20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3), 0.04, 0.08))
 
 
-def test_ramp_without_a_request_is_nan(tmp_path):
+def test_thresholds_without_a_request_is_nan(tmp_path):
+    # An OFF during the up ramp is not an ON, nor an OFF of the down ramp.
     path = write(tmp_path / "requests.txt", {"on_rg": [(4e-3, 5e-3)], "off_bg": [(4e-3, 5e-3)]},
-                 10e-3)
-    result = run("ramp", str(path), "--start", "2e-3", "--rate", "20")
+                 20e-3)
+    result = run("thresholds", str(path), "--phase", "2e-3:12e-3:20:6e-3")
     values = dict(figures(result))
     assert values["on_rg_ln"] == pytest.approx(0.04)
     assert math.isnan(values["on_bg_ln"])
-
-
-# thresholds
+    assert math.isnan(values["off_bg_ln"])
 
 
 @pytest.mark.parametrize("first, second", [(4e-3, 6e-3), (6e-3, 4e-3)])
@@ -413,7 +415,7 @@ def test_equal_printed_times_are_accepted(tmp_path):
     (["count", "--window", "all:0"], "is not NAME:START:STOP"),
     (["count", "--window", "all:2:1"], "ends before it starts"),
     (["steps", "--within", "0", "--step", "0:on_rg"], "must be positive"),
-    (["ramp", "--start", "0", "--rate", "fast"], "not a number of seconds"),
+    (["steps", "--within", "fast", "--step", "0:on_rg"], "not a number of seconds"),
 ])
 def test_bad_arguments_fail(tmp_path, arguments, message):
     path = write(tmp_path / "requests.txt", {}, 10e-3)
