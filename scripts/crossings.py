@@ -15,6 +15,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice import SPICEINIT, ScriptError, kit_models  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "caber.toml"
 OUTPUT = ROOT / "build" / "crossings"
@@ -46,62 +49,20 @@ CROSSINGS = (
     Crossing("fs", "fs", 1.8, 27, "typical", "typical"),
 )
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typical", "high", "low")
-
-# The start-up lines that signoff gives every ngspice run.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 PROBE = re.compile(r"\b(xdut\.)(\w+(?:\.\w+)+)", re.IGNORECASE)
 FAILURE = re.compile(r"(^|\s)Error\b|failed!|aborted", re.IGNORECASE)
 
 
-class CrossingError(Exception):
-    pass
+# One kind of failure, shared with the ngspice module.
+CrossingError = ScriptError
 
 
 def model_header(crossing, pdk_root, seed, options):
     """The kit's combined-model includes for one crossing, as signoff writes them."""
-    if crossing.process not in PROCESSES:
-        raise CrossingError(f"process '{crossing.process}' is not one of {', '.join(PROCESSES)}")
-    for what, value in (("res", crossing.res), ("cap", crossing.cap)):
-        if value not in PASSIVES:
-            raise CrossingError(f"{what} '{value}' is not one of {', '.join(PASSIVES)}")
-
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    nominal = {"typical": "nom", "high": "high", "low": "low"}
-    files = [
-        combined / "continuous" / f"parameters_fet_{crossing.process}.spice",
-        combined / "continuous" / f"parameters_res_{nominal[crossing.res]}.spice",
-        combined / "continuous" / f"parameters_cap_{nominal[crossing.cap]}.spice",
-    ]
-    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        files.append(combined / "continuous" / f"models_{part}.spice")
-    files.append(combined / "corners" / f"{crossing.process}.spice")
-    files.append(combined / "corners" / crossing.process / "specialized_cells.spice")
-    rescap = f"res_{crossing.res}__cap_{crossing.cap}"
-    files.append(combined / "rescap" / f"{rescap}.spice")
-    files.append(combined / "rescap" / f"{rescap}__lin.spice")
-
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise CrossingError(f"model file missing: {missing[0]}")
-
-    lines = [f".param {name}=" + value for name, value in (
-        ("MC_MM_SWITCH", "0"), ("MC_PR_SWITCH", "0"), ("corner_factor", "1"),
-        ("process_mc_factor", "1"), ("mismatch_factor", "1"))]
-    lines += [f".include {path}" for path in files]
-    lines.append(f".option seed={seed}" + (f" {options}" if options else ""))
-    lines.append(f".temp {crossing.temp:g}")
-    lines.append(f".param vdd={crossing.vdd:g}")
-    return lines
+    return kit_models(crossing.process, crossing.res, crossing.cap, crossing.temp, crossing.vdd,
+                      pdk_root, seed, options)
 
 
 def expand(path, cells, seen=()):

@@ -9,18 +9,16 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngspice import END_TOLERANCE, ScriptError, read_wrdata  # noqa: E402
+
 KINDS = ("on_rg", "off_rg", "on_bg", "off_bg")
 COLUMNS = ("time", "v(req_on_rg)", "v(req_off_rg)", "v(req_on_bg)", "v(req_off_bg)")
 LABELS = {"on_rg": "R/G ON", "off_rg": "R/G OFF", "on_bg": "B/G ON", "off_bg": "B/G OFF"}
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
-# wrdata prints times with ten significant digits, so the file may end a few parts in 1e10
-# short of the stop time that a bench passes as a window end.
-END_TOLERANCE = 1e-9
-
-
-class EventsError(Exception):
-    pass
+# One kind of failure, shared with the ngspice module.
+EventsError = ScriptError
 
 
 class Parser(argparse.ArgumentParser):
@@ -32,40 +30,8 @@ def read_requests(path):
     """Return the time column and the four request columns of a wrdata file."""
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise EventsError(f"cannot read {path}: {error.strerror}")
-
-    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not lines:
-        raise EventsError(f"{path} is empty")
-
-    number, header = lines[0]
-    if tuple(field.lower() for field in header) != COLUMNS:
-        raise EventsError(f"{path}:{number}: header is not '{' '.join(COLUMNS)}'")
-    if len(lines) < 3:
-        raise EventsError(f"{path} holds fewer than two samples")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(COLUMNS):
-            raise EventsError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise EventsError(f"{path}:{number}: not a number in '{' '.join(fields)}'")
-        if not all(math.isfinite(value) for value in row):
-            raise EventsError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    data = np.array(rows)
-
-    # Close time points can print equal, so only a decrease is an error.
-    backwards = np.nonzero(np.diff(data[:, 0]) < 0)[0]
-    if backwards.size:
-        raise EventsError(f"{path}: time decreases after {data[backwards[0], 0]:.10e} s")
-    return data[:, 0], data[:, 1:]
+    time, columns = read_wrdata(path, COLUMNS[1:])
+    return time, np.column_stack([columns[column] for column in COLUMNS[1:]])
 
 
 def find_requests(time, values, vdd):

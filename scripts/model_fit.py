@@ -5,32 +5,22 @@ firing thresholds against the pixel's on the same ramps."""
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_decks import (CHANNEL_RAMPS, CHANNEL_RELEASE, CHANNEL_RESET_LEAD,  # noqa: E402
+                         CHANNEL_RESET_WIDTH, CHANNEL_STEPS, CHANNEL_TRAVEL, CHANNELS, COLOURS,
+                         FRONTEND_LEVELS, FRONTEND_STEP, FRONTEND_TIMES, RAMP_RATE, RAMP_UP,
+                         RAMP_WITHIN, Probes, channel_deck, frontend_deck, leakage_deck,
+                         model_lines, ramp_deck, ramp_down)
+from ngspice import (END_TOLERANCE, ScriptError, echoed, read_wrdata, run_deck,  # noqa: E402
+                     value_at)
+
 ROOT = Path(__file__).resolve().parent.parent
 NANOAMP = 1e-9
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-FAILURE = re.compile(r"(^|\s)Error\b|failed!|aborted|Timestep too small|singular matrix",
-                     re.IGNORECASE)
-
-PORTS = ("VDD VSS PD_R PD_G PD_B VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP VB_DIFF VB_CASD "
-         "VB_ON VB_OFF ACK_RG ACK_BG REQ_ON_RG REQ_OFF_RG REQ_ON_BG REQ_OFF_BG TEST SEL_R SEL_B "
-         "IBASE ISTEP")
-
-COLOURS = ("red", "green", "blue")
-CHANNELS = ("rg", "bg")
 KINDS = ("on_rg", "off_rg", "on_bg", "off_bg")
 
 # Model parameters that the fit leaves at their defaults; the gains only need C_F against the
@@ -39,84 +29,21 @@ CAPACITOR_FEEDBACK = 17e-15
 CAPACITOR_SUMMING = 30e-15
 AMPLIFIER_GAIN = 5000.0
 
-# Front-end deck: light levels in nA and the times of their steps, ACK held throughout.
-FRONTEND_LEVELS = (0.02, 1.0, 200.0)
-FRONTEND_STEP = 1.1
-FRONTEND_TIMES = (0.05e-3, 0.9e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.2e-3)
-
-# Channel deck, at 1 nA: release, 1.05x steps of red, blue and green, then green ramps, each
-# after a forced reset: down (both channels toward ON) and up (toward OFF), fast and slow.
-CHANNEL_RELEASE = 0.2e-3
-CHANNEL_STEPS = {"red": 0.3e-3, "blue": 0.4e-3, "green": 0.5e-3}
-CHANNEL_STEP = 1.05
+# Channel measurements: the gains settle within CHANNEL_SETTLE of a step, and a comparator's
+# speed comes from the amplifier's slope over CHANNEL_SLOPE_SPAN before its request.
 CHANNEL_SETTLE = 50e-6
-CHANNEL_RESET_WIDTH = 50e-6
-CHANNEL_RESET_LEAD = 0.1e-3
-CHANNEL_TRAVEL = 0.3
-CHANNEL_RAMPS = (("on", 160.0, 0.7e-3), ("off", 160.0, 2.7e-3),
-                 ("on", 40.0, 4.7e-3), ("off", 40.0, 12.3e-3))
 CHANNEL_SLOPE_SPAN = 100e-6
 
-# Comparison ramps, the threshold bench's form at 1 nA, with red and blue moving in opposite
-# directions: red up and blue down from RAMP_UP, and back after a forced reset. Each channel
-# then gives ON in one phase and OFF in the other, and the colours move independently, as the
-# model's colour paths assume. A common ramp of red and blue would hide any coupling between
-# the two colour paths.
-RAMP_HOLD = 0.5e-3
-RAMP_UP = 1e-3
-RAMP_RATE = 40.0
-RAMP_TRAVEL = 0.35
-RAMP_WITHIN = 8.75e-3
-
-
-class FitError(Exception):
-    pass
+# One kind of failure from deck to fit, shared with the ngspice module.
+FitError = ScriptError
 
 
 # ---------------------------------------------------------------------------------------------
 # waveforms
 
-def read_wrdata(path, columns):
-    """Time and the named columns of an ngspice wrdata file with one time scale and a header."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise FitError(f"{path} is empty")
-    header = [field.lower() for field in lines[0]]
-    wanted = ["time"] + [column.lower() for column in columns]
-    if header != wanted:
-        raise FitError(f"{path}: header is '{' '.join(header)}', expected '{' '.join(wanted)}'")
-    if len(lines) < 3:
-        raise FitError(f"{path} holds fewer than two samples")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(wanted):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(wanted)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{' '.join(fields)}'")
-        if not all(math.isfinite(value) for value in row):
-            raise FitError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise FitError(f"{path}: time decreases")
-    return data[:, 0], {column: data[:, index] for index, column in enumerate(columns, 1)}
-
-
-def value_at(time, signal, moment):
-    if not time[0] <= moment <= time[-1]:
-        raise FitError(f"{moment:g} s lies outside the waveform [{time[0]:g} s, {time[-1]:g} s]")
-    return float(np.interp(moment, time, signal))
-
-
 def crossing(time, signal, level, start, stop, rising=True):
     """First time in [start, stop) at which signal crosses level in the given direction."""
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+    if start < time[0] or stop > time[-1] * (1 + END_TOLERANCE):
         raise FitError(f"window [{start:g} s, {stop:g} s] lies outside the waveform")
     if rising:
         edges = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
@@ -237,162 +164,7 @@ def input_capacitors(gain_colour, gain_green, feedback, summing, amplifier_gain)
 
 
 # ---------------------------------------------------------------------------------------------
-# decks and runs
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{moment:.9g} {value:.9g}" for moment, value in points) + ")"
-
-
-def steps_source(times_levels, edge=1e-9):
-    """PWL points holding each level from its time, with an edge of the given length."""
-    points = [(0.0, times_levels[0][1])]
-    for moment, level in times_levels[1:]:
-        points.append((moment, points[-1][1]))
-        points.append((moment + edge, level))
-    return points
-
-
-class Probes:
-    """Inner nets of the pixel netlist under test, flat (extracted) or hierarchical."""
-
-    def __init__(self, netlist_text):
-        flat = not re.search(r"^\s*xchannel_rg\s", netlist_text, re.IGNORECASE | re.MULTILINE)
-        separator = "_" if flat else "."
-        self.names = {}
-        for net in ("receptor_r", "receptor_g", "receptor_b",
-                    "follower_r", "follower_g", "follower_b"):
-            self.names[net] = f"xdut.{net}"
-        for channel in CHANNELS:
-            self.names[f"amplifier_{channel}"] = f"xdut.xchannel_{channel}{separator}amplifier"
-        words = set(re.findall(r"[A-Za-z0-9_]+", netlist_text.lower()))
-        for net, name in self.names.items():
-            inner = name.split(".", 1)[1]
-            if flat and inner not in words:
-                raise FitError(f"net {inner} is not in the pixel netlist")
-            if not flat and inner.split(".")[-1] not in words:
-                raise FitError(f"net {inner} is not in the pixel netlist")
-
-    def __getitem__(self, net):
-        return self.names[net]
-
-
-def deck_head(title, header, netlist):
-    lines = [f"* Caber model fit: {title}", f".include {header}"]
-    if netlist:
-        lines.append(f".include {netlist}")
-    lines.append(f".include {ROOT / 'benches' / 'pixel_bench.inc'}")
-    return lines
-
-
-def write_wrdata(name, vectors):
-    return ["set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name} " + " ".join(f"v({vector})" for vector in vectors)]
-
-
-def frontend_deck(header, netlist, probes):
-    low, middle, high = FRONTEND_LEVELS
-    t = FRONTEND_TIMES
-    levels = [(0.0, low), (t[0], low * FRONTEND_STEP), (t[1], middle), (t[2], middle * FRONTEND_STEP),
-              (t[3], high), (t[4], high * FRONTEND_STEP)]
-    source = pwl(steps_source(levels))
-    nets = ["pd_r", "pd_g", "pd_b"] + [probes[net] for net in
-                                       ("receptor_r", "receptor_g", "receptor_b",
-                                        "follower_r", "follower_g", "follower_b")]
-    lines = deck_head("front ends against light, ACK held", header, netlist)
-    lines += [".param hold=1",
-              f"vctrl_r CTRL_R 0 {source}", f"vctrl_g CTRL_G 0 {source}",
-              f"vctrl_b CTRL_B 0 {source}",
-              f".tran 1u {t[5]:.9g}", ".control",
-              "save " + " ".join(f"v({net})" for net in nets), "run"]
-    lines += write_wrdata("frontend.txt", nets)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [f"v({net})" for net in nets]
-
-
-def channel_light(colour):
-    """PWL control of one colour in the channel deck: 1 nA and its 1.05x step."""
-    step = CHANNEL_STEPS[colour]
-    return pwl([(0.0, 1.0), (step, 1.0), (step + 1e-9, CHANNEL_STEP)])
-
-
-def channel_end():
-    _, rate, start = CHANNEL_RAMPS[-1]
-    return start + CHANNEL_TRAVEL / rate + 20e-6
-
-
-def green_ramps():
-    """Green's log travel against time, as an ngspice expression in time."""
-    terms = []
-    for kind, rate, start in CHANNEL_RAMPS:
-        sign = "-" if kind == "on" else "+"
-        terms.append(f"{sign}{rate:.9g}*min(max(time-{start:.9g}, 0), {CHANNEL_TRAVEL / rate:.9g})")
-    return " ".join(terms)
-
-
-def channel_deck(header, netlist, probes):
-    nets = ["req_on_rg", "req_off_rg", "req_on_bg", "req_off_bg",
-            probes["follower_r"], probes["follower_g"], probes["follower_b"],
-            probes["amplifier_rg"], probes["amplifier_bg"]]
-    lines = deck_head("channel gains, release step and trip points at 1 nA", header, netlist)
-    resets = " ".join(f"reset_{number}={start - CHANNEL_RESET_LEAD:.9g}"
-                      for number, (_, _, start) in enumerate(CHANNEL_RAMPS, 1))
-    lines += [f".param hold={CHANNEL_RELEASE:.9g} reset_width={CHANNEL_RESET_WIDTH:.9g}",
-              f".param {resets}",
-              f"vctrl_r CTRL_R 0 {channel_light('red')}",
-              f"vctrl_b CTRL_B 0 {channel_light('blue')}",
-              f"vstep_g green_step 0 {channel_light('green')}",
-              f"bctrl_g CTRL_G 0 v={{v(green_step)*exp({green_ramps()})}}",
-              f".tran 1u {channel_end():.9g}", ".control",
-              "save " + " ".join(f"v({net})" for net in nets), "run"]
-    lines += write_wrdata("channel.txt", nets)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [f"v({net})" for net in nets]
-
-
-def ramp_end():
-    top = RAMP_UP + RAMP_TRAVEL / RAMP_RATE
-    return top + 0.15e-3 + RAMP_TRAVEL / RAMP_RATE + 0.05e-3
-
-
-def ramp_down():
-    return RAMP_UP + RAMP_TRAVEL / RAMP_RATE + 0.15e-3
-
-
-def ramp_deck(title, header, netlist, extra=()):
-    nets = ["req_on_rg", "req_off_rg", "req_on_bg", "req_off_bg"]
-    top = RAMP_UP + RAMP_TRAVEL / RAMP_RATE
-    lines = deck_head(title, header, netlist)
-    lines += list(extra)
-    lines += [f".param hold={RAMP_HOLD:.9g} rate={RAMP_RATE:.9g} travel={RAMP_TRAVEL:.9g}",
-              f".param t_up={RAMP_UP:.9g} t_down={ramp_down():.9g}",
-              f".param reset_1={top + 50e-6:.9g}",
-              ".func ramp_ln(t) {rate*min(max(t-t_up, 0), travel/rate)"
-              " - rate*min(max(t-t_down, 0), travel/rate)}",
-              "bctrl_r CTRL_R 0 v={exp(ramp_ln(time))}",
-              "bctrl_b CTRL_B 0 v={exp(-ramp_ln(time))}",
-              "vctrl_g CTRL_G 0 1",
-              f".tran 5u {ramp_end():.9g}", ".control",
-              "save " + " ".join(f"v({net})" for net in nets), "run"]
-    lines += write_wrdata("ramps.txt", nets)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [f"v({net})" for net in nets]
-
-
-def leakage_deck(header, levels):
-    """The bench junctions alone, in the dark, held at the pixel's PD levels."""
-    lines = ["* Caber model fit: bench junction leakage at the pixel's PD levels",
-             f".include {header}", f".include {ROOT / 'benches' / 'photodiode.inc'}",
-             "vpd VPD 0 {vdd}",
-             "xphotodiode PD_R PD_G PD_B VPD 0 0 0 0 caber_photodiode"]
-    for colour, port in zip(COLOURS, ("PD_R", "PD_G", "PD_B")):
-        lines.append(f"vhold_{colour} {port} 0 {levels[colour]:.9g}")
-    lines += [".control", "op"]
-    for colour in COLOURS:
-        lines.append(f"let leak_{colour} = i(vhold_{colour})")
-        lines.append(f'echo "leak_{colour} = $&leak_{colour}"')
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
+# measurements on the pixel
 
 def bench_leakage(text):
     """Each bench junction's dark current in its light's direction, from the leakage deck's log.
@@ -403,54 +175,6 @@ def bench_leakage(text):
     signs = {"red": 1, "green": -1, "blue": 1}
     return {colour: max(sign * echoed(text, f"leak_{colour}"), 0.0) for colour, sign in signs.items()}
 
-
-def model_lines(parameters):
-    names = sorted(parameters)
-    lines = [f".subckt caber_pixel {PORTS}",
-             f"ncaber {PORTS} caber_pixel_fitted",
-             ".ends caber_pixel",
-             ".model caber_pixel_fitted caber_pixel"]
-    lines += [f"+ {name}={parameters[name]:.9g}" for name in names]
-    return lines
-
-
-def run_ngspice(folder, deck, osdi=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
-    (folder / ".spiceinit").write_text(init)
-    return run_written(folder)
-
-
-def run_written(folder):
-    """Run the run.sp already in folder; its log, or FitError on any ngspice failure."""
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise FitError(f"ngspice exited with {process.returncode} in {folder}")
-    bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise FitError(f"{folder}: {bad[0]}")
-    return text
-
-
-def echoed(text, name):
-    match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise FitError(f"measure {name} missing from the log")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise FitError(f"measure {name} is '{match.group(1)}'")
-    if not math.isfinite(value):
-        raise FitError(f"measure {name} is not finite")
-    return value
-
-
-# ---------------------------------------------------------------------------------------------
-# measurements on the pixel
 
 def measure_frontend(time, signals, probes):
     t = FRONTEND_TIMES
@@ -593,6 +317,12 @@ def environment(name):
     return value
 
 
+def simulate(folder, deck, columns, name, osdi=None):
+    """Run a deck in folder and read the wrdata file it writes there."""
+    run_deck(folder, deck, osdi)
+    return read_wrdata(folder / name, columns)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the Caber model and compare thresholds.")
     parser.add_argument("--osdi", default=str(ROOT / "build" / "caber_pixel.osdi"))
@@ -610,18 +340,16 @@ def main(argv=None):
         except OSError as error:
             raise FitError(f"cannot read {netlist}: {error.strerror}")
 
-        deck, columns = frontend_deck(header, netlist, probes)
-        run_ngspice(folder / "frontend", deck)
-        time, signals = read_wrdata(folder / "frontend" / "frontend.txt", columns)
+        time, signals = simulate(folder / "frontend", *frontend_deck(header, netlist, probes),
+                                 "frontend.txt")
         frontend = measure_frontend(time, signals, probes)
 
         levels = {colour: frontend[colour]["pd_level"] for colour in COLOURS}
-        text = run_ngspice(folder / "leakage", leakage_deck(header, levels))
+        text = run_deck(folder / "leakage", leakage_deck(header, levels))
         leakage = bench_leakage(text)
 
-        deck, columns = channel_deck(header, netlist, probes)
-        run_ngspice(folder / "channel", deck)
-        time, signals = read_wrdata(folder / "channel" / "channel.txt", columns)
+        time, signals = simulate(folder / "channel", *channel_deck(header, netlist, probes),
+                                 "channel.txt")
         channel = measure_channel(time, signals, probes, vdd)
 
         parameters = fit(frontend, leakage, channel)
@@ -629,15 +357,12 @@ def main(argv=None):
                 "written by scripts/model_fit.py; load build/caber_pixel.osdi first"]
         (folder / "caber_pixel_fitted.inc").write_text("\n".join(card + model_lines(parameters)) + "\n")
 
-        deck, columns = ramp_deck("pixel on the threshold ramps", header, netlist)
-        run_ngspice(folder / "pixel", deck)
-        time, signals = read_wrdata(folder / "pixel" / "ramps.txt", columns)
+        deck = ramp_deck("pixel on the threshold ramps", header, netlist)
+        time, signals = simulate(folder / "pixel", *deck, "ramps.txt")
         pixel = ramp_thresholds(time, signals, vdd)
 
-        deck, columns = ramp_deck("model on the threshold ramps", header, None,
-                                  model_lines(parameters))
-        run_ngspice(folder / "model", deck, osdi)
-        time, signals = read_wrdata(folder / "model" / "ramps.txt", columns)
+        deck = ramp_deck("model on the threshold ramps", header, None, model_lines(parameters))
+        time, signals = simulate(folder / "model", *deck, "ramps.txt", osdi)
         model = ramp_thresholds(time, signals, vdd)
 
         for kind in KINDS:

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import crossings  # noqa: E402
+import ngspice  # noqa: E402
 from crossings import Crossing, CrossingError  # noqa: E402
 
 SLOW_LOW = Crossing("slow_low", "ss", 1.62, 0, "low", "low")
@@ -20,7 +21,7 @@ def fake_kit(root):
     combined = root / "sky130A" / "libs.tech" / "combined"
     for folder in ("continuous", "corners", "rescap"):
         (combined / folder).mkdir(parents=True)
-    for process in crossings.PROCESSES:
+    for process in ngspice.PROCESSES:
         (combined / "continuous" / f"parameters_fet_{process}.spice").touch()
         (combined / "corners" / f"{process}.spice").touch()
         (combined / "corners" / process).mkdir()
@@ -30,8 +31,8 @@ def fake_kit(root):
         (combined / "continuous" / f"parameters_cap_{level}.spice").touch()
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         (combined / "continuous" / f"models_{part}.spice").touch()
-    for res in crossings.PASSIVES:
-        for cap in crossings.PASSIVES:
+    for res in ngspice.PASSIVES:
+        for cap in ngspice.PASSIVES:
             (combined / "rescap" / f"res_{res}__cap_{cap}.spice").touch()
             (combined / "rescap" / f"res_{res}__cap_{cap}__lin.spice").touch()
     return root

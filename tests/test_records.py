@@ -8,6 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import record_decks  # noqa: E402
+import record_figures  # noqa: E402
+import record_plots  # noqa: E402
 import records  # noqa: E402
 
 KINDS = ("on_rg", "off_rg", "on_bg", "off_bg")
@@ -54,8 +57,8 @@ def test_known_train_per_cycle(tmp_path):
     period = 1e-3
     pulses = train(0.5e-3, period, 4, {"on_rg": 3, "off_rg": 2, "on_bg": 1})
     write_requests(tmp_path / "requests.txt", pulses, 0.5e-3 + 4 * period)
-    time, requests = records.requests_of(tmp_path, VDD)
-    result = records.per_cycle(time, requests, 0.5e-3, period, 1, 3)
+    time, requests = record_figures.requests_of(tmp_path, VDD)
+    result = record_figures.per_cycle(time, requests, 0.5e-3, period, 1, 3)
     assert result["on_rg"] == 3
     assert result["off_rg"] == 2
     assert result["on_bg"] == 1
@@ -70,8 +73,8 @@ def test_least_cycle_in_either_order(tmp_path, short_cycle):
     pulses = train(0.0, period, 3, {"on_rg": 2, "off_rg": 2})
     pulses["on_rg"] = [t for t in pulses["on_rg"] if not short_cycle * period <= t < (short_cycle + 1) * period]
     write_requests(tmp_path / "requests.txt", pulses, 3 * period)
-    time, requests = records.requests_of(tmp_path, VDD)
-    result = records.per_cycle(time, requests, 0.0, period, 0, 3)
+    time, requests = record_figures.requests_of(tmp_path, VDD)
+    result = record_figures.per_cycle(time, requests, 0.0, period, 0, 3)
     assert result["least_on_rg"] == 0
     assert result["least_off_rg"] == 2
     assert result["on_rg"] == pytest.approx(4 / 3)
@@ -79,28 +82,28 @@ def test_least_cycle_in_either_order(tmp_path, short_cycle):
 
 def test_cycles_past_the_waveform_fail(tmp_path):
     write_requests(tmp_path / "requests.txt", {}, 2e-3)
-    time, requests = records.requests_of(tmp_path, VDD)
+    time, requests = record_figures.requests_of(tmp_path, VDD)
     with pytest.raises(records.RecordsError):
-        records.per_cycle(time, requests, 0.0, 1e-3, 1, 2)
+        record_figures.per_cycle(time, requests, 0.0, 1e-3, 1, 2)
 
 
 # expected counts
 
 def test_expected_counts_sign_and_size():
     thresholds = {"on_rg": 0.2, "off_rg": 0.1, "on_bg": 0.2, "off_bg": 0.1}
-    down = records.expected_counts(625, 525, thresholds)
+    down = record_figures.expected_counts(625, 525, thresholds)
     change = math.log(0.47 / 0.22) - math.log(0.68 / 0.16)
     assert down["off_rg"] == pytest.approx(-change / 0.1)
     assert down["on_rg"] == 0
     assert down["on_bg"] == pytest.approx(math.log(0.31 / 0.22) / 0.2)
-    up = records.expected_counts(525, 625, thresholds)
+    up = record_figures.expected_counts(525, 625, thresholds)
     assert up["on_rg"] == pytest.approx(-change / 0.2)
     assert up["off_rg"] == 0
     assert up["off_bg"] == pytest.approx(math.log(0.31 / 0.22) / 0.1)
 
 
 def test_splits_keep_their_sum():
-    for shares in records.SPLITS.values():
+    for shares in record_decks.SPLITS.values():
         assert sum(shares) == pytest.approx(1)
 
 
@@ -108,26 +111,26 @@ def test_splits_keep_their_sum():
 
 @pytest.mark.parametrize("on_trip, off_trip", [(0.06, 0.03), (0.03, 0.06)])
 def test_nearer_trip_in_either_order(on_trip, off_trip):
-    share = records.nearer_margin(1.0, 1.012, 0.995, on_trip, off_trip)
+    share = record_figures.nearer_margin(1.0, 1.012, 0.995, on_trip, off_trip)
     assert share == pytest.approx(0.012 / 0.03)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.02, 0.005), (0.005, 0.02)])
 def test_larger_move_in_either_direction(rise, fall):
-    share = records.nearer_margin(1.0, 1.0 + rise, 1.0 - fall, 0.05, 0.04)
+    share = record_figures.nearer_margin(1.0, 1.0 + rise, 1.0 - fall, 0.05, 0.04)
     assert share == pytest.approx(0.02 / 0.04)
 
 
 @pytest.mark.parametrize("values", [[0.2, 0.7], [0.7, 0.2]])
 def test_worst_channel_in_either_order(values):
-    assert records.worst(values) == 0.7
+    assert record_figures.worst(values) == 0.7
 
 
 def test_missing_margin_fails():
     with pytest.raises(records.RecordsError):
-        records.worst([0.2, math.nan])
+        record_figures.worst([0.2, math.nan])
     with pytest.raises(records.RecordsError):
-        records.nearer_margin(1.0, 1.01, 0.99, 0.05, -0.04)
+        record_figures.nearer_margin(1.0, 1.01, 0.99, 0.05, -0.04)
 
 
 def write_amplifiers(path, time, rg, bg):
@@ -138,7 +141,7 @@ def write_amplifiers(path, time, rg, bg):
 
 
 def test_brightness_margins_known(tmp_path):
-    timing = records.brightness_timing(2e-3, 100.0)
+    timing = record_decks.brightness_timing(2e-3, 100.0)
     time = np.linspace(0, timing["stop"], 20001)
     rg = np.full_like(time, 1.0)
     bg = np.full_like(time, 1.0)
@@ -156,7 +159,7 @@ def test_brightness_margins_known(tmp_path):
     write_requests(tmp_path / "requests.txt", {"on_rg": [on_at], "on_bg": [on_at],
                                                "off_rg": [off_at], "off_bg": [off_at]},
                    timing["stop"])
-    result = records.brightness_margins(tmp_path, timing, VDD)
+    result = record_figures.brightness_margins(tmp_path, timing, VDD)
     assert result["events_2x"] == 0 and result["events_10x"] == 0
     assert result["on_trip_rg_mv"] == pytest.approx(60, abs=0.5)
     assert result["off_trip_bg_mv"] == pytest.approx(30, abs=0.5)
@@ -166,19 +169,19 @@ def test_brightness_margins_known(tmp_path):
 
 
 def test_brightness_without_trip_fails(tmp_path):
-    timing = records.brightness_timing(2e-3, 100.0)
+    timing = record_decks.brightness_timing(2e-3, 100.0)
     time = np.linspace(0, timing["stop"], 2001)
     write_amplifiers(tmp_path / "amplifier.txt", time, np.ones_like(time), np.ones_like(time))
     write_requests(tmp_path / "requests.txt", {}, timing["stop"])
     with pytest.raises(records.RecordsError, match="trip ramp"):
-        records.brightness_margins(tmp_path, timing, VDD)
+        record_figures.brightness_margins(tmp_path, timing, VDD)
 
 
 # missing and garbled waveforms
 
 def test_missing_requests_fail(tmp_path):
     with pytest.raises(records.RecordsError, match="cannot read"):
-        records.requests_of(tmp_path, VDD)
+        record_figures.requests_of(tmp_path, VDD)
 
 
 def test_garbled_requests_fail(tmp_path):
@@ -187,7 +190,7 @@ def test_garbled_requests_fail(tmp_path):
     lines[50] = lines[50].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(records.RecordsError, match="not a number"):
-        records.requests_of(tmp_path, VDD)
+        record_figures.requests_of(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -199,7 +202,7 @@ def test_garbled_requests_fail(tmp_path):
 def test_garbled_amplifiers_fail(tmp_path, text, message):
     (tmp_path / "amplifier.txt").write_text(text)
     with pytest.raises(records.RecordsError, match=message):
-        records.read_amplifiers(tmp_path / "amplifier.txt")
+        record_figures.read_amplifiers(tmp_path / "amplifier.txt")
 
 
 # the fit's printed lines
@@ -248,7 +251,7 @@ def test_missing_fit_fails(tmp_path):
 def test_model_deck_swaps_probes_and_includes(tmp_path):
     text = ("* title\n.include ../benches/pixel_bench.inc\n"
             "save v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)\n")
-    deck = records.model_deck(text, tmp_path / "records")
+    deck = record_decks.model_deck(text, tmp_path / "records")
     assert f".include {(tmp_path / 'benches' / 'pixel_bench.inc').resolve()}" in deck
     assert "v(n.xdut.ncaber#amplifier_rg) v(n.xdut.ncaber#amplifier_bg)" in deck
     assert "xchannel" not in deck
@@ -256,7 +259,7 @@ def test_model_deck_swaps_probes_and_includes(tmp_path):
 
 def test_colour_ratio_moves_linearly():
     """The deck's share sources, evaluated as ngspice would, give ln(R/G) linear in time."""
-    deck = records.colour_deck(1.0, (625, 525), 1e-3, 0, "bench.inc", 1e-6)
+    deck = record_decks.colour_deck(1.0, (625, 525), 1e-3, 0, "bench.inc", 1e-6)
     shares = {}
     for line in deck.splitlines():
         if line.startswith("vshare_"):
@@ -272,3 +275,19 @@ def test_committed_decks_are_current():
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "records.py"), "decks", "--check"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
+
+
+# plots
+
+def test_plots_are_written(tmp_path):
+    thresholds = {"on_rg": 0.17, "off_rg": 0.13, "on_bg": 0.17, "off_bg": 0.13}
+    route = (625, 525, 460, 525, 625)
+    traces = [("1n", [(2e-3, "on_rg"), (0.3, "off_bg")], route, 0.1), ("20p", [], route, 0.1)]
+    record_plots.colour_plot(traces, thresholds, tmp_path / "colour.png", tmp_path / "copy" / "colour.png")
+    curves = [(1.0, {"on_rg": 1, "off_rg": 1, "bg": 0}), (10.0, {"on_rg": 2, "off_rg": 1, "bg": 0.5})]
+    record_plots.frequency_plot(curves, curves[1:], tmp_path / "frequency.png", None)
+    rows = [[625, "1n", "steps_625_1n", 0, 1, 0.3, 1.2, 60, -40, 58, -37]]
+    record_plots.brightness_plot(rows, {(625, "1n"): {"2x": 0.3, "10x": 1.1}}, tmp_path / "brightness.png",
+                                 None)
+    for name in ("colour.png", "copy/colour.png", "frequency.png", "brightness.png"):
+        assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
