@@ -1,10 +1,27 @@
 # Caber pixel: build, demo and test
 
-PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all configs model layout wire-loads sequencer cosim plot-layout demo test pytest signoff crossings datasheet clean
+.PHONY: all venv configs model layout wire-loads sequencer cosim plot-layout demo test pytest signoff crossings datasheet clean
+
+# Python: a virtual environment of the clone's own, holding the packages that the scripts
+# import, so that a fresh clone with an empty HOME needs no set-up. Its bin comes first on PATH,
+# so the benches' python3 is this one too. The marker file is written only once pip has
+# succeeded; a half-built environment is removed and made again.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := pytest matplotlib numpy
+READY := $(VENV)/packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(READY)
+
+$(READY):
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	echo $(PACKAGES) > $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -39,7 +56,7 @@ $(GDS): layout/caber_pixel.tcl
 # committed benches/wire_loads.inc with this one; copy it there after a layout change.
 wire-loads: build/wire_loads.inc
 
-build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py
+build/wire_loads.inc: $(GDS) scripts/wire_loads.py scripts/coupling.py | $(READY)
 	signoff extract signoff/caber_drawn.toml caber_pixel
 	$(PYTHON) scripts/wire_loads.py build/extracted/caber_pixel.spice \
 	    --source "signoff extract signoff/caber_drawn.toml caber_pixel" > $@.new
@@ -70,29 +87,31 @@ $(COSIM): tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -s caber_sequencer_cosim -o $@ tb/caber_sequencer_cosim.sv rtl/caber_sequencer.sv
 
-plot-layout: layout
+plot-layout: layout | $(READY)
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/layout.png --layers $(LAYERS)
 
-demo:
-	signoff sim signoff/caber.toml swing --corner tt
+# The main job: the swing bench on the extracted pixel at tt (signoff extracts the drawn
+# layout itself), and its plot.
+demo: layout | $(READY)
+	signoff sim signoff/caber.toml swing --corner tt -j 1
 	$(PYTHON) scripts/plot_swing.py build/signoff/caber.sim.swing/spec/swing/tt doc/plots/swing.png
 
 test: all pytest signoff
 
-pytest:
+pytest: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration is run whole; the open items follow.
-signoff: layout wire-loads
+signoff: layout wire-loads | $(READY)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Block benches at the corner crossings, outside CI; tables in build/crossings.
-crossings: wire-loads
+crossings: wire-loads | $(READY)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --extracted build/extracted/caber_pixel.spice
 
 # The wafer-sort figure: the sequencer in Icarus on the extracted pixel at tt.
-wafer-sort: layout cosim
+wafer-sort: layout cosim | $(READY)
 	signoff sim signoff/caber.toml wafer_sort --corner tt
 	$(PYTHON) scripts/plot_wafer_sort.py build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt doc/plots/wafer_sort.png \
 	    --title "Caber wafer sort, wafer_sort bench at tt, extracted pixel, sequencer in Icarus"
@@ -102,7 +121,7 @@ wafer-sort: layout cosim
 # so the target fails unless the run prints pass = 0.
 WRONG := build/wafer_sort_wrong
 
-wafer-sort-wrong:
+wafer-sort-wrong: | $(READY)
 	rm -rf $(WRONG)
 	mkdir -p $(WRONG)
 	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- . $(WRONG)
@@ -123,7 +142,7 @@ COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p brightness_62
 
 records: records-frequency records-colour records-brightness
 
-records-fit: layout model
+records-fit: layout model | $(READY)
 	signoff sim signoff/caber.toml model --corner tt --out $(RECORDS)/fit
 
 records-frequency: records-fit
@@ -136,7 +155,7 @@ records-brightness: records-fit
 	$(PYTHON) scripts/records.py brightness $(RECORDS_ARGS) --copy doc/plots/brightness_steps.png
 
 # The same decks on the extracted pixel at tt, one at a time.
-records-pixel: layout records
+records-pixel: layout records | $(READY)
 	$(PYTHON) scripts/records.py decks --check
 	@for bench in $(COMPARISONS); do \
 	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
@@ -148,7 +167,7 @@ records-pixel: layout records
 RUN ?= signoff run of this tree
 SPEC := build/signoff/caber/spec
 
-datasheet:
+datasheet: | $(READY)
 	$(PYTHON) scripts/datasheet_table.py signoff/caber.toml $(SPEC)/values.csv --run "$(RUN)" --update doc/datasheet.md
 	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc/plots
 

@@ -281,12 +281,13 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `layout/caber_pixel.tcl` | the Magic script that draws the pixel's GDS (build/layout) |
 | `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `scripts/ngspice.py` | runs a deck in a folder of its own, finds its failures, and reads its wrdata files; the kit's models at a corner |
 | `scripts/coupling.py` | prints the largest digital-to-sensitive coupling in an extracted netlist |
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `model/caber_pixel.va` | the Verilog-A pixel model (`make model`) |
-| `scripts/model_fit.py` | the model bench: block measurements, fit, and thresholds of model and pixel |
+| `scripts/model_fit.py`, `scripts/model_decks.py` | the model bench: block measurements, fit, and thresholds of model and pixel; its decks |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `rtl/caber_sequencer.sv` | the wafer-sort sequencer (SystemVerilog) |
 | `tb/` | the sequencer's testbench, behavioural pixel and reset test (`make sequencer`) |
@@ -295,6 +296,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `tb/caber_sequencer_cosim.sv` | the sequencer with one input and one output vector, as the wafer-sort deck's d_cosim loads it (`make cosim`) |
 | `scripts/plot_wafer_sort.py` | draws the wafer-sort run (`make wafer-sort`) |
 | `records/`, `scripts/records.py` | the model's records and their comparison decks for the extracted pixel (`make records`, `make records-pixel`) |
+| `scripts/record_decks.py`, `record_figures.py`, `record_plots.py` | the records' decks, their figures from the runs, and their tables and plots |
 | `scripts/datasheet_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows and its curves from a sign-off run (`make datasheet`) |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
 | `doc/` | datasheet, records, sequencer, design review, design failures, corner crossings, plots |
@@ -302,20 +304,27 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 ## Set-up and test
 
 The kit is SKY130 under `$PDK_ROOT`, with ngspice, Magic, Netgen, KLayout, OpenVAF, Icarus
-Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`), and the
-sign-off command `signoff`, which the project needs and does not contain. Then:
+Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`), Python 3
+with its venv module, and the sign-off command `signoff`, which the project needs and does not
+contain. Then, in a fresh clone:
 
 ```
-python3 -m pip install pytest matplotlib numpy
+make demo
 make test
 ```
 
-`make test` compiles the model and the sequencer, draws the layout, writes the wire loads from
-its extraction, runs the pytest tests and then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. `.ci/run` does the same in CI, installing the Python packages in a virtual environment of
-its own.
+Each command makes what it needs first. Both make a Python environment of the clone's own,
+`build/venv`, with pytest, matplotlib and numpy from PyPI, and run the scripts and the benches'
+scripts in it, so an empty HOME serves. `make demo` draws the layout and runs the main job,
+the swing bench on the extracted pixel at tt (about 3 minutes), and plots it in
+`doc/plots/swing.png`. `make test` compiles the model and the sequencer, draws the layout, writes
+the wire loads from its extraction, runs the pytest tests and then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`; it takes about half an hour on 8
+cores, and the sign-off reads the specification's locked files from `../shared/lock`, beside
+the clone.
+The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list. `.ci/run` checks the tools, installs
+the system packages that it lacks, and runs `make test`.
 
 The block benches load the front ends with `benches/wire_loads.inc`, written from the extraction
 by `make wire-loads`, and the sign-off fails when the committed file differs from a fresh one.
