@@ -94,7 +94,8 @@ plot-layout: layout | $(READY)
 # layout itself), and its plot.
 demo: layout | $(READY)
 	signoff sim signoff/caber.toml swing --corner tt -j 1
-	$(PYTHON) scripts/plot_swing.py build/signoff/caber.sim.swing/spec/swing/tt doc/plots/swing.png
+	$(PYTHON) scripts/plot_swing.py build/signoff/caber.sim.swing/spec/swing/tt doc/plots/swing.png \
+	    --title "Caber swing bench at tt, extracted pixel (make demo)"
 
 test: all pytest signoff
 

@@ -26,6 +26,8 @@ def main():
     parser.add_argument("run", help="run folder of the swing bench, holding requests.txt")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--title", required=True,
+                        help="the figure's title, naming its run and what was simulated")
     arguments = parser.parse_args()
 
     try:
@@ -56,7 +58,7 @@ def main():
     lower.set_ylim(-0.7, 3.7)
     lower.grid(alpha=0.3, axis="x")
 
-    figure.suptitle("Caber swing bench, typical corner, transistor schematic", fontsize=10)
+    figure.suptitle(arguments.title, fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)
     return 0

@@ -316,7 +316,7 @@ make test
 Each command makes what it needs first. Both make a Python environment of the clone's own,
 `build/venv`, with pytest, matplotlib and numpy from PyPI, and run the scripts and the benches'
 scripts in it, so an empty HOME serves. `make demo` draws the layout and runs the main job,
-the swing bench on the extracted pixel at tt (about 3 minutes), and plots it in
+the swing bench on the extracted pixel at tt (about 2 minutes), and plots it in
 `doc/plots/swing.png`. `make test` compiles the model and the sequencer, draws the layout, writes
 the wire loads from its extraction, runs the pytest tests and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`; it takes about half an hour on 8

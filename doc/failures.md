@@ -256,3 +256,13 @@ light. The first version read the hold sources' currents with the wrong signs, f
 leakage, and at ff_hot gave the red receptor 8.2 pA of dark current of its own on top of the
 junction's 5.4 pA. Each junction's leakage is now taken in its light's direction, and the red
 receptor's own dark current at ff_hot is 2.9 pA. The thresholds at 1 nA moved by less than 1 %.
+
+## Build
+
+**`make demo` failed on a fresh clone.** The swing bench runs on the extracted pixel, and nothing
+drew the layout first, so signoff found no GDS; and `make test` needed a pip install before it.
+Both targets now make the clone's Python environment, and `make demo` draws the layout first.
+
+**Swing plot named the wrong netlist.** The plot's title still said transistor schematic from
+before the pixel was drawn, while the swing bench simulates the extracted pixel. The Makefile now
+gives the title, which names the run and what it simulated.
