@@ -1,11 +1,12 @@
 // Caber pixel, continuous-time behavioural model
 //
 // Ports are those of the transistor pixel (cells/caber_pixel.sp), so a bench instantiates either.
-// scripts/model_fit.py fits the colour, receptor, follower, channel input, trip, speed, release
-// and level parameters at each corner from block simulations of the transistor pixel and prints
-// them. C_F, C_S and the amplifier's gain keep their defaults (the fit sets C_P and C_N against
-// them, and only the ratios reach the outputs), as do the speed and edge parameters of the reset,
-// request and injector terms. The model has no temperature or supply law of its own.
+// scripts/model_fit.py fits the colour, receptor, follower, channel input, output pole, trip,
+// speed, release and level parameters at each corner from block simulations of the transistor
+// pixel and prints them. C_F, C_S, the amplifier's gain, transconductance and load keep their
+// defaults (the fit sets C_P, C_N and the output pole against them, and only the ratios and the
+// total delay reach the outputs), as do the speed and edge parameters of the reset, request and
+// injector terms. The model has no temperature or supply law of its own.
 //
 // Signal chain, per colour and channel:
 //   photodiode node   held at photodiode_*_level through photodiode_conductance; the current
@@ -15,13 +16,30 @@
 //   follower          level + gain (V_receptor - receptor level at 1 nA)
 //   channel           C_colour and C_green from the followers, C_F and C_S on the summing node;
 //                     amplifier of finite gain A with output level amplifier_level at its input
-//                     balance; reset switch a conductance closed by ACK above vdd/2
+//                     balance, transconductance gm into C_L; reset switch a conductance closed
+//                     by ACK above vdd/2
+//   output pole       tau dV_out/dt = V_loop - V_out after the amplifier's loop, with tau =
+//                     *_output_tau while ACK is low and output_reset_tau while it is high
 //   release step      charge delivered to the summing node as ACK falls through vdd/4, after the
 //                     reset has opened, sized so that the amplifier output moves by *_release_step
-//   comparators       stages that integrate the tanh-limited overdrive of the amplifier output
-//                     past amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
+//   comparators       stages that integrate the tanh-limited overdrive of the output past
+//                     amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
 //                     at *_speed_*, between 0 and 1 V; REQ_ON and REQ_OFF follow the stages
 //                     through a conductance
+//
+// Parameters and units (* is red, green or blue; ch is rg or bg):
+//   photodiode_*_level V, photodiode_conductance S
+//   receptor_*_slope V per e-fold, receptor_*_level V, receptor_*_capacitance F,
+//   receptor_*_dark A
+//   follower_*_gain V/V, follower_*_level V
+//   capacitor_feedback F, capacitor_summing F, ch_capacitor_colour F, ch_capacitor_green F
+//   ch_trip_on V, ch_trip_off V, ch_release_step V, ch_speed_on 1/(V s), ch_speed_off 1/(V s)
+//   amplifier_gain V/V, amplifier_level V, amplifier_transconductance S,
+//   amplifier_capacitance F
+//   reset_conductance S, reset_leakage S, reset_edge V
+//   ch_output_tau s, output_reset_tau s
+//   comparator_width V, clamp_rate 1/s, clamp_edge V, request_conductance S
+//   injector_resistance ohm, injector_gain A/A
 //
 // The bias lines VB_* are loads of nothing: the fit holds only at the bias the benches give.
 // IBASE and ISTEP are resistive loads whose currents, with TEST high, join the receptors'
@@ -42,7 +60,8 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
                REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
 
     electrical receptor_r, receptor_g, receptor_b;
-    electrical summing_rg, amplifier_rg, summing_bg, amplifier_bg, released_rg, released_bg;
+    electrical summing_rg, feedback_rg, amplifier_rg, summing_bg, feedback_bg, amplifier_bg;
+    electrical released_rg, released_bg;
     electrical on_rg, off_rg, on_bg, off_bg;
 
     // photodiode nodes
@@ -96,6 +115,11 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real reset_leakage = 1e-16 from [0:inf);              // S, switch open
     parameter real reset_edge = 0.05 from (0:inf);                  // V, tanh width on ACK
 
+    // output pole between the amplifier's loop and the comparators
+    parameter real rg_output_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real bg_output_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real output_reset_tau = 0.1e-6 from (0:inf);          // s, ACK high
+
     // comparators and request drivers
     parameter real rg_speed_on = 1e7 from (0:inf);                  // 1/(V s), stage slew per overdrive
     parameter real rg_speed_off = 1e7 from (0:inf);                 // 1/(V s)
@@ -113,7 +137,7 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     real vdd, test_on, red_select, blue_select, base_current, step_current;
     real current_r, current_g, current_b;
     real light_r, light_g, light_b, settled_r, settled_g, settled_b, tau_r, tau_g, tau_b;
-    real divisor_rg, divisor_bg, closed_rg, closed_bg;
+    real divisor_rg, divisor_bg, closed_rg, closed_bg, rate_rg, rate_bg;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -167,22 +191,30 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
             - follower_green_level - follower_green_gain * (V(receptor_g, VSS) - receptor_green_level));
         I(summing_rg, VSS) <+ capacitor_summing * ddt(V(summing_rg, VSS));
         I(summing_bg, VSS) <+ capacitor_summing * ddt(V(summing_bg, VSS));
-        I(summing_rg, amplifier_rg) <+ capacitor_feedback * ddt(V(summing_rg, amplifier_rg));
-        I(summing_bg, amplifier_bg) <+ capacitor_feedback * ddt(V(summing_bg, amplifier_bg));
+        I(summing_rg, feedback_rg) <+ capacitor_feedback * ddt(V(summing_rg, feedback_rg));
+        I(summing_bg, feedback_bg) <+ capacitor_feedback * ddt(V(summing_bg, feedback_bg));
 
-        // amplifiers: inverting, gain A about amplifier_level
-        I(amplifier_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
-            + amplifier_transconductance / amplifier_gain * (V(amplifier_rg, VSS) - amplifier_level)
-            + amplifier_capacitance * ddt(V(amplifier_rg, VSS));
-        I(amplifier_bg, VSS) <+ amplifier_transconductance * (V(summing_bg, VSS) - amplifier_level)
-            + amplifier_transconductance / amplifier_gain * (V(amplifier_bg, VSS) - amplifier_level)
-            + amplifier_capacitance * ddt(V(amplifier_bg, VSS));
+        // amplifiers: inverting, gain A about amplifier_level, transconductance gm into C_L
+        I(feedback_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(feedback_rg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(feedback_rg, VSS));
+        I(feedback_bg, VSS) <+ amplifier_transconductance * (V(summing_bg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(feedback_bg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(feedback_bg, VSS));
 
         // reset switches
         closed_rg = 0.5 * (1 + tanh((V(ACK_RG, VSS) - vdd / 2) / reset_edge));
         closed_bg = 0.5 * (1 + tanh((V(ACK_BG, VSS) - vdd / 2) / reset_edge));
-        I(summing_rg, amplifier_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, amplifier_rg);
-        I(summing_bg, amplifier_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, amplifier_bg);
+        I(summing_rg, feedback_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, feedback_rg);
+        I(summing_bg, feedback_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, feedback_bg);
+
+        // Output pole: tau dV_amplifier/dt = V_feedback - V_amplifier, with tau = *_output_tau
+        // while ACK is low and output_reset_tau while it is high, so the output settles within
+        // the reset. The node is scaled to 1 pF.
+        rate_rg = (1 - closed_rg) / rg_output_tau + closed_rg / output_reset_tau;
+        rate_bg = (1 - closed_bg) / bg_output_tau + closed_bg / output_reset_tau;
+        I(amplifier_rg, VSS) <+ 1e-12 * (ddt(V(amplifier_rg, VSS)) + rate_rg * V(amplifier_rg, feedback_rg));
+        I(amplifier_bg, VSS) <+ 1e-12 * (ddt(V(amplifier_bg, VSS)) + rate_bg * V(amplifier_bg, feedback_bg));
 
         // Release step: a charge that follows ACK through vdd/4, where the switch is already
         // open, so the charge lands on C_F whole. As ACK rises the opposite charge comes first

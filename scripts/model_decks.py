@@ -24,6 +24,7 @@ FRONTEND_TIMES = (0.05e-3, 0.9e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.2e-3)
 # after a forced reset: down (both channels toward ON) and up (toward OFF), fast and slow.
 CHANNEL_RELEASE = 0.2e-3
 CHANNEL_STEPS = {"red": 0.3e-3, "blue": 0.4e-3, "green": 0.5e-3}
+CHANNEL_STEP_SPAN = 0.1e-3  # from each step to the next event, the first reset after green
 CHANNEL_STEP = 1.05
 CHANNEL_RESET_WIDTH = 50e-6
 CHANNEL_RESET_LEAD = 0.1e-3

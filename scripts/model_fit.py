@@ -12,10 +12,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_decks import (CHANNEL_RAMPS, CHANNEL_RELEASE, CHANNEL_RESET_LEAD,  # noqa: E402
-                         CHANNEL_RESET_WIDTH, CHANNEL_STEPS, CHANNEL_TRAVEL, CHANNELS, COLOURS,
-                         FRONTEND_LEVELS, FRONTEND_STEP, FRONTEND_TIMES, RAMP_RATE, RAMP_UP,
-                         RAMP_WITHIN, Probes, channel_deck, frontend_deck, leakage_deck,
-                         model_lines, ramp_deck, ramp_down)
+                         CHANNEL_RESET_WIDTH, CHANNEL_STEP_SPAN, CHANNEL_STEPS, CHANNEL_TRAVEL,
+                         CHANNELS, COLOURS, FRONTEND_LEVELS, FRONTEND_STEP, FRONTEND_TIMES,
+                         RAMP_RATE, RAMP_UP, RAMP_WITHIN, Probes, channel_deck, frontend_deck,
+                         leakage_deck, model_lines, ramp_deck, ramp_down)
 from ngspice import (END_TOLERANCE, ScriptError, echoed, read_wrdata, run_deck,  # noqa: E402
                      value_at)
 
@@ -28,6 +28,12 @@ KINDS = ("on_rg", "off_rg", "on_bg", "off_bg")
 CAPACITOR_FEEDBACK = 17e-15
 CAPACITOR_SUMMING = 30e-15
 AMPLIFIER_GAIN = 5000.0
+AMPLIFIER_TRANSCONDUCTANCE = 1e-6
+AMPLIFIER_CAPACITANCE = 40e-15
+
+# The output pole is the pixel's delay from follower to amplifier output beyond the model
+# loop's own; where the pixel is no slower than the loop, the pole is left at this floor.
+OUTPUT_TAU_FLOOR = 1e-9
 
 # Channel measurements: the gains settle within CHANNEL_SETTLE of a step, and a comparator's
 # speed comes from the amplifier's slope over CHANNEL_SLOPE_SPAN before its request.
@@ -74,6 +80,12 @@ def time_constant(time, signal, step, end):
         raise FitError(f"no step in [{step:g} s, {end:g} s]")
     distance = (final - values) / size
     return float(np.sum(0.5 * (distance[1:] + distance[:-1]) * np.diff(moments)))
+
+
+def output_delay(time, amplifier, follower, step, end):
+    """Delay from a follower's step to the amplifier's: the difference of their settling time
+    constants by area, which add along a chain of stages."""
+    return time_constant(time, amplifier, step, end) - time_constant(time, follower, step, end)
 
 
 def trip_point(time, amplifier, request, level, reset_level, start, stop):
@@ -148,6 +160,29 @@ def dark_current(slope_low, slope_high, current_low, current_high):
     return current_low * current_high * (1 - ratio) / denominator
 
 
+def loop_delay(colour_capacitor, green_capacitor, feedback, summing, load, transconductance,
+               amplifier_gain):
+    """Delay (first moment of the step response) of the model's amplifier loop from a follower
+    output to the loop's output.
+
+    With C_T = C_P + C_N + C_S + C_F, the loop's response is
+    -(C_P + C_N) (gm - C_F p) / (p ((C_F + C_L) C_T - C_F^2) + gm (C_F + C_T / A)),
+    a pole and a zero in the right half plane, whose delays add.
+    """
+    total = colour_capacitor + green_capacitor + summing + feedback
+    pole = ((feedback + load) * total - feedback ** 2) / (
+        transconductance * (feedback + total / amplifier_gain))
+    return pole + feedback / transconductance
+
+
+def output_tau(delay, colour_capacitor, green_capacitor):
+    """The output pole that, after the model's loop with its fixed gm, C_L, C_F and C_S, gives
+    the pixel's delay from follower to amplifier output."""
+    loop = loop_delay(colour_capacitor, green_capacitor, CAPACITOR_FEEDBACK, CAPACITOR_SUMMING,
+                      AMPLIFIER_CAPACITANCE, AMPLIFIER_TRANSCONDUCTANCE, AMPLIFIER_GAIN)
+    return max(delay - loop, OUTPUT_TAU_FLOOR)
+
+
 def input_capacitors(gain_colour, gain_green, feedback, summing, amplifier_gain):
     """C_P and C_N that give the measured closed-loop gains with finite amplifier gain.
 
@@ -213,9 +248,11 @@ def measure_channel(time, signals, probes, vdd):
         amplifier = signals[f"v({probes['amplifier_' + channel]})"]
         reset_level = value_at(time, amplifier, CHANNEL_RELEASE - before)
         released = value_at(time, amplifier, CHANNEL_RELEASE + 20e-6)
-        gains = {}
+        gains, delays = {}, []
         for input_colour in (colour, "green"):
             step = CHANNEL_STEPS[input_colour]
+            end = step + CHANNEL_STEP_SPAN - before
+            delays.append(output_delay(time, amplifier, followers[input_colour], step, end))
             moved = (value_at(time, amplifier, step + CHANNEL_SETTLE)
                      - value_at(time, amplifier, step - before))
             driven = (value_at(time, followers[input_colour], step + CHANNEL_SETTLE)
@@ -231,6 +268,7 @@ def measure_channel(time, signals, probes, vdd):
                                           start + CHANNEL_TRAVEL / CHANNEL_RAMPS[number][1]))
         result[channel] = {"reset_level": reset_level, "release_step": released - reset_level,
                            "gain_colour": gains[colour], "gain_green": gains["green"],
+                           "delay": sum(delays) / len(delays),
                            "trips_on": trips["on"], "trips_off": trips["off"]}
     return result
 
@@ -250,7 +288,9 @@ def ramp_thresholds(time, signals, vdd):
 def fit(frontend, leakage, channel):
     parameters = {"capacitor_feedback": CAPACITOR_FEEDBACK,
                   "capacitor_summing": CAPACITOR_SUMMING,
-                  "amplifier_gain": AMPLIFIER_GAIN}
+                  "amplifier_gain": AMPLIFIER_GAIN,
+                  "amplifier_transconductance": AMPLIFIER_TRANSCONDUCTANCE,
+                  "amplifier_capacitance": AMPLIFIER_CAPACITANCE}
     low, middle, _ = (level * NANOAMP for level in FRONTEND_LEVELS)
     for colour in COLOURS:
         front = frontend[colour]
@@ -278,6 +318,8 @@ def fit(frontend, leakage, channel):
             AMPLIFIER_GAIN)
         parameters[f"{name}_capacitor_colour"] = colour_capacitor
         parameters[f"{name}_capacitor_green"] = green_capacitor
+        parameters[f"{name}_output_tau"] = output_tau(block["delay"], colour_capacitor,
+                                                      green_capacitor)
         for kind in ("on", "off"):
             trip, speed = comparator(block[f"trips_{kind}"])
             parameters[f"{name}_trip_{kind}"] = trip
@@ -292,7 +334,8 @@ def fit(frontend, leakage, channel):
 SCALES = (("_capacitance", "_ff", 1e15), ("_capacitor_colour", "_ff", 1e15),
           ("_capacitor_green", "_ff", 1e15), ("capacitor_feedback", "_ff", 1e15),
           ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
-          ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3))
+          ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3),
+          ("_tau", "_us", 1e6))
 
 
 def printed(name, value):

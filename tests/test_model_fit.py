@@ -240,3 +240,52 @@ def test_bench_leakage_takes_each_junction_in_its_light_direction():
 def test_bench_leakage_without_blue_fails():
     with pytest.raises(FitError, match="leak_blue missing"):
         model_fit.bench_leakage((CASES / "model_fit_leakage.log").read_text())
+
+
+# output pole
+
+STEP_COLUMNS = ["v(xdut.follower_g)", "v(xdut.xchannel_rg_amplifier)"]
+
+
+def test_output_delay_of_the_step_case():
+    # Green's follower ramps over 4 us from the step at 10 us and the amplifier over 8 us:
+    # settling areas of 2 us and 4 us, so the amplifier lags by 2 us.
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_channel_step.txt", STEP_COLUMNS)
+    delay = model_fit.output_delay(time, signals[STEP_COLUMNS[1]], signals[STEP_COLUMNS[0]],
+                                   10e-6, 60e-6)
+    assert delay == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_output_delay_before_the_amplifier_settles_fails():
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_channel_step.txt", STEP_COLUMNS)
+    with pytest.raises(FitError, match="outside the waveform"):
+        model_fit.output_delay(time, signals[STEP_COLUMNS[1]], signals[STEP_COLUMNS[0]],
+                               10e-6, 70e-6)
+
+
+@pytest.mark.parametrize("load, transconductance", [(40e-15, 1e-6), (300e-15, 5e-8)])
+def test_loop_delay_matches_the_circuit(load, transconductance):
+    """The first moment of the loop's response, from its node equations solved at small
+    complex frequencies, against the closed form."""
+    colour, green, summing, feedback, gain = 194e-15, 195e-15, 30e-15, 17e-15, 5000
+
+    def response(p):
+        nodes = np.array([[p * (colour + green + summing + feedback), -p * feedback],
+                          [transconductance - p * feedback, p * (feedback + load) + transconductance / gain]])
+        return np.linalg.solve(nodes, np.array([p * (colour + green), 0.0]))[1]
+
+    step = 1.0
+    moment = -(np.log(-response(step)) - np.log(-response(-step))) / (2 * step)
+    assert model_fit.loop_delay(colour, green, feedback, summing, load, transconductance,
+                                gain) == pytest.approx(moment, rel=1e-5)
+
+
+def test_output_tau_is_the_delay_beyond_the_loop():
+    loop = model_fit.loop_delay(194e-15, 195e-15, 17e-15, 30e-15, 40e-15, 1e-6, 5000)
+    assert model_fit.output_tau(loop + 150e-6, 194e-15, 195e-15) == pytest.approx(150e-6)
+    # a pixel faster than the model's own loop leaves the pole at its floor
+    assert model_fit.output_tau(0.5 * loop, 194e-15, 195e-15) == model_fit.OUTPUT_TAU_FLOOR
+
+
+def test_output_tau_prints_in_microseconds():
+    assert model_fit.printed("rg_output_tau", 150e-6) == ("rg_output_tau_us", pytest.approx(150))
