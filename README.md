@@ -139,8 +139,9 @@ is held at its level, and the current taken there, with the injector's and a dar
 the receptor's light. A receptor is a pole about its log level, with slope n·U_T and
 tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
 summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
-and the step at reset release as a charge that follows ACK's fall once the reset is open. Its
-comparator stages integrate the amplifier's overdrive past their trip points, so a fast ramp
+and the step at reset release as a charge that follows ACK's fall once the reset is open. An
+output pole after the amplifier's loop carries the pixel's delay beyond the loop's own to the
+comparators, and settles within the reset while ACK is high. Its comparator stages integrate the amplifier's overdrive past their trip points, so a fast ramp
 trips them late, as it does the pixel's. The model has no drift, no supply current and no bias
 lines: its parameters hold at the benches' bias and at the corner they were fitted at. The
 parameters, with their units, are listed at the top of the file.
@@ -149,19 +150,21 @@ The `model` bench (`scripts/model_fit.py`) fits the model at each corner from si
 extracted pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at
 20 pA, 1 nA and 200 nA, which gives each receptor's slope, level, pole and dark current, and
 each follower's gain. With ACK released at 1 nA, it reads the release step, the closed-loop gain
-from 1.05x steps of each colour, and the amplifier's level at each request on green ramps of 160
-and 40 per second in log ratio, which give each comparator's trip point and speed. It then runs
+and the amplifier's delay behind the follower from 1.05x steps of each colour, which fire no
+comparator (the delay by settling areas, which add along a chain of stages), and the
+amplifier's level at each request on green ramps of 160 and 40 per second in log ratio, which
+give each comparator's trip point and speed. It then runs
 the pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
 opposite directions so that the colour paths move independently, and prints the largest
 relative error of the four thresholds in log ratio. The fitted model card is left in the run
 folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 `osdi build/caber_pixel.osdi` in its `.spiceinit` (or `pre_osdi` in `.control`).
 
-| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | CPU |
+| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | time of the run |
 |---|---|---|---|---|---|---|
-| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 2.2 min |
-| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 2.1 min |
-| ff_hot | 0.171 / 0.119 | 0.179 / 0.118 | 0.172 / 0.120 | 0.179 / 0.118 | 0.047 (R/G ON) | 2.5 min |
+| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 1.1 min |
+| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 1.1 min |
+| ff_hot | 0.171 / 0.119 | 0.179 / 0.118 | 0.172 / 0.120 | 0.179 / 0.118 | 0.048 (R/G ON) | 1.2 min |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
@@ -172,6 +175,7 @@ folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 | R/G C_P / C_N against C_F of 17 fF, fF | 194 / 195, 196 / 196, 193 / 193 |
 | R/G trip points ON / OFF from the reset level, mV | 58.9 / −37.5, 55.4 / −34.7, 61.9 / −40.0 |
 | R/G release step, mV | 5.4, 5.3, 0.66 |
+| R/G amplifier delay behind the follower, and the output pole beyond the model loop's 1.45 us, us | 2.03 and 0.58, 2.07 and 0.61, 1.99 and 0.55 |
 
 The figures come from `signoff sim signoff/caber.toml model --corner CORNER` on the extracted
 pixel (pixel) and on the model fitted in the same run (model). The dark current is fitted from
