@@ -1,12 +1,12 @@
 // Caber pixel, continuous-time behavioural model
 //
 // Ports are those of the transistor pixel (cells/caber_pixel.sp), so a bench instantiates either.
-// scripts/model_fit.py fits the colour, receptor, follower, channel input, output pole, trip,
-// speed, release and level parameters at each corner from block simulations of the transistor
-// pixel and prints them. C_F, C_S, the amplifier's gain, transconductance and load keep their
-// defaults (the fit sets C_P, C_N and the output pole against them, and only the ratios and the
-// total delay reach the outputs), as do the speed and edge parameters of the reset, request and
-// injector terms. The model has no temperature or supply law of its own.
+// scripts/model_fit.py fits the colour, receptor, follower, channel input, filter, trip, speed,
+// release and level parameters at each corner from block simulations of the transistor pixel
+// and prints them. C_F, C_S, the amplifier's gain, transconductance and load keep their
+// defaults (the fit sets C_P, C_N and the filter's pole against them, and only the ratios and
+// the total delay reach the outputs), as do the speed and edge parameters of the reset, filter
+// reset, request and injector terms. The model has no temperature or supply law of its own.
 //
 // Signal chain, per colour and channel:
 //   photodiode node   held at photodiode_*_level through photodiode_conductance; the current
@@ -18,11 +18,12 @@
 //                     amplifier of finite gain A with output level amplifier_level at its input
 //                     balance, transconductance gm into C_L; reset switch a conductance closed
 //                     by ACK above vdd/2
-//   output pole       tau dV_out/dt = V_loop - V_out after the amplifier's loop, with tau =
-//                     *_output_tau while ACK is low and output_reset_tau while it is high
+//   filter            tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and
+//                     offset *_filter_tau and *_filter_offset while ACK is low; while ACK is
+//                     high the filter follows the amplifier within filter_reset_tau
 //   release step      charge delivered to the summing node as ACK falls through vdd/4, after the
 //                     reset has opened, sized so that the amplifier output moves by *_release_step
-//   comparators       stages that integrate the tanh-limited overdrive of the output past
+//   comparators       stages that integrate the tanh-limited overdrive of the filter past
 //                     amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
 //                     at *_speed_*, between 0 and 1 V; REQ_ON and REQ_OFF follow the stages
 //                     through a conductance
@@ -37,7 +38,7 @@
 //   amplifier_gain V/V, amplifier_level V, amplifier_transconductance S,
 //   amplifier_capacitance F
 //   reset_conductance S, reset_leakage S, reset_edge V
-//   ch_output_tau s, output_reset_tau s
+//   ch_filter_tau s, ch_filter_offset V, filter_reset_tau s
 //   comparator_width V, clamp_rate 1/s, clamp_edge V, request_conductance S
 //   injector_resistance ohm, injector_gain A/A
 //
@@ -50,17 +51,17 @@
 
 module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN,
                    VB_SFP, VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG,
-                   REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP);
+                   REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT);
 
     inout VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
           VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG,
-          REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+          REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT;
     electrical VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
                VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG,
-               REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+               REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT;
 
     electrical receptor_r, receptor_g, receptor_b;
-    electrical summing_rg, feedback_rg, amplifier_rg, summing_bg, feedback_bg, amplifier_bg;
+    electrical summing_rg, amplifier_rg, filtered_rg, summing_bg, amplifier_bg, filtered_bg;
     electrical released_rg, released_bg;
     electrical on_rg, off_rg, on_bg, off_bg;
 
@@ -115,10 +116,12 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real reset_leakage = 1e-16 from [0:inf);              // S, switch open
     parameter real reset_edge = 0.05 from (0:inf);                  // V, tanh width on ACK
 
-    // output pole between the amplifier's loop and the comparators
-    parameter real rg_output_tau = 1e-9 from (0:inf);               // s, ACK low
-    parameter real bg_output_tau = 1e-9 from (0:inf);               // s, ACK low
-    parameter real output_reset_tau = 0.1e-6 from (0:inf);          // s, ACK high
+    // filter between the amplifier and the comparators
+    parameter real rg_filter_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real bg_filter_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real rg_filter_offset = 0;                            // V, ACK low
+    parameter real bg_filter_offset = 0;                            // V, ACK low
+    parameter real filter_reset_tau = 0.1e-6 from (0:inf);          // s, ACK high
 
     // comparators and request drivers
     parameter real rg_speed_on = 1e7 from (0:inf);                  // 1/(V s), stage slew per overdrive
@@ -191,30 +194,32 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
             - follower_green_level - follower_green_gain * (V(receptor_g, VSS) - receptor_green_level));
         I(summing_rg, VSS) <+ capacitor_summing * ddt(V(summing_rg, VSS));
         I(summing_bg, VSS) <+ capacitor_summing * ddt(V(summing_bg, VSS));
-        I(summing_rg, feedback_rg) <+ capacitor_feedback * ddt(V(summing_rg, feedback_rg));
-        I(summing_bg, feedback_bg) <+ capacitor_feedback * ddt(V(summing_bg, feedback_bg));
+        I(summing_rg, amplifier_rg) <+ capacitor_feedback * ddt(V(summing_rg, amplifier_rg));
+        I(summing_bg, amplifier_bg) <+ capacitor_feedback * ddt(V(summing_bg, amplifier_bg));
 
         // amplifiers: inverting, gain A about amplifier_level, transconductance gm into C_L
-        I(feedback_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
-            + amplifier_transconductance / amplifier_gain * (V(feedback_rg, VSS) - amplifier_level)
-            + amplifier_capacitance * ddt(V(feedback_rg, VSS));
-        I(feedback_bg, VSS) <+ amplifier_transconductance * (V(summing_bg, VSS) - amplifier_level)
-            + amplifier_transconductance / amplifier_gain * (V(feedback_bg, VSS) - amplifier_level)
-            + amplifier_capacitance * ddt(V(feedback_bg, VSS));
+        I(amplifier_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(amplifier_rg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(amplifier_rg, VSS));
+        I(amplifier_bg, VSS) <+ amplifier_transconductance * (V(summing_bg, VSS) - amplifier_level)
+            + amplifier_transconductance / amplifier_gain * (V(amplifier_bg, VSS) - amplifier_level)
+            + amplifier_capacitance * ddt(V(amplifier_bg, VSS));
 
         // reset switches
         closed_rg = 0.5 * (1 + tanh((V(ACK_RG, VSS) - vdd / 2) / reset_edge));
         closed_bg = 0.5 * (1 + tanh((V(ACK_BG, VSS) - vdd / 2) / reset_edge));
-        I(summing_rg, feedback_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, feedback_rg);
-        I(summing_bg, feedback_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, feedback_bg);
+        I(summing_rg, amplifier_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, amplifier_rg);
+        I(summing_bg, amplifier_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, amplifier_bg);
 
-        // Output pole: tau dV_amplifier/dt = V_feedback - V_amplifier, with tau = *_output_tau
-        // while ACK is low and output_reset_tau while it is high, so the output settles within
-        // the reset. The node is scaled to 1 pF.
-        rate_rg = (1 - closed_rg) / rg_output_tau + closed_rg / output_reset_tau;
-        rate_bg = (1 - closed_bg) / bg_output_tau + closed_bg / output_reset_tau;
-        I(amplifier_rg, VSS) <+ 1e-12 * (ddt(V(amplifier_rg, VSS)) + rate_rg * V(amplifier_rg, feedback_rg));
-        I(amplifier_bg, VSS) <+ 1e-12 * (ddt(V(amplifier_bg, VSS)) + rate_bg * V(amplifier_bg, feedback_bg));
+        // Filters: tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and offset
+        // *_filter_tau and *_filter_offset while ACK is low; while it is high the reset gate ties
+        // the filter to the amplifier within filter_reset_tau. The node is scaled to 1 pF.
+        rate_rg = (1 - closed_rg) / rg_filter_tau + closed_rg / filter_reset_tau;
+        rate_bg = (1 - closed_bg) / bg_filter_tau + closed_bg / filter_reset_tau;
+        I(filtered_rg, VSS) <+ 1e-12 * (ddt(V(filtered_rg, VSS)) + rate_rg
+            * (V(filtered_rg, amplifier_rg) - (1 - closed_rg) * rg_filter_offset));
+        I(filtered_bg, VSS) <+ 1e-12 * (ddt(V(filtered_bg, VSS)) + rate_bg
+            * (V(filtered_bg, amplifier_bg) - (1 - closed_bg) * bg_filter_offset));
 
         // Release step: a charge that follows ACK through vdd/4, where the switch is already
         // open, so the charge lands on C_F whole. As ACK rises the opposite charge comes first
@@ -234,19 +239,19 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         // as the real stage's weak load does, and is held between 0 and 1 V. A ramp of R V/s
         // then crosses the stage's midpoint sqrt(R / speed) past the trip point.
         I(on_rg, VSS) <+ 1e-12 * (ddt(V(on_rg, VSS)) - rg_speed_on * comparator_width
-            * tanh((V(amplifier_rg, VSS) - amplifier_level - rg_trip_on) / comparator_width)
+            * tanh((V(filtered_rg, VSS) - amplifier_level - rg_trip_on) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_rg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(on_rg, VSS) / clamp_edge))));
         I(off_rg, VSS) <+ 1e-12 * (ddt(V(off_rg, VSS)) - rg_speed_off * comparator_width
-            * tanh((amplifier_level + rg_trip_off - V(amplifier_rg, VSS)) / comparator_width)
+            * tanh((amplifier_level + rg_trip_off - V(filtered_rg, VSS)) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_rg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(off_rg, VSS) / clamp_edge))));
         I(on_bg, VSS) <+ 1e-12 * (ddt(V(on_bg, VSS)) - bg_speed_on * comparator_width
-            * tanh((V(amplifier_bg, VSS) - amplifier_level - bg_trip_on) / comparator_width)
+            * tanh((V(filtered_bg, VSS) - amplifier_level - bg_trip_on) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_bg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(on_bg, VSS) / clamp_edge))));
         I(off_bg, VSS) <+ 1e-12 * (ddt(V(off_bg, VSS)) - bg_speed_off * comparator_width
-            * tanh((amplifier_level + bg_trip_off - V(amplifier_bg, VSS)) / comparator_width)
+            * tanh((amplifier_level + bg_trip_off - V(filtered_bg, VSS)) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_bg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(off_bg, VSS) / clamp_edge))));
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PORTS = ("VDD VSS PD_R PD_G PD_B VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP VB_DIFF VB_CASD "
          "VB_ON VB_OFF ACK_RG ACK_BG REQ_ON_RG REQ_OFF_RG REQ_ON_BG REQ_OFF_BG TEST SEL_R SEL_B "
-         "IBASE ISTEP")
+         "IBASE ISTEP VB_FILT")
 
 COLOURS = ("red", "green", "blue")
 CHANNELS = ("rg", "bg")
@@ -22,15 +22,19 @@ FRONTEND_TIMES = (0.05e-3, 0.9e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.2e-3)
 
 # Channel deck, at 1 nA: release, 1.05x steps of red, blue and green, then green ramps, each
 # after a forced reset: down (both channels toward ON) and up (toward OFF), fast and slow.
+# The release and each step are a span apart, in which the filter settles to within 1e-3 (eight
+# of its time constants at 0.3 ms).
 CHANNEL_RELEASE = 0.2e-3
-CHANNEL_STEPS = {"red": 0.3e-3, "blue": 0.4e-3, "green": 0.5e-3}
-CHANNEL_STEP_SPAN = 0.1e-3  # from each step to the next event, the first reset after green
+CHANNEL_SPAN = 2.5e-3
+CHANNEL_STEPS = {colour: CHANNEL_RELEASE + number * CHANNEL_SPAN
+                 for number, colour in enumerate(("red", "blue", "green"), 1)}
 CHANNEL_STEP = 1.05
 CHANNEL_RESET_WIDTH = 50e-6
 CHANNEL_RESET_LEAD = 0.1e-3
 CHANNEL_TRAVEL = 0.3
-CHANNEL_RAMPS = (("on", 160.0, 0.7e-3), ("off", 160.0, 2.7e-3),
-                 ("on", 40.0, 4.7e-3), ("off", 40.0, 12.3e-3))
+CHANNEL_RAMPS = tuple((kind, rate, CHANNEL_STEPS["green"] + CHANNEL_SPAN + CHANNEL_RESET_LEAD + start)
+                      for kind, rate, start in (("on", 160.0, 0.0), ("off", 160.0, 2e-3),
+                                                ("on", 40.0, 4e-3), ("off", 40.0, 11.6e-3)))
 
 # Comparison ramps, the threshold bench's form at 1 nA, with red and blue moving in opposite
 # directions: red up and blue down from RAMP_UP, and back after a forced reset. Each channel
@@ -68,7 +72,8 @@ class Probes:
                     "follower_r", "follower_g", "follower_b"):
             self.names[net] = f"xdut.{net}"
         for channel in CHANNELS:
-            self.names[f"amplifier_{channel}"] = f"xdut.xchannel_{channel}{separator}amplifier"
+            for net in ("amplifier", "filtered"):
+                self.names[f"{net}_{channel}"] = f"xdut.xchannel_{channel}{separator}{net}"
         words = set(re.findall(r"[A-Za-z0-9_]+", netlist_text.lower()))
         for net, name in self.names.items():
             inner = name.split(".", 1)[1]
@@ -138,8 +143,10 @@ def green_ramps():
 def channel_deck(header, netlist, probes):
     nets = ["req_on_rg", "req_off_rg", "req_on_bg", "req_off_bg",
             probes["follower_r"], probes["follower_g"], probes["follower_b"],
-            probes["amplifier_rg"], probes["amplifier_bg"]]
-    lines = deck_head("channel gains, release step and trip points at 1 nA", header, netlist)
+            probes["amplifier_rg"], probes["amplifier_bg"], probes["filtered_rg"],
+            probes["filtered_bg"]]
+    lines = deck_head("channel gains, filter, release step and trip points at 1 nA", header,
+                      netlist)
     resets = " ".join(f"reset_{number}={start - CHANNEL_RESET_LEAD:.9g}"
                       for number, (_, _, start) in enumerate(CHANNEL_RAMPS, 1))
     lines += [f".param hold={CHANNEL_RELEASE:.9g} reset_width={CHANNEL_RESET_WIDTH:.9g}",

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_decks import (CHANNEL_RAMPS, CHANNEL_RELEASE, CHANNEL_RESET_LEAD,  # noqa: E402
-                         CHANNEL_RESET_WIDTH, CHANNEL_STEP_SPAN, CHANNEL_STEPS, CHANNEL_TRAVEL,
+                         CHANNEL_RESET_WIDTH, CHANNEL_SPAN, CHANNEL_STEPS, CHANNEL_TRAVEL,
                          CHANNELS, COLOURS, FRONTEND_LEVELS, FRONTEND_STEP, FRONTEND_TIMES,
                          RAMP_RATE, RAMP_UP, RAMP_WITHIN, Probes, channel_deck, frontend_deck,
                          leakage_deck, model_lines, ramp_deck, ramp_down)
@@ -31,12 +31,12 @@ AMPLIFIER_GAIN = 5000.0
 AMPLIFIER_TRANSCONDUCTANCE = 1e-6
 AMPLIFIER_CAPACITANCE = 40e-15
 
-# The output pole is the pixel's delay from follower to amplifier output beyond the model
+# The filter's pole is the pixel's delay from follower to filter output beyond the model
 # loop's own; where the pixel is no slower than the loop, the pole is left at this floor.
-OUTPUT_TAU_FLOOR = 1e-9
+FILTER_TAU_FLOOR = 1e-9
 
-# Channel measurements: the gains settle within CHANNEL_SETTLE of a step, and a comparator's
-# speed comes from the amplifier's slope over CHANNEL_SLOPE_SPAN before its request.
+# Channel measurements: the amplifier's gains settle within CHANNEL_SETTLE of a step, and a
+# comparator's speed comes from the filter's slope over CHANNEL_SLOPE_SPAN before its request.
 CHANNEL_SETTLE = 50e-6
 CHANNEL_SLOPE_SPAN = 100e-6
 
@@ -82,10 +82,17 @@ def time_constant(time, signal, step, end):
     return float(np.sum(0.5 * (distance[1:] + distance[:-1]) * np.diff(moments)))
 
 
-def output_delay(time, amplifier, follower, step, end):
-    """Delay from a follower's step to the amplifier's: the difference of their settling time
-    constants by area, which add along a chain of stages."""
-    return time_constant(time, amplifier, step, end) - time_constant(time, follower, step, end)
+def output_delay(time, output, follower, step, end):
+    """Delay from a follower's step to a later stage's output: the difference of their settling
+    time constants by area, which add along a chain of stages."""
+    return time_constant(time, output, step, end) - time_constant(time, follower, step, end)
+
+
+def filter_offset(time, amplifier, filtered, reset, settled):
+    """The filter's offset from the amplifier once settled after the release, beyond the one
+    that its reset gate leaves."""
+    return (value_at(time, filtered, settled) - value_at(time, amplifier, settled)
+            - value_at(time, filtered, reset) + value_at(time, amplifier, reset))
 
 
 def trip_point(time, amplifier, request, level, reset_level, start, stop):
@@ -175,12 +182,12 @@ def loop_delay(colour_capacitor, green_capacitor, feedback, summing, load, trans
     return pole + feedback / transconductance
 
 
-def output_tau(delay, colour_capacitor, green_capacitor):
-    """The output pole that, after the model's loop with its fixed gm, C_L, C_F and C_S, gives
-    the pixel's delay from follower to amplifier output."""
+def filter_tau(delay, colour_capacitor, green_capacitor):
+    """The filter's pole that, after the model's loop with its fixed gm, C_L, C_F and C_S, gives
+    the pixel's delay from follower to filter output."""
     loop = loop_delay(colour_capacitor, green_capacitor, CAPACITOR_FEEDBACK, CAPACITOR_SUMMING,
                       AMPLIFIER_CAPACITANCE, AMPLIFIER_TRANSCONDUCTANCE, AMPLIFIER_GAIN)
-    return max(delay - loop, OUTPUT_TAU_FLOOR)
+    return max(delay - loop, FILTER_TAU_FLOOR)
 
 
 def input_capacitors(gain_colour, gain_green, feedback, summing, amplifier_gain):
@@ -241,18 +248,25 @@ def measure_frontend(time, signals, probes):
 
 
 def measure_channel(time, signals, probes, vdd):
+    """Each channel's reset level and release step at the amplifier, its gains at the amplifier
+    from the 1.05x steps, the filter's delay behind the follower on the same steps and its
+    offset once settled after the release, and trip points at the filter, which the
+    comparators read."""
     before = 1e-6
     result = {}
     followers = {colour: signals[f"v({probes['follower_' + colour[0]]})"] for colour in COLOURS}
     for channel, colour in zip(CHANNELS, ("red", "blue")):
         amplifier = signals[f"v({probes['amplifier_' + channel]})"]
+        filtered = signals[f"v({probes['filtered_' + channel]})"]
         reset_level = value_at(time, amplifier, CHANNEL_RELEASE - before)
         released = value_at(time, amplifier, CHANNEL_RELEASE + 20e-6)
+        offset = filter_offset(time, amplifier, filtered, CHANNEL_RELEASE - before,
+                               CHANNEL_STEPS[colour] - before)
         gains, delays = {}, []
         for input_colour in (colour, "green"):
             step = CHANNEL_STEPS[input_colour]
-            end = step + CHANNEL_STEP_SPAN - before
-            delays.append(output_delay(time, amplifier, followers[input_colour], step, end))
+            delays.append(output_delay(time, filtered, followers[input_colour], step,
+                                       step + CHANNEL_SPAN - before))
             moved = (value_at(time, amplifier, step + CHANNEL_SETTLE)
                      - value_at(time, amplifier, step - before))
             driven = (value_at(time, followers[input_colour], step + CHANNEL_SETTLE)
@@ -262,11 +276,12 @@ def measure_channel(time, signals, probes, vdd):
             gains[input_colour] = moved / driven
         trips = {"on": [], "off": []}
         for number, (kind, _, start) in enumerate(CHANNEL_RAMPS):
-            level = value_at(time, amplifier, start - CHANNEL_RESET_LEAD + CHANNEL_RESET_WIDTH - before)
+            level = value_at(time, filtered, start - CHANNEL_RESET_LEAD + CHANNEL_RESET_WIDTH - before)
             request = signals[f"v(req_{kind}_{channel})"]
-            trips[kind].append(trip_point(time, amplifier, request, vdd / 2, level, start,
+            trips[kind].append(trip_point(time, filtered, request, vdd / 2, level, start,
                                           start + CHANNEL_TRAVEL / CHANNEL_RAMPS[number][1]))
         result[channel] = {"reset_level": reset_level, "release_step": released - reset_level,
+                           "filter_offset": offset,
                            "gain_colour": gains[colour], "gain_green": gains["green"],
                            "delay": sum(delays) / len(delays),
                            "trips_on": trips["on"], "trips_off": trips["off"]}
@@ -318,8 +333,9 @@ def fit(frontend, leakage, channel):
             AMPLIFIER_GAIN)
         parameters[f"{name}_capacitor_colour"] = colour_capacitor
         parameters[f"{name}_capacitor_green"] = green_capacitor
-        parameters[f"{name}_output_tau"] = output_tau(block["delay"], colour_capacitor,
+        parameters[f"{name}_filter_tau"] = filter_tau(block["delay"], colour_capacitor,
                                                       green_capacitor)
+        parameters[f"{name}_filter_offset"] = block["filter_offset"]
         for kind in ("on", "off"):
             trip, speed = comparator(block[f"trips_{kind}"])
             parameters[f"{name}_trip_{kind}"] = trip
@@ -335,7 +351,7 @@ SCALES = (("_capacitance", "_ff", 1e15), ("_capacitor_colour", "_ff", 1e15),
           ("_capacitor_green", "_ff", 1e15), ("capacitor_feedback", "_ff", 1e15),
           ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
           ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3),
-          ("_tau", "_us", 1e6))
+          ("_filter_offset", "_mv", 1e3), ("_tau", "_us", 1e6))
 
 
 def printed(name, value):

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model_decks  # noqa: E402
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
@@ -189,6 +190,7 @@ def test_missing_threshold_fails():
 FLAT = """.subckt caber_pixel VDD VSS
 X1 receptor_r receptor_g receptor_b follower_r follower_g follower_b VSS VSS nfet
 X2 xchannel_rg_amplifier xchannel_bg_amplifier VSS VSS nfet
+X3 xchannel_rg_filtered xchannel_bg_filtered VSS VSS nfet
 .ends
 """
 
@@ -202,7 +204,7 @@ def test_flat_probes():
 def test_hierarchical_probes():
     text = FLAT.replace("X2 xchannel_rg_amplifier xchannel_bg_amplifier VSS VSS nfet",
                         "xchannel_rg a b caber_channel\nxchannel_bg a b caber_channel\n"
-                        "X3 amplifier VSS nfet")
+                        "X3 amplifier filtered VSS nfet")
     assert model_fit.Probes(text)["amplifier_bg"] == "xdut.xchannel_bg.amplifier"
 
 
@@ -242,25 +244,37 @@ def test_bench_leakage_without_blue_fails():
         model_fit.bench_leakage((CASES / "model_fit_leakage.log").read_text())
 
 
-# output pole
+# filter
 
-STEP_COLUMNS = ["v(xdut.follower_g)", "v(xdut.xchannel_rg_amplifier)"]
+STEP_COLUMNS = ["v(xdut.follower_g)", "v(xdut.xchannel_rg_filtered)"]
 
 
 def test_output_delay_of_the_step_case():
-    # Green's follower ramps over 4 us from the step at 10 us and the amplifier over 8 us:
-    # settling areas of 2 us and 4 us, so the amplifier lags by 2 us.
+    # Green's follower ramps over 4 us from the step at 10 us and the filter over 8 us:
+    # settling areas of 2 us and 4 us, so the filter lags by 2 us.
     time, signals = model_fit.read_wrdata(CASES / "model_fit_channel_step.txt", STEP_COLUMNS)
     delay = model_fit.output_delay(time, signals[STEP_COLUMNS[1]], signals[STEP_COLUMNS[0]],
                                    10e-6, 60e-6)
     assert delay == pytest.approx(2e-6, rel=1e-9)
 
 
-def test_output_delay_before_the_amplifier_settles_fails():
+def test_output_delay_past_the_waveform_fails():
     time, signals = model_fit.read_wrdata(CASES / "model_fit_channel_step.txt", STEP_COLUMNS)
     with pytest.raises(FitError, match="outside the waveform"):
         model_fit.output_delay(time, signals[STEP_COLUMNS[1]], signals[STEP_COLUMNS[0]],
                                10e-6, 70e-6)
+
+
+RELEASE_COLUMNS = ["v(xdut.xchannel_rg_amplifier)", "v(xdut.xchannel_rg_filtered)"]
+
+
+def test_filter_offset_of_the_release_case():
+    # The reset gate leaves the filter 0.2 mV above the amplifier; after the release at
+    # 0.2 ms the amplifier steps by 5 mV and the filter settles 3 mV above it.
+    time, signals = model_fit.read_wrdata(CASES / "model_fit_filter_release.txt", RELEASE_COLUMNS)
+    offset = model_fit.filter_offset(time, *(signals[column] for column in RELEASE_COLUMNS),
+                                     0.199e-3, 2.699e-3)
+    assert offset == pytest.approx(2.8e-3, abs=1e-9)
 
 
 @pytest.mark.parametrize("load, transconductance", [(40e-15, 1e-6), (300e-15, 5e-8)])
@@ -280,12 +294,24 @@ def test_loop_delay_matches_the_circuit(load, transconductance):
                                 gain) == pytest.approx(moment, rel=1e-5)
 
 
-def test_output_tau_is_the_delay_beyond_the_loop():
+def test_filter_tau_is_the_delay_beyond_the_loop():
     loop = model_fit.loop_delay(194e-15, 195e-15, 17e-15, 30e-15, 40e-15, 1e-6, 5000)
-    assert model_fit.output_tau(loop + 150e-6, 194e-15, 195e-15) == pytest.approx(150e-6)
+    assert model_fit.filter_tau(loop + 250e-6, 194e-15, 195e-15) == pytest.approx(250e-6)
     # a pixel faster than the model's own loop leaves the pole at its floor
-    assert model_fit.output_tau(0.5 * loop, 194e-15, 195e-15) == model_fit.OUTPUT_TAU_FLOOR
+    assert model_fit.filter_tau(0.5 * loop, 194e-15, 195e-15) == model_fit.FILTER_TAU_FLOOR
 
 
-def test_output_tau_prints_in_microseconds():
-    assert model_fit.printed("rg_output_tau", 150e-6) == ("rg_output_tau_us", pytest.approx(150))
+def test_filter_figures_print_in_their_units():
+    assert model_fit.printed("rg_filter_tau", 250e-6) == ("rg_filter_tau_us", pytest.approx(250))
+    assert model_fit.printed("bg_filter_offset", -2e-3) == ("bg_filter_offset_mv", pytest.approx(-2))
+
+
+def test_channel_deck_waits_a_span_for_the_filter():
+    deck, columns = model_decks.channel_deck("header.spice", "pixel.spice", model_fit.Probes(FLAT))
+    assert "v(xdut.xchannel_rg_filtered)" in columns and "v(xdut.xchannel_bg_filtered)" in columns
+    moments = [model_decks.CHANNEL_RELEASE] + [model_decks.CHANNEL_STEPS[colour]
+                                              for colour in ("red", "blue", "green")]
+    assert np.diff(moments) == pytest.approx([model_decks.CHANNEL_SPAN] * 3)
+    first_reset = model_decks.CHANNEL_RAMPS[0][2] - model_decks.CHANNEL_RESET_LEAD
+    assert first_reset == pytest.approx(moments[-1] + model_decks.CHANNEL_SPAN)
+    assert f"reset_1={first_reset:.9g}" in deck

@@ -133,27 +133,30 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 ## Model
 
-`model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 26
+`model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 27
 ports, compiled by OpenVAF (`make model` writes `build/caber_pixel.osdi`). Each photodiode node
 is held at its level, and the current taken there, with the injector's and a dark current, is
 the receptor's light. A receptor is a pole about its log level, with slope n·U_T and
 tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
 summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
-and the step at reset release as a charge that follows ACK's fall once the reset is open. An
-output pole after the amplifier's loop carries the pixel's delay beyond the loop's own to the
-comparators, and settles within the reset while ACK is high. Its comparator stages integrate the amplifier's overdrive past their trip points, so a fast ramp
-trips them late, as it does the pixel's. The model has no drift, no supply current and no bias
-lines: its parameters hold at the benches' bias and at the corner they were fitted at. The
-parameters, with their units, are listed at the top of the file.
+and the step at reset release as a charge that follows ACK's fall once the reset is open. The
+channel's filter is a pole after the amplifier that settles to the amplifier's output plus an
+offset; while ACK is high it follows the amplifier within 0.1 us, as the pixel's reset gate
+ties it. The comparator stages integrate the filter's overdrive past their trip points, so a
+fast ramp trips them late, as it does the pixel's. The model has no drift, no supply current
+and no bias lines (VB_FILT among them): its parameters hold at the benches' bias and at the
+corner they were fitted at. The parameters, with their units, are listed at the top of the
+file.
 
 The `model` bench (`scripts/model_fit.py`) fits the model at each corner from simulations of the
-extracted pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at
-20 pA, 1 nA and 200 nA, which gives each receptor's slope, level, pole and dark current, and
-each follower's gain. With ACK released at 1 nA, it reads the release step, the closed-loop gain
-and the amplifier's delay behind the follower from 1.05x steps of each colour, which fire no
-comparator (the delay by settling areas, which add along a chain of stages), and the
-amplifier's level at each request on green ramps of 160 and 40 per second in log ratio, which
-give each comparator's trip point and speed. It then runs
+pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at 20 pA, 1 nA
+and 200 nA, which gives each receptor's slope, level, pole and dark current, and each
+follower's gain. With ACK released at 1 nA, it reads the release step at the amplifier and,
+2.5 ms later, the filter's offset; then, from 1.05x steps of each colour 2.5 ms apart, which
+fire no comparator, the closed-loop gain at the amplifier and the filter's delay behind the
+follower (by settling areas, which add along a chain of stages; the filter's pole is that
+delay less the model loop's own); and the filter's level at each request on green ramps of 160
+and 40 per second in log ratio, which give each comparator's trip point and speed. It then runs
 the pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
 opposite directions so that the colour paths move independently, and prints the largest
 relative error of the four thresholds in log ratio. The fitted model card is left in the run
@@ -162,26 +165,26 @@ folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 
 | Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | time of the run |
 |---|---|---|---|---|---|---|
-| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 1.1 min |
-| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 1.1 min |
-| ff_hot | 0.171 / 0.119 | 0.179 / 0.118 | 0.172 / 0.120 | 0.179 / 0.118 | 0.048 (R/G ON) | 1.2 min |
+| tt | 0.164 / 0.146 | 0.161 / 0.144 | 0.164 / 0.147 | 0.162 / 0.144 | 0.017 (R/G OFF) | 1.3 min |
+| ss_cold | 0.169 / 0.151 | 0.168 / 0.150 | 0.169 / 0.151 | 0.167 / 0.149 | 0.014 (B/G ON) | 1.2 min |
+| ff_hot | 0.166 / 0.125 | 0.168 / 0.119 | 0.166 / 0.126 | 0.169 / 0.120 | 0.048 (R/G OFF) | 1.2 min |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
-| Receptor slope, red / green, mV per e-fold | 34.2 / 34.0, 31.7 / 31.3, 38.6 / 38.5 |
-| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 83 (2.9), 98 (3.2), 72 (2.8) |
-| Dark current beyond the bench junction's, red, pA | 1.2, 1.7, 2.9 |
-| Follower gain, red / green | 0.827 / 0.822, 0.831 / 0.827, 0.815 / 0.813 |
-| R/G C_P / C_N against C_F of 17 fF, fF | 194 / 195, 196 / 196, 193 / 193 |
-| R/G trip points ON / OFF from the reset level, mV | 58.9 / −37.5, 55.4 / −34.7, 61.9 / −40.0 |
-| R/G release step, mV | 5.4, 5.3, 0.66 |
-| R/G amplifier delay behind the follower, and the output pole beyond the model loop's 1.45 us, us | 2.03 and 0.58, 2.07 and 0.61, 1.99 and 0.55 |
+| Receptor slope, red / green, mV per e-fold | 33.3 / 34.5, 30.2 / 31.3, 38.4 / 39.6 |
+| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 88 (2.7), 60 (2.3) |
+| Dark current beyond the bench junction's, red, pA | 0.17, 0.23, 1.1 |
+| Follower gain, red / green | 0.828 / 0.819, 0.831 / 0.825, 0.818 / 0.810 |
+| R/G C_P / C_N against C_F of 17 fF, fF | 205 / 204, 202 / 204, 205 / 204 |
+| R/G trip points ON / OFF from the reset level, mV | 58.9 / −36.8, 55.6 / −34.2, 61.7 / −39.9 |
+| R/G release step, mV | 6.3, 6.0, −0.02 |
+| R/G filter pole, us, and offset, mV | 134 and 2.3, 137 and 2.3, 133 and 2.4 |
 
-The figures come from `signoff sim signoff/caber.toml model --corner CORNER` on the extracted
-pixel (pixel) and on the model fitted in the same run (model). The dark current is fitted from
-the fall of each receptor's slope between 1 nA and 20 pA, so at tt and ss_cold it stands for
-that fall more than for leakage. At ff_hot the pixel's amplifier drifts toward ON after the
-release, which the model leaves out, and the model's ON thresholds sit 5 % above the pixel's.
+The figures come from `signoff sim signoff/caber.toml model --corner CORNER --schematic`, on the
+pixel's schematic with the filter and the straightened receptors (pixel) and on the model fitted
+in the same run (model); the layout of that pixel is not drawn yet. The dark current is fitted
+from the fall of each receptor's slope between 1 nA and 20 pA, so it stands for that fall more
+than for leakage. At ff_hot the model's OFF thresholds sit 5 % below the pixel's.
 
 ## Wafer sort
 
