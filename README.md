@@ -165,20 +165,20 @@ folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 
 | Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | time of the run |
 |---|---|---|---|---|---|---|
-| tt | 0.164 / 0.146 | 0.161 / 0.144 | 0.164 / 0.147 | 0.162 / 0.144 | 0.017 (R/G OFF) | 1.3 min |
-| ss_cold | 0.169 / 0.151 | 0.168 / 0.150 | 0.169 / 0.151 | 0.167 / 0.149 | 0.014 (B/G ON) | 1.2 min |
-| ff_hot | 0.166 / 0.125 | 0.168 / 0.119 | 0.166 / 0.126 | 0.169 / 0.120 | 0.048 (R/G OFF) | 1.2 min |
+| tt | 0.197 / 0.165 | 0.193 / 0.162 | 0.197 / 0.165 | 0.195 / 0.163 | 0.020 (R/G OFF) | 1.1 min |
+| ss_cold | 0.205 / 0.166 | 0.205 / 0.166 | 0.206 / 0.166 | 0.203 / 0.164 | 0.012 (B/G ON) | 1.2 min |
+| ff_hot | 0.195 / 0.146 | 0.198 / 0.139 | 0.196 / 0.146 | 0.199 / 0.140 | 0.047 (R/G OFF) | 1.2 min |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
 | Receptor slope, red / green, mV per e-fold | 33.3 / 34.5, 30.2 / 31.3, 38.4 / 39.6 |
 | Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 88 (2.7), 60 (2.3) |
-| Dark current beyond the bench junction's, red, pA | 0.17, 0.23, 1.1 |
+| Dark current beyond the bench junction's, red, pA | 0.17, 0.22, 1.1 |
 | Follower gain, red / green | 0.828 / 0.819, 0.831 / 0.825, 0.818 / 0.810 |
-| R/G C_P / C_N against C_F of 17 fF, fF | 205 / 204, 202 / 204, 205 / 204 |
-| R/G trip points ON / OFF from the reset level, mV | 58.9 / −36.8, 55.6 / −34.2, 61.7 / −39.9 |
-| R/G release step, mV | 6.3, 6.0, −0.02 |
-| R/G filter pole, us, and offset, mV | 134 and 2.3, 137 and 2.3, 133 and 2.4 |
+| R/G C_P / C_N against C_F of 17 fF, fF | 206 / 204, 202 / 204, 205 / 204 |
+| R/G trip points ON / OFF from the reset level, mV | 58.9 / −54.8, 55.6 / −50.9, 61.5 / −59.4 |
+| R/G release step at the amplifier, mV | 6.4, 6.2, −0.04 |
+| R/G filter pole, us, and offset, mV | 95 and −9.1, 90 and −9.3, 100 and −9.4 |
 
 The figures come from `signoff sim signoff/caber.toml model --corner CORNER --schematic`, on the
 pixel's schematic with the filter and the straightened receptors (pixel) and on the model fitted
