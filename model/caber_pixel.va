@@ -1,11 +1,12 @@
 // Caber pixel, continuous-time behavioural model
 //
 // Ports are those of the transistor pixel (cells/caber_pixel.sp), so a bench instantiates either.
-// scripts/model_fit.py fits the colour, receptor, follower, channel input, trip, speed, release
-// and level parameters at each corner from block simulations of the transistor pixel and prints
-// them. C_F, C_S and the amplifier's gain keep their defaults (the fit sets C_P and C_N against
-// them, and only the ratios reach the outputs), as do the speed and edge parameters of the reset,
-// request and injector terms. The model has no temperature or supply law of its own.
+// scripts/model_fit.py fits the colour, receptor, follower, channel input, filter, trip, speed,
+// release and level parameters at each corner from block simulations of the transistor pixel
+// and prints them. C_F, C_S, the amplifier's gain, transconductance and load keep their
+// defaults (the fit sets C_P, C_N and the filter's pole against them, and only the ratios and
+// the total delay reach the outputs), as do the speed and edge parameters of the reset, filter
+// reset, request and injector terms. The model has no temperature or supply law of its own.
 //
 // Signal chain, per colour and channel:
 //   photodiode node   held at photodiode_*_level through photodiode_conductance; the current
@@ -15,13 +16,31 @@
 //   follower          level + gain (V_receptor - receptor level at 1 nA)
 //   channel           C_colour and C_green from the followers, C_F and C_S on the summing node;
 //                     amplifier of finite gain A with output level amplifier_level at its input
-//                     balance; reset switch a conductance closed by ACK above vdd/2
+//                     balance, transconductance gm into C_L; reset switch a conductance closed
+//                     by ACK above vdd/2
+//   filter            tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and
+//                     offset *_filter_tau and *_filter_offset while ACK is low; while ACK is
+//                     high the filter follows the amplifier within filter_reset_tau
 //   release step      charge delivered to the summing node as ACK falls through vdd/4, after the
 //                     reset has opened, sized so that the amplifier output moves by *_release_step
-//   comparators       stages that integrate the tanh-limited overdrive of the amplifier output
-//                     past amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
+//   comparators       stages that integrate the tanh-limited overdrive of the filter past
+//                     amplifier_level + *_trip_on (or below amplifier_level + *_trip_off)
 //                     at *_speed_*, between 0 and 1 V; REQ_ON and REQ_OFF follow the stages
 //                     through a conductance
+//
+// Parameters and units (* is red, green or blue; ch is rg or bg):
+//   photodiode_*_level V, photodiode_conductance S
+//   receptor_*_slope V per e-fold, receptor_*_level V, receptor_*_capacitance F,
+//   receptor_*_dark A
+//   follower_*_gain V/V, follower_*_level V
+//   capacitor_feedback F, capacitor_summing F, ch_capacitor_colour F, ch_capacitor_green F
+//   ch_trip_on V, ch_trip_off V, ch_release_step V, ch_speed_on 1/(V s), ch_speed_off 1/(V s)
+//   amplifier_gain V/V, amplifier_level V, amplifier_transconductance S,
+//   amplifier_capacitance F
+//   reset_conductance S, reset_leakage S, reset_edge V
+//   ch_filter_tau s, ch_filter_offset V, filter_reset_tau s
+//   comparator_width V, clamp_rate 1/s, clamp_edge V, request_conductance S
+//   injector_resistance ohm, injector_gain A/A
 //
 // The bias lines VB_* are loads of nothing: the fit holds only at the bias the benches give.
 // IBASE and ISTEP are resistive loads whose currents, with TEST high, join the receptors'
@@ -32,17 +51,18 @@
 
 module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN,
                    VB_SFP, VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG,
-                   REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP);
+                   REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT);
 
     inout VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
           VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG,
-          REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+          REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT;
     electrical VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP, VB_SFN, VB_SFP,
                VB_DIFF, VB_CASD, VB_ON, VB_OFF, ACK_RG, ACK_BG, REQ_ON_RG, REQ_OFF_RG,
-               REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP;
+               REQ_ON_BG, REQ_OFF_BG, TEST, SEL_R, SEL_B, IBASE, ISTEP, VB_FILT;
 
     electrical receptor_r, receptor_g, receptor_b;
-    electrical summing_rg, amplifier_rg, summing_bg, amplifier_bg, released_rg, released_bg;
+    electrical summing_rg, amplifier_rg, filtered_rg, summing_bg, amplifier_bg, filtered_bg;
+    electrical released_rg, released_bg;
     electrical on_rg, off_rg, on_bg, off_bg;
 
     // photodiode nodes
@@ -96,6 +116,13 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real reset_leakage = 1e-16 from [0:inf);              // S, switch open
     parameter real reset_edge = 0.05 from (0:inf);                  // V, tanh width on ACK
 
+    // filter between the amplifier and the comparators
+    parameter real rg_filter_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real bg_filter_tau = 1e-9 from (0:inf);               // s, ACK low
+    parameter real rg_filter_offset = 0;                            // V, ACK low
+    parameter real bg_filter_offset = 0;                            // V, ACK low
+    parameter real filter_reset_tau = 0.1e-6 from (0:inf);          // s, ACK high
+
     // comparators and request drivers
     parameter real rg_speed_on = 1e7 from (0:inf);                  // 1/(V s), stage slew per overdrive
     parameter real rg_speed_off = 1e7 from (0:inf);                 // 1/(V s)
@@ -113,7 +140,7 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     real vdd, test_on, red_select, blue_select, base_current, step_current;
     real current_r, current_g, current_b;
     real light_r, light_g, light_b, settled_r, settled_g, settled_b, tau_r, tau_g, tau_b;
-    real divisor_rg, divisor_bg, closed_rg, closed_bg;
+    real divisor_rg, divisor_bg, closed_rg, closed_bg, rate_rg, rate_bg;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -170,7 +197,7 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         I(summing_rg, amplifier_rg) <+ capacitor_feedback * ddt(V(summing_rg, amplifier_rg));
         I(summing_bg, amplifier_bg) <+ capacitor_feedback * ddt(V(summing_bg, amplifier_bg));
 
-        // amplifiers: inverting, gain A about amplifier_level
+        // amplifiers: inverting, gain A about amplifier_level, transconductance gm into C_L
         I(amplifier_rg, VSS) <+ amplifier_transconductance * (V(summing_rg, VSS) - amplifier_level)
             + amplifier_transconductance / amplifier_gain * (V(amplifier_rg, VSS) - amplifier_level)
             + amplifier_capacitance * ddt(V(amplifier_rg, VSS));
@@ -183,6 +210,16 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         closed_bg = 0.5 * (1 + tanh((V(ACK_BG, VSS) - vdd / 2) / reset_edge));
         I(summing_rg, amplifier_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, amplifier_rg);
         I(summing_bg, amplifier_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, amplifier_bg);
+
+        // Filters: tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and offset
+        // *_filter_tau and *_filter_offset while ACK is low; while it is high the reset gate ties
+        // the filter to the amplifier within filter_reset_tau. The node is scaled to 1 pF.
+        rate_rg = (1 - closed_rg) / rg_filter_tau + closed_rg / filter_reset_tau;
+        rate_bg = (1 - closed_bg) / bg_filter_tau + closed_bg / filter_reset_tau;
+        I(filtered_rg, VSS) <+ 1e-12 * (ddt(V(filtered_rg, VSS)) + rate_rg
+            * (V(filtered_rg, amplifier_rg) - (1 - closed_rg) * rg_filter_offset));
+        I(filtered_bg, VSS) <+ 1e-12 * (ddt(V(filtered_bg, VSS)) + rate_bg
+            * (V(filtered_bg, amplifier_bg) - (1 - closed_bg) * bg_filter_offset));
 
         // Release step: a charge that follows ACK through vdd/4, where the switch is already
         // open, so the charge lands on C_F whole. As ACK rises the opposite charge comes first
@@ -202,19 +239,19 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         // as the real stage's weak load does, and is held between 0 and 1 V. A ramp of R V/s
         // then crosses the stage's midpoint sqrt(R / speed) past the trip point.
         I(on_rg, VSS) <+ 1e-12 * (ddt(V(on_rg, VSS)) - rg_speed_on * comparator_width
-            * tanh((V(amplifier_rg, VSS) - amplifier_level - rg_trip_on) / comparator_width)
+            * tanh((V(filtered_rg, VSS) - amplifier_level - rg_trip_on) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_rg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(on_rg, VSS) / clamp_edge))));
         I(off_rg, VSS) <+ 1e-12 * (ddt(V(off_rg, VSS)) - rg_speed_off * comparator_width
-            * tanh((amplifier_level + rg_trip_off - V(amplifier_rg, VSS)) / comparator_width)
+            * tanh((amplifier_level + rg_trip_off - V(filtered_rg, VSS)) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_rg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(off_rg, VSS) / clamp_edge))));
         I(on_bg, VSS) <+ 1e-12 * (ddt(V(on_bg, VSS)) - bg_speed_on * comparator_width
-            * tanh((V(amplifier_bg, VSS) - amplifier_level - bg_trip_on) / comparator_width)
+            * tanh((V(filtered_bg, VSS) - amplifier_level - bg_trip_on) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(on_bg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(on_bg, VSS) / clamp_edge))));
         I(off_bg, VSS) <+ 1e-12 * (ddt(V(off_bg, VSS)) - bg_speed_off * comparator_width
-            * tanh((amplifier_level + bg_trip_off - V(amplifier_bg, VSS)) / comparator_width)
+            * tanh((amplifier_level + bg_trip_off - V(filtered_bg, VSS)) / comparator_width)
             + clamp_rate * (clamp_edge * ln(1 + limexp((V(off_bg, VSS) - 1) / clamp_edge))
                             - clamp_edge * ln(1 + limexp(-V(off_bg, VSS) / clamp_edge))));
 

@@ -133,23 +133,29 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 
 ## Model
 
-`model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 26
+`model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 27
 ports, compiled by OpenVAF (`make model` writes `build/caber_pixel.osdi`). Each photodiode node
 is held at its level, and the current taken there, with the injector's and a dark current, is
 the receptor's light. A receptor is a pole about its log level, with slope n·U_T and
 tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
 summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
-and the step at reset release as a charge that follows ACK's fall once the reset is open. Its
-comparator stages integrate the amplifier's overdrive past their trip points, so a fast ramp
-trips them late, as it does the pixel's. The model has no drift, no supply current and no bias
-lines: its parameters hold at the benches' bias and at the corner they were fitted at. The
-parameters, with their units, are listed at the top of the file.
+and the step at reset release as a charge that follows ACK's fall once the reset is open. The
+channel's filter is a pole after the amplifier that settles to the amplifier's output plus an
+offset; while ACK is high it follows the amplifier within 0.1 us, as the pixel's reset gate
+ties it. The comparator stages integrate the filter's overdrive past their trip points, so a
+fast ramp trips them late, as it does the pixel's. The model has no drift, no supply current
+and no bias lines (VB_FILT among them): its parameters hold at the benches' bias and at the
+corner they were fitted at. The parameters, with their units, are listed at the top of the
+file.
 
 The `model` bench (`scripts/model_fit.py`) fits the model at each corner from simulations of the
-extracted pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at
-20 pA, 1 nA and 200 nA, which gives each receptor's slope, level, pole and dark current, and
-each follower's gain. With ACK released at 1 nA, it reads the release step, the closed-loop gain
-from 1.05x steps of each colour, and the amplifier's level at each request on green ramps of 160
+pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at 20 pA, 1 nA
+and 200 nA, which gives each receptor's slope, level, pole and dark current, and each
+follower's gain. With ACK released at 1 nA, it reads the release step at the amplifier and,
+2.5 ms later, the filter's offset; then, from 1.05x steps of each colour 2.5 ms apart, which
+fire no comparator, the closed-loop gain at the amplifier and the filter's delay behind the
+follower (by settling areas, which add along a chain of stages; the filter's pole is that
+delay less the model loop's own); and the filter's level at each request on green ramps of 160
 and 40 per second in log ratio, which give each comparator's trip point and speed. It then runs
 the pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
 opposite directions so that the colour paths move independently, and prints the largest
@@ -157,27 +163,28 @@ relative error of the four thresholds in log ratio. The fitted model card is lef
 folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 `osdi build/caber_pixel.osdi` in its `.spiceinit` (or `pre_osdi` in `.control`).
 
-| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | CPU |
+| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | time of the run |
 |---|---|---|---|---|---|---|
-| tt | 0.169 / 0.133 | 0.173 / 0.135 | 0.170 / 0.133 | 0.173 / 0.134 | 0.023 (R/G ON) | 2.2 min |
-| ss_cold | 0.170 / 0.132 | 0.173 / 0.134 | 0.172 / 0.133 | 0.173 / 0.134 | 0.021 (R/G OFF) | 2.1 min |
-| ff_hot | 0.171 / 0.119 | 0.179 / 0.118 | 0.172 / 0.120 | 0.179 / 0.118 | 0.047 (R/G ON) | 2.5 min |
+| tt | 0.197 / 0.165 | 0.193 / 0.162 | 0.197 / 0.165 | 0.195 / 0.163 | 0.020 (R/G OFF) | 1.1 min |
+| ss_cold | 0.205 / 0.166 | 0.205 / 0.166 | 0.206 / 0.166 | 0.203 / 0.164 | 0.012 (B/G ON) | 1.2 min |
+| ff_hot | 0.195 / 0.146 | 0.198 / 0.139 | 0.196 / 0.146 | 0.199 / 0.140 | 0.047 (R/G OFF) | 1.2 min |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
-| Receptor slope, red / green, mV per e-fold | 34.2 / 34.0, 31.7 / 31.3, 38.6 / 38.5 |
-| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 83 (2.9), 98 (3.2), 72 (2.8) |
-| Dark current beyond the bench junction's, red, pA | 1.2, 1.7, 2.9 |
-| Follower gain, red / green | 0.827 / 0.822, 0.831 / 0.827, 0.815 / 0.813 |
-| R/G C_P / C_N against C_F of 17 fF, fF | 194 / 195, 196 / 196, 193 / 193 |
-| R/G trip points ON / OFF from the reset level, mV | 58.9 / −37.5, 55.4 / −34.7, 61.9 / −40.0 |
-| R/G release step, mV | 5.4, 5.3, 0.66 |
+| Receptor slope, red / green, mV per e-fold | 33.3 / 34.5, 30.2 / 31.3, 38.4 / 39.6 |
+| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 88 (2.7), 60 (2.3) |
+| Dark current beyond the bench junction's, red, pA | 0.17, 0.22, 1.1 |
+| Follower gain, red / green | 0.828 / 0.819, 0.831 / 0.825, 0.818 / 0.810 |
+| R/G C_P / C_N against C_F of 17 fF, fF | 206 / 204, 202 / 204, 205 / 204 |
+| R/G trip points ON / OFF from the reset level, mV | 58.9 / −54.8, 55.6 / −50.9, 61.5 / −59.4 |
+| R/G release step at the amplifier, mV | 6.4, 6.2, −0.04 |
+| R/G filter pole, us, and offset, mV | 95 and −9.1, 90 and −9.3, 100 and −9.4 |
 
-The figures come from `signoff sim signoff/caber.toml model --corner CORNER` on the extracted
-pixel (pixel) and on the model fitted in the same run (model). The dark current is fitted from
-the fall of each receptor's slope between 1 nA and 20 pA, so at tt and ss_cold it stands for
-that fall more than for leakage. At ff_hot the pixel's amplifier drifts toward ON after the
-release, which the model leaves out, and the model's ON thresholds sit 5 % above the pixel's.
+The figures come from `signoff sim signoff/caber.toml model --corner CORNER --schematic`, on the
+pixel's schematic with the filter and the straightened receptors (pixel) and on the model fitted
+in the same run (model); the layout of that pixel is not drawn yet. The dark current is fitted
+from the fall of each receptor's slope between 1 nA and 20 pA, so it stands for that fall more
+than for leakage. At ff_hot the model's OFF thresholds sit 5 % below the pixel's.
 
 ## Wafer sort
 
@@ -281,12 +288,13 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `layout/caber_pixel.tcl` | the Magic script that draws the pixel's GDS (build/layout) |
 | `benches/` | ngspice decks, and the bench parts: photodiode model, bias lines, XSPICE readout |
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
+| `scripts/ngspice.py` | runs a deck in a folder of its own, finds its failures, and reads its wrdata files; the kit's models at a corner |
 | `scripts/coupling.py` | prints the largest digital-to-sensitive coupling in an extracted netlist |
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `model/caber_pixel.va` | the Verilog-A pixel model (`make model`) |
-| `scripts/model_fit.py` | the model bench: block measurements, fit, and thresholds of model and pixel |
+| `scripts/model_fit.py`, `scripts/model_decks.py` | the model bench: block measurements, fit, and thresholds of model and pixel; its decks |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `rtl/caber_sequencer.sv` | the wafer-sort sequencer (SystemVerilog) |
 | `tb/` | the sequencer's testbench, behavioural pixel and reset test (`make sequencer`) |
@@ -295,6 +303,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `tb/caber_sequencer_cosim.sv` | the sequencer with one input and one output vector, as the wafer-sort deck's d_cosim loads it (`make cosim`) |
 | `scripts/plot_wafer_sort.py` | draws the wafer-sort run (`make wafer-sort`) |
 | `records/`, `scripts/records.py` | the model's records and their comparison decks for the extracted pixel (`make records`, `make records-pixel`) |
+| `scripts/record_decks.py`, `record_figures.py`, `record_plots.py` | the records' decks, their figures from the runs, and their tables and plots |
 | `scripts/datasheet_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows and its curves from a sign-off run (`make datasheet`) |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
 | `doc/` | datasheet, records, sequencer, design review, design failures, corner crossings, plots |
@@ -302,20 +311,27 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 ## Set-up and test
 
 The kit is SKY130 under `$PDK_ROOT`, with ngspice, Magic, Netgen, KLayout, OpenVAF, Icarus
-Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`), and the
-sign-off command `signoff`, which the project needs and does not contain. Then:
+Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`), Python 3
+with its venv module, and the sign-off command `signoff`, which the project needs and does not
+contain. Then, in a fresh clone:
 
 ```
-python3 -m pip install pytest matplotlib numpy
+make demo
 make test
 ```
 
-`make test` compiles the model and the sequencer, draws the layout, writes the wire loads from
-its extraction, runs the pytest tests and then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. The last line of a sign-off run is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. `.ci/run` does the same in CI, installing the Python packages in a virtual environment of
-its own.
+Each command makes what it needs first. Both make a Python environment of the clone's own,
+`build/venv`, with pytest, matplotlib and numpy from PyPI, and run the scripts and the benches'
+scripts in it, so an empty HOME serves. `make demo` draws the layout and runs the main job,
+the swing bench on the extracted pixel at tt (about 2 minutes), and plots it in
+`doc/plots/swing.png`. `make test` compiles the model and the sequencer, draws the layout, writes
+the wire loads from its extraction, runs the pytest tests and then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`; it takes about half an hour on 8
+cores, and the sign-off reads the specification's locked files from `../shared/lock`, beside
+the clone.
+The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list. `.ci/run` checks the tools, installs
+the system packages that it lacks, and runs `make test`.
 
 The block benches load the front ends with `benches/wire_loads.inc`, written from the extraction
 by `make wire-loads`, and the sign-off fails when the committed file differs from a fresh one.
