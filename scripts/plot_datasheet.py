@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """The datasheet's curves from a signoff run of signoff/caber.toml: threshold against light,
-threshold distribution under mismatch, and latency against light.
+threshold distribution under mismatch, latency against light, and the margin share of common
+steps under the colour splits.
 
 Reads the post.log files that the benches threshold_light, threshold and step_20p, step_1n,
-step_200n leave in the run's spec folder (build/signoff/caber/spec after `signoff run`)."""
+step_200n leave in the run's spec folder (build/signoff/caber/spec after `signoff run`), and the
+colour benches' run folders as scripts/brightness_table.py reads them."""
 
 import argparse
 import os
@@ -13,6 +15,9 @@ import sys
 import numpy as np
 
 import matplotlib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from brightness_table import SPLITS, TableError, read_spec  # noqa: E402
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -161,18 +166,59 @@ def plot_latency(table, output, source):
     pyplot.close(figure)
 
 
+def plot_brightness(benches, output, source, run):
+    """Margin share against split, a line a corner and the mismatch samples, a panel a total and step."""
+    panels = [(bench, step) for bench in benches for step in bench.steps]
+    figure, axes = pyplot.subplots(1, len(panels), figsize=(2.1 * len(panels), 3.2), sharey=True)
+    where = np.arange(len(SPLITS))
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    largest = 1.0
+    for axis, (bench, step) in zip(np.atleast_1d(axes), panels):
+        for index, sample in enumerate(bench.samples):
+            shares = [sample[step][split][1] for split in SPLITS]
+            axis.plot(where, shares, "o", color="0.65", markersize=2.5,
+                      label=f"tt, {len(bench.samples)} mismatch samples" if index == 0 else None)
+            largest = max(largest, *shares)
+        for number, corner in enumerate(CORNERS):
+            shares = [bench.corners[corner][step][split][1] for split in SPLITS]
+            axis.plot(where, shares, styles[corner], color=f"C{number}", marker="o", markersize=3, label=corner)
+            largest = max(largest, *shares)
+        axis.axhline(1.0, color="C3", linewidth=1.0, label="trip")
+        axis.set_xticks(where, [f"{split}" for split in SPLITS])
+        axis.set_xlabel("split (nm)", fontsize=8)
+        axis.set_title(f"{bench.total}{' (stretch)' if bench.stretch else ''}, {step} step", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes = np.atleast_1d(axes)
+    axes[0].set_ylim(0, 1.1 * largest)
+    axes[0].set_ylabel("margin share (1 trips)", fontsize=8)
+    handles = {}
+    for axis in axes:
+        for handle, label in zip(*axis.get_legend_handles_labels()):
+            handles.setdefault(label, handle)
+    figure.legend(handles.values(), handles.keys(), fontsize=7, loc="lower center", ncol=len(handles),
+                  frameon=False)
+    figure.suptitle(f"Common steps up and back under the colour splits, {source}; {run}", fontsize=8)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    figure.savefig(output, dpi=90)
+    pyplot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a signoff run, e.g. build/signoff/caber/spec")
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--source", default="extracted pixel",
                         help="what was simulated, for the titles")
+    parser.add_argument("--config", default="signoff/caber.toml", help="the run's sign-off configuration")
+    parser.add_argument("--run", required=True, help="the run that made the spec folder, for the titles")
     arguments = parser.parse_args()
     try:
         light = threshold_light(arguments.spec)
         samples = threshold_samples(arguments.spec)
         latency = latencies(arguments.spec)
-    except (DatasheetError, OSError) as error:
+        benches, colour_source = read_spec(arguments.config, arguments.spec)
+    except (DatasheetError, TableError, OSError) as error:
         print(f"plot_datasheet.py: error: {error}", file=sys.stderr)
         return 1
     os.makedirs(arguments.output, exist_ok=True)
@@ -180,6 +226,8 @@ def main():
     plot_threshold_distribution(samples, os.path.join(arguments.output, "threshold_distribution.png"),
                                 arguments.source)
     plot_latency(latency, os.path.join(arguments.output, "latency.png"), arguments.source)
+    plot_brightness(benches, os.path.join(arguments.output, "brightness_colour.png"), colour_source,
+                    arguments.run)
     for kind in KINDS:
         print(f"threshold_{kind}_mean = {samples[kind].mean():.4f}")
     for corner in CORNERS:

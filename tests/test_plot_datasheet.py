@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "plot_datasheet.py"
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import plot_datasheet  # noqa: E402
 
@@ -18,8 +20,9 @@ def write(path, text):
 
 
 def make_spec(root, latency_tt_1n=(0.012, 0.006)):
-    """A spec folder as signoff leaves it, with known figures."""
+    """A spec folder as signoff leaves it, with known figures and the colour benches' hand case."""
     spec = root / "spec"
+    shutil.copytree(CASES / "brightness_spec", spec)
     for corner in plot_datasheet.CORNERS:
         lines = []
         for index, (light, _) in enumerate(plot_datasheet.LIGHTS):
@@ -39,7 +42,8 @@ def make_spec(root, latency_tt_1n=(0.012, 0.006)):
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments),
+                           "--config", str(CASES / "brightness_config.toml"), "--run", "a run"],
                           capture_output=True, text=True, timeout=120)
 
 
@@ -49,7 +53,7 @@ def test_known_spec_folder(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "threshold_on_rg_mean = 0.2000" in result.stdout
     assert "threshold_off_bg_mean = 0.2300" in result.stdout
-    for name in ("threshold_light.png", "threshold_distribution.png", "latency.png"):
+    for name in ("threshold_light.png", "threshold_distribution.png", "latency.png", "brightness_colour.png"):
         assert (tmp_path / "plots" / name).stat().st_size > 1000
 
 
@@ -90,3 +94,26 @@ def test_missing_figure_fails(tmp_path):
     result = run(spec, tmp_path / "plots")
     assert result.returncode != 0
     assert "no on_rg_ln_1n" in result.stderr
+
+
+def test_missing_colour_run_fails(tmp_path):
+    spec = make_spec(tmp_path)
+    shutil.rmtree(spec / "colour_3n" / "ff_hot")
+    result = run(spec, tmp_path / "plots")
+    assert result.returncode != 0
+    assert "run folder missing" in result.stderr
+    assert not (tmp_path / "plots" / "brightness_colour.png").exists()
+
+
+def test_brightness_curve_reads_each_corner_and_sample(tmp_path):
+    spec = make_spec(tmp_path)
+    benches, source = plot_datasheet.read_spec(str(CASES / "brightness_config.toml"), str(spec))
+    assert source == "extracted pixel"
+    assert [(bench.total, bench.steps) for bench in benches] == [("125 pA", ("2x",)), ("3 nA", ("2x", "10x")),
+                                                                ("140 nA", ("2x",))]
+    three = benches[1]
+    assert three.corners["ss_cold"]["10x"]["460"] == (0, pytest.approx(0.323))
+    assert [sample["10x"]["460"] for sample in three.samples] == [(0, pytest.approx(0.603)),
+                                                                  (1, pytest.approx(0.623))]
+    plot_datasheet.plot_brightness(benches, tmp_path / "brightness.png", source, "a run")
+    assert (tmp_path / "brightness.png").stat().st_size > 1000
