@@ -163,14 +163,16 @@ records-pixel: layout records | $(READY)
 	done
 	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots
 
-# The datasheet's rows and curves from the last `make signoff` (outside CI). RUN names that run
-# in the datasheet.
+# The datasheet's tables and curves from the last `make signoff` (outside CI): the rows, the
+# brightness-under-colour table from the colour benches' run folders, and the curves. RUN names
+# that run in the datasheet and the curve titles.
 RUN ?= signoff run of this tree
 SPEC := build/signoff/caber/spec
 
 datasheet: | $(READY)
 	$(PYTHON) scripts/datasheet_table.py signoff/caber.toml $(SPEC)/values.csv --run "$(RUN)" --update doc/datasheet.md
-	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc/plots
+	$(PYTHON) scripts/brightness_table.py signoff/caber.toml $(SPEC) --run "$(RUN)" --update doc/datasheet.md
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc/plots --config signoff/caber.toml --run "$(RUN)"
 
 clean:
 	rm -rf build

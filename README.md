@@ -304,7 +304,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/plot_wafer_sort.py` | draws the wafer-sort run (`make wafer-sort`) |
 | `records/`, `scripts/records.py` | the model's records and their comparison decks for the extracted pixel (`make records`, `make records-pixel`) |
 | `scripts/record_decks.py`, `record_figures.py`, `record_plots.py` | the records' decks, their figures from the runs, and their tables and plots |
-| `scripts/datasheet_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows and its curves from a sign-off run (`make datasheet`) |
+| `scripts/datasheet_table.py`, `scripts/brightness_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows, its brightness-under-colour table and its curves from a sign-off run (`make datasheet`) |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |
 | `doc/` | datasheet, records, sequencer, design review, design failures, corner crossings, plots |
 

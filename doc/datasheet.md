@@ -141,6 +141,24 @@ The drawn configuration `signoff/caber_drawn.toml` judges the layout on its own:
 violation (the kit's KLayout deck and Magic's full rules), an LVS match of 309 devices and 26
 ports, and fire_1n on the extraction, in the same run.
 
+### Brightness under colour
+
+The colour benches hold the light in each of the specification's colour splits (625, 525 and
+460 nm) in turn, reached by a slow colour change and a forced reset, and step all three currents
+together by 2x, and at 3 nA also by 10x, up and back. The pixel must stay silent. For each step
+and split the table gives the requests within the step's window and the margin share: the
+largest move of the comparators' input from the level that the split's reset left, over the
+nearer of the channel's two trip levels, which the same run measures on ramps from forced
+resets, worse channel. A share of 1 is a trip. The 2x window starts at the release, so its share
+holds the release step. The 125 pA bench, a stretch row, runs in the dim mode. The mismatch lines
+give the 3 nA bench's seeded samples at tt: the requests of every sample and the largest share
+over the samples. `make datasheet RUN="..."` writes the table from the run folders of the last
+sign-off run; the run is named in the table's first line.
+
+<!-- brightness: begin -->
+Not written yet: no sign-off run of a configuration with the colour benches has been tabled.
+<!-- brightness: end -->
+
 ## Main curves
 
 Threshold against light, from the threshold_light bench (ramps of both ratios at 20 pA, 1 nA and
@@ -171,6 +189,12 @@ common brightness steps of 2x and 10x under each split, model with the extracted
 ![Colour sweeps](plots/colour_sweep.png)
 
 ![Brightness steps under the colour splits](plots/brightness_steps.png)
+
+Margin share of the colour benches' common steps against the split, a line for each corner, with
+the 3 nA bench's mismatch samples at tt, from the same sign-off run as the brightness-under-colour
+table (its title names the run and what was simulated):
+
+![Margin share of common steps under the colour splits](plots/brightness_colour.png)
 
 Wafer sort at tt: the sequencer in Icarus through d_cosim, on the extracted pixel in the dark:
 
