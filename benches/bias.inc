@@ -117,10 +117,11 @@ x16 LINE VBENCH caber_bias_pstack w_in={w_in} l_in={l_in} w_cas={w_cas} l_cas={l
 
 * front-end lines
 .subckt caber_bias_front VBENCH VSS VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP
-* The P amplifiers take twice the N current. Their minimum-length inputs give less gm per
-* ampere and drive the wide feedback gates, and this split makes the two receptor types
-* settle alike, with 300 nA for the three receptors.
+* The P amplifiers take twice the N current. They drive the wider feedback gates, and this
+* split makes the two receptor types settle alike, with 300 nA for the three receptors.
 xprp VB_PRP VBENCH VSS caber_bias_nline w=4 l=4 current=120n
+* The P line's lower diode is shorter than the pixel's input (8/0.5), so the input keeps a
+* drain-source voltage below its own V_SG and the cascode room above the receptor's output.
 xcasp VB_CASP VBENCH VSS caber_bias_pcascode w_in=8 l_in=0.15 w_cas=8 l_cas=0.25 current=120n
 xprn VB_PRN VBENCH VSS caber_bias_pline w=1 l=4 current=60n
 xcasn VB_CASN VBENCH VSS caber_bias_ncascode w_in=2 l_in=0.5 w_cas=1 l_cas=0.5 current=60n
@@ -140,7 +141,8 @@ xsfn VB_SFN VBENCH VSS caber_bias_nline w=1 l=4 current=10n
 * the reset settle the summing node itself within 2 us; the followers' recovery sets the
 * readout's 10 us ACK. Each line is a replica of one load unit, and the amplifier has two,
 * so diff/2 a unit.
-.subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF diff=60n ratio_on=2.8 ratio_off=1.9
+.subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT diff=60n ratio_on=2.8 ratio_off=1.9
++ filter=30p
 xdiff VB_DIFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff/2}
 xon VB_ON VBENCH VSS caber_bias_nline w=1 l=16 current={diff/ratio_on/2}
 xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
@@ -149,4 +151,7 @@ xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
 * stack would leave the amplifier's input no drain-source voltage at reset, when its
 * output sits at its gate, one V_SG below VDD.
 xcascode VB_CASD VBENCH VSS caber_bias_pline w=0.42 l=2 current={10*diff}
+
+* filter tail line
+xfilter VB_FILT VBENCH VSS caber_bias_nline w=1 l=8 current={filter}
 .ends

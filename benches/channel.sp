@@ -12,7 +12,7 @@ vdd_channel VDD_CHANNEL 0 {vdd}
 
 * bias lines
 xbias_front VBENCH 0 VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP caber_bias_front
-xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF caber_bias_channel
+xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT caber_bias_channel
 
 * schedule, in seconds
 .param release=50u hold=10u long=50u settle=100u
@@ -51,7 +51,7 @@ vack ACK_IN 0 pwl(0 {vdd} {release} {vdd} {release+10n} 0
 rack ACK_IN ACK 1k
 
 * channel under test on its own supply
-xdut VDD_CHANNEL 0 IN_P IN_N VB_DIFF VB_CASD VB_ON VB_OFF ACK REQ_ON REQ_OFF caber_channel
+xdut VDD_CHANNEL 0 IN_P IN_N VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT ACK REQ_ON REQ_OFF caber_channel
 
 * request wires and the readout's input gates
 creq_on REQ_ON 0 5f
@@ -63,7 +63,7 @@ xreadout_off REQ_OFF READ_OFF VDD 0 caber_channel_inverter
 * output for DC, as the reset does, and the farad drives the summing node for AC, so the
 * output's response at 1 Hz is the DC gain with the comparators on it.
 vdd_open VDD_OPEN 0 {vdd}
-xopen VDD_OPEN 0 0 0 VB_DIFF VB_CASD VB_ON VB_OFF 0 OPEN_ON OPEN_OFF caber_channel
+xopen VDD_OPEN 0 0 0 VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT 0 OPEN_ON OPEN_OFF caber_channel
 lopen xopen.amplifier xopen.summing 1e12
 copen OPEN_DRIVE xopen.summing 1
 vopen OPEN_DRIVE 0 dc 0 ac 1
@@ -87,34 +87,46 @@ vopen OPEN_DRIVE 0 dc 0 ac 1
 .csparam stop_at={stop}
 
 .control
-save v(xdut.amplifier) v(in_p) v(in_n) v(req_on) v(req_off) i(vdd_channel) v(xopen.amplifier) v(xopen.summing)
+save v(xdut.filtered) v(xdut.amplifier) v(in_p) v(in_n) v(req_on) v(req_off) i(vdd_channel) v(xopen.amplifier) v(xopen.summing)
 tran 5u $&stop_at
 
-* release and drift
-meas tran reset_level find v(xdut.amplifier) at=$&reset_end
-meas tran released find v(xdut.amplifier) at=$&released_at
-meas tran drifted find v(xdut.amplifier) at=$&drifted_at
+* Release and drift at the comparators' input, the filter's output. It follows the amplifier
+* with tau_f, so its release step is read 100 us after the release and the rest lands in the drift.
+meas tran reset_level find v(xdut.filtered) at=$&reset_end
+meas tran released find v(xdut.filtered) at=$&released_at
+meas tran drifted find v(xdut.filtered) at=$&drifted_at
 let release_step_mv = 1000*(released-reset_level)
 let drift_mv = 1000*(drifted-released)
 echo "release_step_mv = $&release_step_mv"
 echo "drift_mv = $&drift_mv"
 
+* the amplifier's own release step and drift
+meas tran amplifier_reset find v(xdut.amplifier) at=$&reset_end
+meas tran amplifier_released find v(xdut.amplifier) at=$&released_at
+meas tran amplifier_drifted find v(xdut.amplifier) at=$&drifted_at
+let amplifier_release_mv = 1000*(amplifier_released-amplifier_reset)
+echo "amplifier_release_mv = $&amplifier_release_mv"
+
+* The filter's offset, its output less its input once both have settled.
+let filter_offset_mv = 1000*(drifted-amplifier_drifted)
+echo "filter_offset_mv = $&filter_offset_mv"
+
 * Net leakage into the summing node, which the amplifier integrates on C_F (two units of
 * the kit's capacitance at this corner). Positive flows into the node and lowers the output.
-let leak_fa = -1e15*feedback_cap*(drifted-released)/20m
+let leak_fa = -1e15*feedback_cap*(amplifier_drifted-amplifier_released)/20m
 echo "leak_fa = $&leak_fa"
 
 * thresholds, as input steps at IN_P and as output moves from the reset level
 meas tran on_start find v(in_p) at=$&on_from
-meas tran on_level find v(xdut.amplifier) at=$&on_reset
+meas tran on_level find v(xdut.filtered) at=$&on_reset
 meas tran on_time when v(req_on)=$&half rise=1 from=$&on_from
 meas tran on_trip find v(in_p) at=on_time
-meas tran on_out find v(xdut.amplifier) at=on_time
+meas tran on_out find v(xdut.filtered) at=on_time
 meas tran off_start find v(in_p) at=$&off_from
-meas tran off_level find v(xdut.amplifier) at=$&off_reset
+meas tran off_level find v(xdut.filtered) at=$&off_reset
 meas tran off_time when v(req_off)=$&half rise=1 from=$&off_from
 meas tran off_trip find v(in_p) at=off_time
-meas tran off_out find v(xdut.amplifier) at=off_time
+meas tran off_out find v(xdut.filtered) at=off_time
 let on_mv = 1000*(on_start-on_trip)
 let off_mv = 1000*(off_trip-off_start)
 let on_out_mv = 1000*(on_out-on_level)
@@ -135,12 +147,12 @@ echo "offset_share_pct = $&offset_share_pct"
 
 * Comparator delays: from the output's crossing of the threshold found on the ramp to the
 * request, in a fast step.
-meas tran on_step_level find v(xdut.amplifier) at=$&on_step_reset
-meas tran off_step_level find v(xdut.amplifier) at=$&off_step_reset
+meas tran on_step_level find v(xdut.filtered) at=$&on_step_reset
+meas tran off_step_level find v(xdut.filtered) at=$&off_step_reset
 let on_cross = on_step_level+on_out-on_level
 let off_cross = off_step_level+off_out-off_level
-meas tran on_crossed when v(xdut.amplifier)=$&on_cross rise=1 from=$&on_step
-meas tran off_crossed when v(xdut.amplifier)=$&off_cross fall=1 from=$&off_step
+meas tran on_crossed when v(xdut.filtered)=$&on_cross rise=1 from=$&on_step
+meas tran off_crossed when v(xdut.filtered)=$&off_cross fall=1 from=$&off_step
 meas tran on_edge when v(req_on)=$&half rise=1 from=$&on_step
 meas tran off_edge when v(req_off)=$&half rise=1 from=$&off_step
 let delay_on_us = 1e6*(on_edge-on_crossed)
@@ -151,10 +163,10 @@ echo "delay_off_us = $&delay_off_us"
 * Residual of the readout's short reset, taken 100 us after its release, against the level
 * 100 us after the long reset that came before the step (both hold the release step). The
 * share is the larger residual over the nearer threshold.
-meas tran on_rested find v(xdut.amplifier) at=$&on_step
-meas tran off_rested find v(xdut.amplifier) at=$&off_step
-meas tran on_rearm_level find v(xdut.amplifier) at=$&on_rearm
-meas tran off_rearm_level find v(xdut.amplifier) at=$&off_rearm
+meas tran on_rested find v(xdut.filtered) at=$&on_step
+meas tran off_rested find v(xdut.filtered) at=$&off_step
+meas tran on_rearm_level find v(xdut.filtered) at=$&on_rearm
+meas tran off_rearm_level find v(xdut.filtered) at=$&off_rearm
 let residual_on_mv = 1000*(on_rearm_level-on_rested)
 let residual_off_mv = 1000*(off_rearm_level-off_rested)
 echo "residual_on_mv = $&residual_on_mv"

@@ -14,7 +14,7 @@
 vamp_vdd AMP_VDD 0 {vdd}
 vamp_vbench AMP_VBENCH 0 {vdd}
 xamp_bias_front AMP_VBENCH 0 AMP_VB_PRN AMP_VB_CASN AMP_VB_PRP AMP_VB_CASP AMP_VB_SFN AMP_VB_SFP caber_bias_front
-xamp_bias_channel AMP_VBENCH 0 AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF caber_bias_channel
+xamp_bias_channel AMP_VBENCH 0 AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF AMP_VB_FILT caber_bias_channel
 
 * receptor output levels at 1 nA
 vamp_receptor_p AMP_RECEPTOR_P 0 {vdd-0.96}
@@ -26,7 +26,7 @@ xamp_follower_n_forward AMP_VDD 0 AMP_RECEPTOR_N AMP_IN_N_FORWARD AMP_VB_SFN cab
 camp_wire_p_forward AMP_IN_P_FORWARD 0 4f
 camp_wire_n_forward AMP_IN_N_FORWARD 0 8f
 xamp_other_forward AMP_IN_N_FORWARD 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xamp_forward AMP_VDD 0 AMP_IN_P_FORWARD AMP_IN_N_FORWARD AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF 0
+xamp_forward AMP_VDD 0 AMP_IN_P_FORWARD AMP_IN_N_FORWARD AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF AMP_VB_FILT 0
 + AMP_ON_FORWARD AMP_OFF_FORWARD caber_channel
 lamp_forward xamp_forward.amplifier xamp_forward.summing 1e12
 camp_forward AMP_DRIVE_FORWARD xamp_forward.summing 1
@@ -38,7 +38,7 @@ xamp_follower_n_feedback AMP_VDD 0 AMP_RECEPTOR_N AMP_IN_N_FEEDBACK AMP_VB_SFN c
 camp_wire_p_feedback AMP_IN_P_FEEDBACK 0 4f
 camp_wire_n_feedback AMP_IN_N_FEEDBACK 0 8f
 xamp_other_feedback AMP_IN_N_FEEDBACK 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xamp_feedback AMP_VDD 0 AMP_IN_P_FEEDBACK AMP_IN_N_FEEDBACK AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF 0
+xamp_feedback AMP_VDD 0 AMP_IN_P_FEEDBACK AMP_IN_N_FEEDBACK AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF AMP_VB_FILT 0
 + AMP_ON_FEEDBACK AMP_OFF_FEEDBACK caber_channel
 lamp_feedback xamp_feedback.amplifier xamp_feedback.summing 1e12
 camp_feedback AMP_DRIVE_FEEDBACK xamp_feedback.amplifier 1

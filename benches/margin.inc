@@ -19,7 +19,7 @@
 .csparam margin_half={vdd/2}
 
 .control
-save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)
+save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
 run
 set wr_singlescale
 set wr_vecnames
@@ -28,25 +28,25 @@ wrdata requests.txt v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)
 let reset_at = margin_release - 1u
 let on_reset_at = margin_on_reset - 1u
 let off_reset_at = margin_off_reset - 1u
-meas tran rg_reset find v(xdut.xchannel_rg.amplifier) at=$&reset_at
-meas tran bg_reset find v(xdut.xchannel_bg.amplifier) at=$&reset_at
-meas tran rg_high max v(xdut.xchannel_rg.amplifier) from=$&margin_release to=$&margin_window_end
-meas tran rg_low min v(xdut.xchannel_rg.amplifier) from=$&margin_release to=$&margin_window_end
-meas tran bg_high max v(xdut.xchannel_bg.amplifier) from=$&margin_release to=$&margin_window_end
-meas tran bg_low min v(xdut.xchannel_bg.amplifier) from=$&margin_release to=$&margin_window_end
+meas tran rg_reset find v(xdut.xchannel_rg.filtered) at=$&reset_at
+meas tran bg_reset find v(xdut.xchannel_bg.filtered) at=$&reset_at
+meas tran rg_high max v(xdut.xchannel_rg.filtered) from=$&margin_release to=$&margin_window_end
+meas tran rg_low min v(xdut.xchannel_rg.filtered) from=$&margin_release to=$&margin_window_end
+meas tran bg_high max v(xdut.xchannel_bg.filtered) from=$&margin_release to=$&margin_window_end
+meas tran bg_low min v(xdut.xchannel_bg.filtered) from=$&margin_release to=$&margin_window_end
 
-meas tran rg_on_level find v(xdut.xchannel_rg.amplifier) at=$&on_reset_at
-meas tran bg_on_level find v(xdut.xchannel_bg.amplifier) at=$&on_reset_at
+meas tran rg_on_level find v(xdut.xchannel_rg.filtered) at=$&on_reset_at
+meas tran bg_on_level find v(xdut.xchannel_bg.filtered) at=$&on_reset_at
 meas tran rg_on_time when v(req_on_rg)=$&margin_half rise=1 from=$&margin_up_at
 meas tran bg_on_time when v(req_on_bg)=$&margin_half rise=1 from=$&margin_up_at
-meas tran rg_on_out find v(xdut.xchannel_rg.amplifier) at=rg_on_time
-meas tran bg_on_out find v(xdut.xchannel_bg.amplifier) at=bg_on_time
-meas tran rg_off_level find v(xdut.xchannel_rg.amplifier) at=$&off_reset_at
-meas tran bg_off_level find v(xdut.xchannel_bg.amplifier) at=$&off_reset_at
+meas tran rg_on_out find v(xdut.xchannel_rg.filtered) at=rg_on_time
+meas tran bg_on_out find v(xdut.xchannel_bg.filtered) at=bg_on_time
+meas tran rg_off_level find v(xdut.xchannel_rg.filtered) at=$&off_reset_at
+meas tran bg_off_level find v(xdut.xchannel_bg.filtered) at=$&off_reset_at
 meas tran rg_off_time when v(req_off_rg)=$&margin_half rise=1 from=$&margin_down_at
 meas tran bg_off_time when v(req_off_bg)=$&margin_half rise=1 from=$&margin_down_at
-meas tran rg_off_out find v(xdut.xchannel_rg.amplifier) at=rg_off_time
-meas tran bg_off_out find v(xdut.xchannel_bg.amplifier) at=bg_off_time
+meas tran rg_off_out find v(xdut.xchannel_rg.filtered) at=rg_off_time
+meas tran bg_off_out find v(xdut.xchannel_bg.filtered) at=bg_off_time
 
 let rise_rg_mv = 1000*(rg_high - rg_reset)
 let fall_rg_mv = 1000*(rg_reset - rg_low)

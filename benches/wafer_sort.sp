@@ -10,7 +10,7 @@ vpd VPD 0 {vdd}
 
 * bias lines
 xbias_front VBENCH 0 VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP caber_bias_front
-xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF caber_bias_channel
+xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT caber_bias_channel
 
 * dark: the junctions carry only their own dark current
 xphotodiode PD_R PD_G PD_B VPD 0 CTRL_R CTRL_G CTRL_B caber_photodiode
@@ -25,7 +25,7 @@ iistep VBENCH ISTEP {istep_na*1n}
 * pixel
 xdut VDD 0 PD_R PD_G PD_B VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP
 + VB_DIFF VB_CASD VB_ON VB_OFF ACK_RG ACK_BG REQ_ON_RG REQ_OFF_RG REQ_ON_BG REQ_OFF_BG
-+ TEST SEL_R SEL_B IBASE ISTEP caber_pixel
++ TEST SEL_R SEL_B IBASE ISTEP VB_FILT caber_pixel
 
 * request wires to the array's arbiter
 creq_on_rg REQ_ON_RG 0 5f

@@ -1,11 +1,11 @@
-* Caber channel: capacitive differencing amplifier, reset switch, ON and OFF comparators
+* Caber channel: capacitive differencing amplifier, reset switch, shared filter, ON and OFF comparators
 
 .subckt caber_channel_inverter IN OUT VDD VSS length=0.15
 xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 .ends caber_channel_inverter
 
-.subckt caber_channel VDD VSS IN_P IN_N VB_DIFF VB_CASD VB_ON VB_OFF ACK REQ_ON REQ_OFF
+.subckt caber_channel VDD VSS IN_P IN_N VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT ACK REQ_ON REQ_OFF
 
 * Capacitor array, cap_mim_m3_1 units of the kit's minimum 2 um x 2 um in a 5 x 10
 * common-centroid block (P = C_P, N = C_N, F = C_F) inside a ring of dummies, as drawn.
@@ -142,8 +142,25 @@ xreset_n summing ACK amplifier VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xreset_p summing ack_bar amplifier VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xreset_n
 xack_inverter ACK ack_bar VDD VSS caber_channel_inverter $ minimum, fast pfet turn-off
 
+* filter
+* One slow pole after the sum, which no mismatch between the colour paths can split. A
+* transconductor of a few tens of picoamps in unity feedback drives the comparators' inputs
+* and its own capacitor, so a common step's transit, the difference of two receptor delays,
+* reaches the comparators only as its area over tau_f, and a large one as a slew of
+* I_FILT/C. While ACK is high a VB_DIFF unit boosts the tail a thousandfold, so the filter
+* settles to the reset level, with its own offset, before the release.
+xfilter_input filter_mirror amplifier filter_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 for offset
+xfilter_feedback filtered filtered filter_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of xfilter_input
+xfilter_mirror_diode filter_mirror filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, mirror pole well above the loop's unity gain
+xfilter_mirror filtered filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair of the diode
+xfilter_tail filter_tail VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one filter line unit
+xfilter_reset_n filtered ACK amplifier VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for least charge
+xfilter_reset_p filtered ack_bar amplifier VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xfilter_reset_n
+* The capacitor is a pfet in inversion to VDD, as the comparators' trips are.
+xfilter_capacitor VDD filtered VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF
+
 * ON comparator, rests high
-xon_input on_tap amplifier VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one input unit
+xon_input on_tap filtered VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one input unit
 xon_cascode on_stage VB_CASD on_tap VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode unit
 xon_load on_load VB_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load unit
 xon_load_upper on_stage VB_ON on_load VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one load unit
@@ -152,7 +169,7 @@ xon_load_upper on_stage VB_ON on_load VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1
 xon_driver on_stage REQ_ON VDD VSS caber_channel_inverter length=1
 
 * OFF comparator, rests low
-xoff_input off_tap amplifier VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one input unit
+xoff_input off_tap filtered VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one input unit
 xoff_cascode off_stage VB_CASD off_tap VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode unit
 xoff_load off_load VB_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load unit
 xoff_load_upper off_stage VB_OFF off_load VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one load unit

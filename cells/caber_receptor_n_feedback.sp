@@ -1,8 +1,8 @@
 * Caber N-type receptor feedback and compensation
 
 .subckt caber_receptor_n_feedback VDD VSS PD OUT
-* W/L of 1 bends the slope at 200 nA about as much as the P feedback does
-xfeedback VDD OUT PD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wide, so its slope stays as straight as the P feedback's and matches it from 0.5 nA to 20 nA
+xfeedback VDD OUT PD VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Compensation, eight units, bottom plates on OUT. Four would give enough damping, but the
 * shot noise at OUT goes as n kT/C_M, and eight keep it near 0.02 in log ratio at 20 pA, 70 C.
