@@ -141,8 +141,8 @@ xsfn VB_SFN VBENCH VSS caber_bias_nline w=1 l=4 current=10n
 * the reset settle the summing node itself within 2 us; the followers' recovery sets the
 * readout's 10 us ACK. Each line is a replica of one load unit, and the amplifier has two,
 * so diff/2 a unit.
-.subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT diff=60n ratio_on=2.8 ratio_off=1.9
-+ filter=30p
+.subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT diff=60n ratio_on=2.8 ratio_off=2.6
++ filter=10p
 xdiff VB_DIFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff/2}
 xon VB_ON VBENCH VSS caber_bias_nline w=1 l=16 current={diff/ratio_on/2}
 xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}

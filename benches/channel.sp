@@ -25,7 +25,7 @@ xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT caber_bias_channel
 * ON and on the N input for OFF, is followed 200 us later by a reset of the readout's
 * length. The followers' recovery from the reset's closing sets the residual, so stand-ins
 * at other currents would not show it.
-.param gate_p={vdd-0.96} gate_n={vdd-0.86}
+.param gate_p={vdd-0.97} gate_n={vdd-0.93}
 vgate_p GATE_P 0 pwl(0 {gate_p}
 + {ramp_on+settle} {gate_p} {ramp_on+settle+ramp_time} {gate_p-ramp_depth}
 + {ramp_off+settle} {gate_p-ramp_depth} {ramp_off+settle+ramp_time} {gate_p}

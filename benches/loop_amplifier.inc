@@ -17,8 +17,8 @@ xamp_bias_front AMP_VBENCH 0 AMP_VB_PRN AMP_VB_CASN AMP_VB_PRP AMP_VB_CASP AMP_V
 xamp_bias_channel AMP_VBENCH 0 AMP_VB_DIFF AMP_VB_CASD AMP_VB_ON AMP_VB_OFF AMP_VB_FILT caber_bias_channel
 
 * receptor output levels at 1 nA
-vamp_receptor_p AMP_RECEPTOR_P 0 {vdd-0.96}
-vamp_receptor_n AMP_RECEPTOR_N 0 {vdd-0.86}
+vamp_receptor_p AMP_RECEPTOR_P 0 {vdd-0.97}
+vamp_receptor_n AMP_RECEPTOR_N 0 {vdd-0.93}
 
 * forward copy
 xamp_follower_p_forward AMP_VDD 0 AMP_RECEPTOR_P AMP_IN_P_FORWARD AMP_VB_SFP caber_follower_p

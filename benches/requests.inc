@@ -1,7 +1,7 @@
 * Run the transient and write the four request lines for scripts/events.py
 
 .control
-save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
+save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)
 run
 set wr_singlescale
 set wr_vecnames
