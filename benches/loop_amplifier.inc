@@ -45,7 +45,7 @@ camp_feedback AMP_DRIVE_FEEDBACK xamp_feedback.amplifier 1
 vamp_feedback AMP_DRIVE_FEEDBACK 0 dc 0 ac 1
 
 .control
-save v(xamp_forward.amplifier) v(xamp_forward.summing) v(xamp_feedback.amplifier) v(xamp_feedback.summing)
+save v(xamp_forward.amplifier) v(xamp_forward.summing) v(xamp_feedback.amplifier) v(xamp_feedback.summing) v(xamp_forward.filtered)
 ac dec 20 10 1g
 let amp_loop = -v(xamp_forward.amplifier)/v(xamp_forward.summing)*v(xamp_feedback.summing)/v(xamp_feedback.amplifier)
 let amp_loop_db = db(amp_loop)
@@ -58,4 +58,19 @@ let amplifier_loop_db = amp_loop_db[0]
 echo "amplifier_pm_deg = $&amplifier_pm_deg"
 echo "amplifier_unity_khz = $&amplifier_unity_khz"
 echo "amplifier_loop_db = $&amplifier_loop_db"
+
+* The filter is a unity-gain follower whose output is its own inverting input, so its loop
+* gain is its open-loop gain, H/(1 - H) for its response H from the amplifier output.
+let filter_response = v(xamp_forward.filtered)/v(xamp_forward.amplifier)
+let filter_loop = filter_response/(1 - filter_response)
+let filter_loop_db = db(filter_loop)
+let filter_loop_deg = 180/pi*cph(filter_loop)
+meas ac filter_unity when filter_loop_db = 0 fall = last
+meas ac filter_phase find filter_loop_deg at = filter_unity
+let filter_pm_deg = 180 + filter_phase
+let filter_unity_hz = filter_unity
+let filter_tau_us = 1e6/(2*pi*filter_unity)
+echo "filter_pm_deg = $&filter_pm_deg"
+echo "filter_unity_hz = $&filter_unity_hz"
+echo "filter_tau_us = $&filter_tau_us"
 .endc

@@ -242,6 +242,7 @@ def command_thresholds(arguments, time, requests):
         phases.append((name, start, down, rate, within))
 
     values = []
+    by_kind = {kind: [] for kind in KINDS}
     for name, start, down, rate, within in phases:
         suffix = f"_{name}" if name else ""
         for kind, begin in (("on_rg", start), ("on_bg", start), ("off_rg", down), ("off_bg", down)):
@@ -250,10 +251,13 @@ def command_thresholds(arguments, time, requests):
             value = math.nan if first is None else rate * (first - begin)
             figure(f"{kind}_ln{suffix}", value)
             values.append(value)
+            by_kind[kind].append(value)
 
+    # spread: the largest ratio of one kind's greatest threshold to its least over the phases
     missing = any(math.isnan(value) for value in values)
     figure("least_ln", math.nan if missing else min(values))
     figure("greatest_ln", math.nan if missing else max(values))
+    figure("spread", math.nan if missing else max(max(kind) / min(kind) for kind in by_kind.values()))
 
 
 def command_order(arguments, time, requests):

@@ -303,6 +303,37 @@ def test_thresholds_named_phases_and_extremes(tmp_path):
     assert values["greatest_ln"] == pytest.approx(0.06)
 
 
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("widest", ["on_rg", "off_bg"])
+def test_thresholds_spread_is_the_widest_kind(tmp_path, order, widest):
+    # Phase a from 1 ms (down from 5 ms), phase b from 10 ms (down from 15 ms), both at 100
+    # per second. Every kind reads 0.02 in a and 0.03 in b, except the widest, which reads
+    # 0.05 in b: spreads of 1.5 and one of 2.5, whichever phase is given first.
+    times = {"a": (1e-3, 5e-3), "b": (10e-3, 15e-3)}
+    pulses = {}
+    for kind in KINDS:
+        down = kind.startswith("off")
+        pairs = []
+        for phase, travel in (("a", 0.02), ("b", 0.05 if kind == widest else 0.03)):
+            begin = times[phase][1 if down else 0] + travel / 100
+            pairs.append((begin, begin + 1e-4))
+        pulses[kind] = pairs
+    path = write(tmp_path / "requests.txt", pulses, 20e-3)
+    phases = {"a": "a:1e-3:5e-3:100:3e-3", "b": "b:10e-3:15e-3:100:3e-3"}
+    result = run("thresholds", str(path), "--phase", phases[order[0]], "--phase", phases[order[1]])
+    values = dict(figures(result))
+    assert values[f"{widest}_ln_b"] == pytest.approx(0.05)
+    assert values["spread"] == pytest.approx(2.5)
+
+
+def test_thresholds_one_phase_has_no_spread(tmp_path):
+    pulses = {"on_rg": [(3e-3, 3.1e-3)], "on_bg": [(4e-3, 4.1e-3)],
+              "off_rg": [(11e-3, 11.1e-3)], "off_bg": [(12e-3, 12.1e-3)]}
+    path = write(tmp_path / "requests.txt", pulses, 20e-3)
+    result = run("thresholds", str(path), "--phase", "2e-3:10e-3:40:5e-3")
+    assert dict(figures(result))["spread"] == pytest.approx(1.0)
+
+
 def test_thresholds_request_outside_its_window_is_nan(tmp_path):
     pulses = {"on_rg": [(3e-3, 3.1e-3)], "on_bg": [(9e-3, 9.1e-3)],
               "off_rg": [(12e-3, 12.1e-3)], "off_bg": [(13e-3, 13.1e-3)]}
@@ -313,6 +344,7 @@ def test_thresholds_request_outside_its_window_is_nan(tmp_path):
     assert math.isnan(values["on_bg_ln"])
     assert math.isnan(values["least_ln"])
     assert math.isnan(values["greatest_ln"])
+    assert math.isnan(values["spread"])
 
 
 @pytest.mark.parametrize("phase, message", [
