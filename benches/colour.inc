@@ -32,6 +32,8 @@ bctrl_b CTRL_B 0 v={total*v(COMMON)*v(SHARE_B)/(v(SHARE_R)+v(SHARE_G)+v(SHARE_B)
 
 .tran {step} {margin_down+travel_down/rate+0.05m}
 
+.csparam colour_settle={settle}
+.csparam colour_dwell={dwell}
 .csparam colour_large={large}
 .csparam colour_release_625={hold}
 .csparam colour_release_525={reset_1+reset_width}
@@ -118,6 +120,50 @@ foreach split 625 525 460
   end
 end
 echo "margin_2x = $&margin_2x"
+
+* The budget's terms, in mV at the comparators' input, for each split and channel: the release
+* (the rest level before the first step, from the reset level), and for each step size the
+* static residual (the level at the end of the up dwell, from the level before the step) and
+* the transit (the largest move in either dwell beyond that dwell's own settled change).
+foreach split 625 525 460
+  let release = colour_release_{$split}
+  let reset_at = release - 1u
+  let up_2x = release + colour_settle
+  let up_10x = colour_large_{$split}
+  foreach channel rg bg
+    meas tran level_reset find v(xdut.xchannel_{$channel}.filtered) at=$&reset_at
+    let before_at = up_2x - 1u
+    meas tran level_rest find v(xdut.xchannel_{$channel}.filtered) at=$&before_at
+    let release_mv = 1000*(level_rest - level_reset)
+    echo "release_{$channel}_{$split}_mv = $&release_mv"
+    foreach size 2x 10x
+      if $size = 2x
+        let up_at = up_2x
+      else
+        let up_at = up_10x
+      end
+      if ($size = 2x) | (colour_large > 0)
+        let transit_mv = 0
+        foreach leg 0 1
+          let leg_start = up_at + $leg*colour_dwell
+          let leg_before = leg_start - 1u
+          let leg_end = leg_start + colour_dwell - 1u
+          meas tran leg_from find v(xdut.xchannel_{$channel}.filtered) at=$&leg_before
+          meas tran leg_to find v(xdut.xchannel_{$channel}.filtered) at=$&leg_end
+          meas tran leg_high max v(xdut.xchannel_{$channel}.filtered) from=$&leg_start to=$&leg_end
+          meas tran leg_low min v(xdut.xchannel_{$channel}.filtered) from=$&leg_start to=$&leg_end
+          let leg_move = 1000*max(leg_high - leg_from, leg_from - leg_low)
+          let transit_mv = max(transit_mv, leg_move - 1000*abs(leg_to - leg_from))
+          if $leg = 0
+            let static_mv = 1000*(leg_to - leg_from)
+          end
+        end
+        echo "static_{$size}_{$channel}_{$split}_mv = $&static_mv"
+        echo "transit_{$size}_{$channel}_{$split}_mv = $&transit_mv"
+      end
+    end
+  end
+end
 if colour_large > 0
   echo "margin_10x = $&margin_10x"
 end
