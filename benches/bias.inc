@@ -133,16 +133,15 @@ xsfn VB_SFN VBENCH VSS caber_bias_nline w=1 l=4 current=10n
 .ends
 
 * channel lines
-* Each threshold is n U_T ln(ratio) at the amplifier output, counted from the reset level.
-* The reset release moves the output about 6 mV toward ON, so OFF takes the smaller ratio,
-* and from the release ON sits near 0.16 in log ratio and OFF near 0.13. With OFF as far as
-* ON, a 1.5x step down at 20 pA and 70 C (about 1.39x once the dark current is counted) that
-* follows a step up found the output resting just below ON and OFF out of reach. 60 nA lets
-* the reset settle the summing node itself within 2 us; the followers' recovery sets the
-* readout's 10 us ACK. Each line is a replica of one load unit, and the amplifier has two,
-* so diff/2 a unit.
+* Each threshold is n U_T ln(ratio) at the comparators' input, the filter's output, counted
+* from the reset level. The filter's designed offset cancels most of the amplifier's step at
+* the reset's release, so the output rests near its reset level, and the OFF ratio of 2.6
+* puts OFF about 55 mV from it against ON's 61 mV: from the release ON sits near 0.20 in log
+* ratio and OFF near 0.165. 60 nA lets the reset settle the summing node itself within 2 us;
+* the followers' recovery sets the readout's 10 us ACK. Each line is a replica of one load
+* unit, and the amplifier has two, so diff/2 a unit.
 .subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT diff=60n ratio_on=2.8 ratio_off=2.6
-+ filter=10p
++ filter=40p
 xdiff VB_DIFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff/2}
 xon VB_ON VBENCH VSS caber_bias_nline w=1 l=16 current={diff/ratio_on/2}
 xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
@@ -152,6 +151,8 @@ xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
 * output sits at its gate, one V_SG below VDD.
 xcascode VB_CASD VBENCH VSS caber_bias_pline w=0.42 l=2 current={10*diff}
 
-* filter tail line
+* Filter line: a unit carries filter, the filter's tail four units and each of its bleeds one.
+* At the default 40 pA the filter's time constant is about 80 us; the dim mode's 10 pA makes it
+* about four times longer.
 xfilter VB_FILT VBENCH VSS caber_bias_nline w=1 l=8 current={filter}
 .ends

@@ -144,29 +144,34 @@ xack_inverter ACK ack_bar VDD VSS caber_channel_inverter $ minimum, fast pfet tu
 
 * filter
 * One slow pole after the sum, which no mismatch between the colour paths can split. A
-* transconductor of a few tens of picoamps in unity feedback drives the comparators' inputs
-* and its own capacitor, so a common step's transit, the difference of two receptor delays,
-* reaches the comparators only as its area over tau_f, and a large one as a slew of
-* I_FILT/C. While ACK is high a VB_DIFF unit boosts the tail a thousandfold, so the filter
-* settles to the reset level, with its own offset, before the release.
-xfilter_input filter_mirror amplifier filter_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 for offset
+* transconductor of 160 pA in unity feedback drives the comparators' inputs and its own
+* capacitor, so a common step's transit, the difference of two receptor delays, reaches the
+* comparators only as its area over tau_f (about 80 us), and a large one only as a slew of
+* about 1 mV/us. While ACK is high a switch ties the filter's output to the amplifier's, so
+* both start from the reset level. The transconductor's bias never changes: switching its
+* tail up during ACK instead left its mirror and tail nodes 0.2 V to move at picoamps after
+* the release, which took the output 32 mV off.
+xfilter_input filter_mirror amplifier filter_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset
 * The feedback side is wider by 1.375, so the filter settles n U_T ln(1.375), about 11 mV,
 * below its input. That cancels the amplifier's step at the reset's release (6 to 14 mV over
 * the corners) at the comparators, so the filter's output returns near its reset level.
-xfilter_feedback filtered filtered filter_tail VSS sky130_fd_pr__nfet_01v8 w=2.75 l=2 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 1.375 times xfilter_input
-xfilter_mirror_diode filter_mirror filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, mirror pole well above the loop's unity gain
-xfilter_mirror filtered filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair of the diode
+xfilter_feedback filtered filtered filter_tail VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ 1.375 times xfilter_input
+xfilter_mirror_diode filter_mirror filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2 for offset
+xfilter_mirror filtered filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of the diode
 xfilter_tail filter_tail VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four filter line units
 * Each mirror side also carries a bleed of a quarter of the tail, so the mirror never turns
 * off. Without it the mirror's gate rose some 0.3 V whenever the amplifier fell past the
 * filter, and after a 10 us ACK it took about 100 us to come back, which moved the filter's
 * output by 8 mV after the release.
-xfilter_bleed_mirror filter_mirror VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one filter line unit
-xfilter_bleed_output filtered VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair of xfilter_bleed_mirror
+xfilter_bleed_mirror filter_mirror VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one filter line unit
+xfilter_bleed_output filtered VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of xfilter_bleed_mirror
 xfilter_reset_n filtered ACK amplifier VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for least charge
 xfilter_reset_p filtered ack_bar amplifier VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xfilter_reset_n
-* The capacitor is a pfet in inversion to VDD, as the comparators' trips are.
-xfilter_capacitor VDD filtered VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF
+* The capacitor is a pfet in inversion to VDD, as the comparators' trips are. It is large
+* against the mirror's gates, so what the mirror keeps of the last event moves the output by
+* under 2 mV after a 10 us ACK; at a quarter of this size with a quarter of the current it
+* moved it 8 mV.
+xfilter_capacitor VDD filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 0.3 pF
 
 * ON comparator, rests high
 xon_input on_tap filtered VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one input unit
