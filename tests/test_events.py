@@ -249,9 +249,11 @@ def test_thresholds_first_request_of_each_kind_in_either_order(tmp_path, on_rg, 
     path = write(tmp_path / "requests.txt", pulses, 20e-3)
     result = run("thresholds", str(path), "--phase", "2e-3:12e-3:20:6e-3")
     names, values = zip(*figures(result))
-    assert names == ("on_rg_ln", "on_bg_ln", "off_rg_ln", "off_bg_ln", "least_ln", "greatest_ln")
+    assert names == ("on_rg_ln", "on_bg_ln", "off_rg_ln", "off_bg_ln", "least_ln", "greatest_ln",
+                     "spread")
+    # one phase, so each kind's spread over the phases is 1
     assert values == pytest.approx((20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3),
-                                    20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3), 0.04, 0.08))
+                                    20 * (on_rg - 2e-3), 20 * (on_bg - 2e-3), 0.04, 0.08, 1.0))
 
 
 def test_thresholds_without_a_request_is_nan(tmp_path):
