@@ -141,7 +141,7 @@ xsfn VB_SFN VBENCH VSS caber_bias_nline w=1 l=4 current=10n
 * the followers' recovery sets the readout's 10 us ACK. Each line is a replica of one load
 * unit, and the amplifier has two, so diff/2 a unit.
 .subckt caber_bias_channel VBENCH VSS VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT diff=60n ratio_on=2.8 ratio_off=2.6
-+ filter=40p
++ filter=100p
 xdiff VB_DIFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff/2}
 xon VB_ON VBENCH VSS caber_bias_nline w=1 l=16 current={diff/ratio_on/2}
 xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
@@ -152,7 +152,9 @@ xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
 xcascode VB_CASD VBENCH VSS caber_bias_pline w=0.42 l=2 current={10*diff}
 
 * Filter line: a unit carries filter, the filter's tail four units and each of its bleeds one.
-* At the default 40 pA the filter's time constant is about 80 us; the dim mode's 10 pA makes it
-* about four times longer.
+* At the default 100 pA the filter's time constant is about 35 us; the dim mode's 25 pA makes it
+* about four times longer. A longer default rejected more of a colour step's transit, but a
+* ratio move that ends just past a trip then fired later: at 40 pA the last start-up request
+* at ff_hot came 298 us after TEST's rise, against 200 us.
 xfilter VB_FILT VBENCH VSS caber_bias_nline w=1 l=8 current={filter}
 .ends

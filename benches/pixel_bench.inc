@@ -17,7 +17,7 @@ vpd VPD 0 {vdd}
 xbias_front VBENCH 0 VB_PRN VB_CASN VB_PRP VB_CASP VB_SFN VB_SFP caber_bias_front
 * The filter line's current sets the shared pole after the sum. A deck may set filter_current
 * after its include.
-.param filter_current=40p
+.param filter_current=100p
 xbias_channel VBENCH 0 VB_DIFF VB_CASD VB_ON VB_OFF VB_FILT caber_bias_channel filter={filter_current}
 
 * light

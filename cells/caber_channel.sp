@@ -144,10 +144,10 @@ xack_inverter ACK ack_bar VDD VSS caber_channel_inverter $ minimum, fast pfet tu
 
 * filter
 * One slow pole after the sum, which no mismatch between the colour paths can split. A
-* transconductor of 160 pA in unity feedback drives the comparators' inputs and its own
-* capacitor, so a common step's transit, the difference of two receptor delays, reaches the
-* comparators only as its area over tau_f (about 80 us), and a large one only as a slew of
-* about 1 mV/us. While ACK is high a switch ties the filter's output to the amplifier's, so
+* transconductor in unity feedback, with four filter line units in its tail (400 pA at the
+* default line current), drives the comparators' inputs and its own capacitor, so a common
+* step's transit, the difference of two receptor delays, reaches the comparators only as its
+* area over tau_f (about 35 us), and a large one only as a slew of about 2 mV/us. While ACK is high a switch ties the filter's output to the amplifier's, so
 * both start from the reset level. The transconductor's bias never changes: switching its
 * tail up during ACK instead left its mirror and tail nodes 0.2 V to move at picoamps after
 * the release, which took the output 32 mV off.

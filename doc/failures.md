@@ -256,3 +256,54 @@ light. The first version read the hold sources' currents with the wrong signs, f
 leakage, and at ff_hot gave the red receptor 8.2 pA of dark current of its own on top of the
 junction's 5.4 pA. Each junction's leakage is now taken in its light's direction, and the red
 receptor's own dark current at ff_hot is 2.9 pA. The thresholds at 1 nA moved by less than 1 %.
+
+## Brightness under colour
+
+Figures are from schematic runs at tt unless a corner is named, on the colour_3n, channel,
+frontend and loop benches (the document Brightness under colour describes them).
+
+**Straight slopes are not matched slopes.** The first cut of the filter left the 10x step under
+the 625 nm split firing once each way: the comparators' input settled 73 mV toward ON after the
+step up, against a 37 mV OFF trip. The regular pfet feedback's slope rises from 33.9 mV per e-fold
+at 0.5 nA to 35.2 at 2 nA and 41 at 20 nA, and the N feedback's 1/1 nfet does the same, so the
+two paths match at equal currents but not with red at 2 nA and green at 0.5 nA. A low-VT pfet of
+96/0.5 (34.4 to 35.3 mV over 0.5 to 20 nA) and an nfet of 16/1 keep both slopes within 2 %.
+
+**Low-VT feedback crushed the P cascode.** The low-VT feedback holds its gate 0.17 V above PD at
+20 pA, so the receptor's output rose above the cascode's source and left it 3.6 mV; the red
+slope fell 16 % at 20 pA. A 0.5 um input holds PD 0.35 V lower (0.98 V at tt), which leaves the
+cascode about 210 mV at ff_hot and 20 pA and the load about 217 mV at ss_cold and 200 nA.
+
+**Red path 2.4 % below green.** With PD lower, the P feedback's source sits further from its
+well, so its slope fell to 33.5 mV against the N feedback's 34.6. A minimum-length low-VT
+follower has 1.5 % more gain than the 0.5 um one and brings the two paths within 1 % at 1 nA at
+every corner (frontend.gain_ratio 0.986 to 0.998).
+
+**Boosting the filter from the amplifier's load line.** A VB_DIFF unit switched into the filter's
+tail by ACK kicked the VB_DIFF line as ACK fell, which moved the amplifier's reset level while
+the reset opened: the release step grew from 9.0 to 15.5 mV.
+
+**Boosting the filter at all.** With the boost on the filter's own line, the transconductor's
+tail and mirror nodes had to move 0.15 to 0.25 V at picoamps once ACK fell, and the filter's
+output rose 32 mV over the next 100 us. The bias now never changes; a switch closed by ACK ties
+the filter's output to the amplifier's output instead.
+
+**The mirror remembered the last event.** When the amplifier fell past the filter, the
+transconductor's input device cut off and its mirror gate rose about 0.3 V, which a 10 us ACK
+did not undo: the channel's residual was 0.21 of the nearer trip. A bleed of a quarter of the
+tail on each mirror side keeps the mirror on (residual 0.03 to 0.05). A larger mirror, for
+offset, brought it back to 0.16, and four times the current and capacitor took it to 0.02.
+
+**Filter offset.** With 4 um² devices the filter's offset had a sigma of 5.5 mV (8 samples), and
+the R/G OFF threshold's sigma over mean reached 0.19 at 70 C. With 16 um² devices it is 2.5 mV.
+
+**Release step at the comparators.** The filter's switch added 2.2 mV to the amplifier's release
+step and the transconductor's own offset 2.5 mV, so the comparators' input moved up to 24 mV
+toward ON over 20 ms at ff_hot (channel_release_drift 36.7 %). The feedback side of the pair is
+now 1.375 times the input side, a designed offset of about -11 mV that cancels most of the
+release step at the comparators, and the OFF load takes 2.6 times the amplifier's half current
+so that OFF sits about as far from the rest level as ON.
+
+**Trips read at the amplifier.** With the filter in place, the channel bench's trips read at the
+amplifier's output on its 3 ms ramp came out 11 mV high, because the filter lags the ramp.
+The channel and margin benches now read the comparators' input, the filter's output.
