@@ -152,8 +152,8 @@ xoff VB_OFF VBENCH VSS caber_bias_nline w=1 l=16 current={diff*ratio_off/2}
 xcascode VB_CASD VBENCH VSS caber_bias_pline w=0.42 l=2 current={10*diff}
 
 * Filter line: a unit carries filter, the filter's tail four units and each of its bleeds one.
-* At the default 100 pA the filter's time constant is about 35 us; the dim mode's 25 pA makes it
-* about four times longer. A longer default rejected more of a colour step's transit, but a
+* At the default 100 pA the filter's time constant is about 35 us; the dim mode's 10 pA makes it
+* about ten times longer. A longer default rejected more of a colour step's transit, but a
 * ratio move that ends just past a trip then fired later: at 40 pA the last start-up request
 * at ff_hot came 298 us after TEST's rise, against 200 us.
 xfilter VB_FILT VBENCH VSS caber_bias_nline w=1 l=8 current={filter}

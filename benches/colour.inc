@@ -56,6 +56,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata requests.txt v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)
+wrdata filtered.txt v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
 
 * trip levels of each channel, from the ramps after the forced resets
 let on_reset_at = colour_on_reset - 1u

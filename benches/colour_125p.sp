@@ -2,8 +2,8 @@
 .include pixel_bench.inc
 .param total=0.125 hold=1m edge=1u settle=1m dwell=3m change=2m quiet=0.5m large=0 step=10u
 
-* dim mode: the filter line at a quarter of its default current
-.param filter_current=25p
+* dim mode: the filter line at a tenth of its default current
+.param filter_current=10p
 
 * At 125 pA in all, green under 625 nm and red under 460 nm carry 20 to 22 pA, and their
 * receptors settle in about 1 ms, so each level is held for 3 ms.

@@ -11,24 +11,33 @@ whose output falls by n·U_T per e-fold of light, green by an N-type receptor wh
 by the same amount. Source followers buffer the receptors. In each channel one P follower and the
 green N follower drive 24-unit MIM capacitors onto the floating input of a cascoded differencing
 amplifier with a 2-unit feedback capacitor, so a common change of light cancels and a change of
-ratio is amplified about twelve times. Two comparators, replicas of the amplifier's input and
-load with their own load bias, turn a rise of the amplifier output into ON and a fall into OFF.
-The readout's acknowledge, at least 10 us long, closes a complementary reset switch across
-the amplifier. A test injector mirrors bench currents into the three nodes for wafer sort in the dark.
+ratio is amplified about twelve times. A slow filter, a transconductor of a few hundred
+picoamps on its own capacitor, follows each amplifier, so that a brightness step under coloured
+light, whose colour paths settle at different speeds, reaches the comparators only as a small
+bump. Two comparators, replicas of the amplifier's input and load with their own load bias,
+turn a rise of the filter's output into ON and a fall into OFF. The readout's acknowledge, at
+least 10 us long, closes a complementary reset switch across the amplifier and ties the
+filter's output to the amplifier's. The document Brightness under colour (doc/brightness.md)
+gives the design, its budget and its rows. A test injector mirrors bench currents into the three nodes for wafer sort in the dark.
 
 ```
  PD_R ──[receptor P]──[follower P]──C_P──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
- PD_G ──[receptor N]──[follower N]──C_N──┘                                  ACK_RG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
+ PD_G ──[receptor N]──[follower N]──C_N──┘                                           ACK_RG ──┘
                            └────────C_N──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
- PD_B ──[receptor P]──[follower P]──C_P──┘                                  ACK_BG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
+ PD_B ──[receptor P]──[follower P]──C_P──┘                                           ACK_BG ──┘
  TEST, SEL_R, SEL_B, IBASE, ISTEP ──[injector]── into PD_R, PD_G, PD_B
 ```
 
 ## Results
 
-Both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
+The circuit has since gained the filter, straighter receptor slopes and the VB_FILT port, and
+the layout does not draw them yet, so the tables below describe the circuit of commit 97fc7c7.
+The new circuit's figures, on the schematic at three corners, are in the document Brightness
+under colour; the next sign-off run on the redrawn pixel replaces these tables.
+
+For commit 97fc7c7, both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
 is caught. The figures come from one run of `.ci/run` on a clean clone (commit 97fc7c7: `signoff
 run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 28.4 minutes on 8 cores, with
 another simulation job sharing the machine for part of it). Corners are tt (1.8 V, 27 C),
@@ -265,7 +274,8 @@ pixel is larger than it need be.
 | VB_SFP, VB_SFN | bias | follower current-source gate lines |
 | VB_DIFF, VB_CASD | bias | amplifier load and cascode gate lines |
 | VB_ON, VB_OFF | bias | comparator load gate lines, which set the thresholds |
-| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier, and must last at least 10 us |
+| VB_FILT | bias | filter tail gate line, which sets the filter's time constant (the 27th port) |
+| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier and filter, and must last at least 10 us |
 | REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG | output | requests, active high until acknowledged |
 | TEST, SEL_R, SEL_B | input | test mode and step select |
 | IBASE, ISTEP | current input | wafer-sort base and step currents |

@@ -11,11 +11,11 @@ extracted netlist unless the table says otherwise.
 
 ```
  PD_R ──[receptor P]──[follower P]──C_P──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
- PD_G ──[receptor N]──[follower N]──C_N──┘                                  ACK_RG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
+ PD_G ──[receptor N]──[follower N]──C_N──┘                                           ACK_RG ──┘
                            └────────C_N──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
- PD_B ──[receptor P]──[follower P]──C_P──┘                                  ACK_BG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
+ PD_B ──[receptor P]──[follower P]──C_P──┘                                           ACK_BG ──┘
  TEST, SEL_R, SEL_B, IBASE, ISTEP ──[injector]── into PD_R, PD_G, PD_B
 ```
 
@@ -24,9 +24,13 @@ green by an N-type receptor, so that a common change of light moves the receptor
 opposite directions. Source followers buffer the receptors. In each channel one P follower and
 the green N follower drive 24-unit MIM capacitor arrays onto the floating input of a cascoded
 differencing amplifier with a 2-unit feedback capacitor: a common change of light cancels, and a
-change of ratio is amplified about twelve times. Two comparators, replicas of the amplifier's
-input and load, turn a rise of the amplifier output into ON and a fall into OFF. The
-acknowledge closes a complementary reset switch across the amplifier.
+change of ratio is amplified about twelve times. A slow first-order filter follows the
+amplifier, so that a brightness step under coloured light, whose colour paths settle at
+different speeds, reaches the comparators only as a small, slow bump. Two comparators, replicas
+of the amplifier's input and load, turn a rise of the filter's output into ON and a fall into
+OFF. The acknowledge closes a complementary reset switch across the amplifier and ties the
+filter's output to the amplifier's. The document Brightness under colour gives the design and
+its budget.
 
 ## Ports
 
@@ -39,7 +43,8 @@ acknowledge closes a complementary reset switch across the amplifier.
 | VB_SFP, VB_SFN | bias | follower current-source gate lines |
 | VB_DIFF, VB_CASD | bias | amplifier load and cascode gate lines |
 | VB_ON, VB_OFF | bias | comparator load gate lines, which set the thresholds |
-| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier; at least 10 us |
+| VB_FILT | bias | filter tail gate line, which sets the filter's time constant and the mode |
+| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier and filter; at least 10 us |
 | REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG | output | requests, high until acknowledged |
 | TEST, SEL_R, SEL_B | input | test mode, and which junction receives the step current |
 | IBASE, ISTEP | current input | wafer-sort base and step currents |
@@ -51,7 +56,7 @@ acknowledge closes a complementary reset switch across the amplifier.
 | Supply | 1.62 V to 1.98 V |
 | Temperature | 0 C to 70 C |
 | Photocurrent per junction | 20 pA to 200 nA |
-| Bias lines | gate lines from the array's bias generator; on the benches, 16 replicas of each pixel device fed with 120 nA (VB_PRP, VB_CASP), 60 nA (VB_PRN, VB_CASN), 5 nA (VB_SFP), 10 nA (VB_SFN), 30 nA (VB_DIFF), 10.7 nA (VB_ON), 57 nA (VB_OFF) and 600 nA (VB_CASD) |
+| Bias lines | gate lines from the array's bias generator; on the benches, 16 replicas of each pixel device fed with 120 nA (VB_PRP, VB_CASP), 60 nA (VB_PRN, VB_CASN), 5 nA (VB_SFP), 10 nA (VB_SFN), 30 nA (VB_DIFF), 10.7 nA (VB_ON), 78 nA (VB_OFF), 600 nA (VB_CASD) and 100 pA (VB_FILT, 25 pA in the dim mode) |
 | Acknowledge | at least 10 us high; the bench readout answers 1 us after a request |
 | Wafer sort | TEST high, IBASE 1 nA, ISTEP 0.5 nA, dark |
 | Area | 203.8 um x 85.7 um, 17,464 um² |
