@@ -152,10 +152,10 @@ xack_inverter ACK ack_bar VDD VSS caber_channel_inverter $ minimum, fast pfet tu
 * tail up during ACK instead left its mirror and tail nodes 0.2 V to move at picoamps after
 * the release, which took the output 32 mV off.
 xfilter_input filter_mirror amplifier filter_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset
-* The feedback side is wider by 1.375, so the filter settles n U_T ln(1.375), about 11 mV,
-* below its input. That cancels the amplifier's step at the reset's release (6 to 14 mV over
-* the corners) at the comparators, so the filter's output returns near its reset level.
-xfilter_feedback filtered filtered filter_tail VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ 1.375 times xfilter_input
+* The feedback side is wider by 1.15, so the filter settles n U_T ln(1.15), about 5 mV, below
+* its input. That cancels most of the amplifier's step at the reset's release in the pixel (1
+* to 6 mV over the corners), so the filter's output returns near its reset level.
+xfilter_feedback filtered filtered filter_tail VSS sky130_fd_pr__nfet_01v8 w=4.6 l=4 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 1.15 times xfilter_input
 xfilter_mirror_diode filter_mirror filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2 for offset
 xfilter_mirror filtered filter_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of the diode
 xfilter_tail filter_tail VB_FILT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four filter line units
