@@ -11,6 +11,8 @@ Entries 1 to 13 come from the first review of the plan. Entry 14 comes from a se
 the plan and the specification, which found one more case. Entries 15 to 18 come from the
 review of the first cut and of the plan for layout, logic and model; that reviewer worked its
 cases with short ngspice decks outside the project and by hand from the kit's tech file.
+Entries 21 and 22 come from the third review, of the plan beyond the specification; its other
+entries concern the stacked photodiode and the array, which are not built.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +201,25 @@ cases with short ngspice decks outside the project and by hand from the kit's te
        channel's netlist.
      - DRC and LVS of ``signoff/caber_drawn.toml`` (no violation, match); ``fire_1n`` on the
        extracted pixel at every corner; ``threshold_sigma_*`` on the schematic.
+   * - 21
+     - A pole in the three followers is not one pole: their time constants mismatch by about
+       6 % (the 1/4 current sources under mismatch), which alone leaves ln k times that over e
+       of transit, 0.048 in log ratio per sigma on a 10x step.
+     - high
+     - The shared pole sits after the sum: a transconductor in unity feedback between each
+       amplifier and its comparators, on its own capacitor and its own bias line (VB_FILT),
+       reset with the amplifier by ACK. The followers are unchanged.
+     - ``colour_3n_mismatch``: 2x and 10x steps under the three splits at 3 nA, 8 samples at
+       tt, no request; the colour benches print the largest move over the nearer trip.
+   * - 22
+     - Separate allowances add up to a trip: a 3 % slope mismatch leaves 0.58 of the trip on a
+       10x step, and with half the trip for transit and 0.16 for the release step the sum is
+       about 1.2 trips with every allowance met.
+     - medium
+     - One budget a row, in the document Brightness under colour: transit, static residual,
+       release step and mismatch added. The receptors' slopes were straightened and their
+       path gains matched within 1 %, and the filter's designed offset cancels most of the
+       release step.
+     - ``colour_2x_3n``, ``colour_10x_3n``, ``colour_2x_140n`` and ``colour_3n_mismatch``; the
+       colour benches print each term.
+

@@ -254,14 +254,15 @@ CI run above.
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
 | fixed_ack_pulse: the sequencer's ACK is a fixed two-clock pulse that does not wait for the request to fall | `tests/faults/fixed_ack_pulse.patch` | sequencer_bench (11 failures) |
 | blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.62 to 1.65): the pixel's B/G thresholds fall to 0.065 to 0.078 while the fitted model's stay near 0.17 and 0.13 |
+| comparators_on_amplifier: both comparators of each channel keep their inputs on the amplifier's output, as before the filter, in the netlist | `tests/faults/comparators_on_amplifier.patch` | colour_10x_3n on the schematic at every corner (8, 8 and 6 requests at tt, ss_cold and ff_hot); not yet in the CI run above |
 
 ## Open items
 
-None. Every row, cell and fault of the specification is built and met, and `signoff/pending` is
-empty. The weak points that no row holds are written down in the datasheet's Known limits: common
-brightness steps fire under unequal colour (the Records document), quiet_1n_margin (a stretch
-row) is missed at 0.57, release_drift_20p reaches 0.36 in one mismatch sample of eight, and the
-pixel is larger than it need be.
+The colour-robust circuit (the document Brightness under colour) is on the schematic only: the
+layout does not yet draw the filter, the VB_FILT port or the resized front-end devices, the
+Verilog-A model has no filter or VB_FILT port, and the planted fault comparators_on_amplifier
+edits the netlist only. threshold_light_spread, a stretch row, is missed at ff_hot (1.44 against
+1.3) by the dark current at 20 pA. The pixel is larger than it need be.
 
 ## Ports
 
@@ -293,6 +294,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/events.py` | counts requests in the waveforms that the decks write |
 | `scripts/coupling.py` | prints the largest digital-to-sensitive coupling in an extracted netlist |
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
+| `scripts/plot_colour.py` | draws a colour bench's comparator inputs against their trips (doc/plots/colour_steps.png) |
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `model/caber_pixel.va` | the Verilog-A pixel model (`make model`) |

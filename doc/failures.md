@@ -300,9 +300,21 @@ the R/G OFF threshold's sigma over mean reached 0.19 at 70 C. With 16 um² devic
 **Release step at the comparators.** The filter's switch added 2.2 mV to the amplifier's release
 step and the transconductor's own offset 2.5 mV, so the comparators' input moved up to 24 mV
 toward ON over 20 ms at ff_hot (channel_release_drift 36.7 %). The feedback side of the pair is
-now 1.375 times the input side, a designed offset of about -11 mV that cancels most of the
-release step at the comparators, and the OFF load takes 2.6 times the amplifier's half current
-so that OFF sits about as far from the rest level as ON.
+now wider than the input side, a designed offset that cancels most of the release step at the
+comparators, and the OFF load takes 2.6 times the amplifier's half current so that OFF sits
+about as far from the rest level as ON.
+
+**Offset tuned on the wrong release step.** The designed offset was first sized at -11 mV (a
+ratio of 1.375) from the channel bench, whose amplifier steps 8 to 11 mV at the release. In the
+pixel the amplifier steps only 1 to 6 mV, so the comparators' input came to rest 5 mV (tt) to
+13.7 mV (ff_hot) below its reset level, and quiet_1n_margin reached 0.505 at ff_hot. A ratio of
+1.15 (about -5 mV) leaves the rest level within 0.5 mV at tt and 7.6 mV at ff_hot.
+
+**A slower filter delayed the start-up.** With the filter line at 40 pA a unit (tau_f about
+80 us), the dark pixel's start-up move at ff_hot ended 6 mV past the ON trip, and the filter
+took 2.5 time constants to reach it: the last request came 298 us after TEST's rise, against
+the 200 us of test_settle. At 80 pA it came at 193 us, at 100 pA at 172 us; the default is now
+100 pA, which halves the transit's rejection against 40 pA but leaves every colour step quiet.
 
 **Trips read at the amplifier.** With the filter in place, the channel bench's trips read at the
 amplifier's output on its 3 ms ramp came out 11 mV high, because the filter lags the ramp.
