@@ -231,18 +231,23 @@ pixel with a rippled supply. Parts of that plan that are not built yet stand in
        that mismatch over e of transit, 0.048 of log ratio per sigma on a 10x step, about 0.6 of
        the near trip at 1.5 sigma.
      - high
-     - The shared pole goes after the sum, where mismatch cannot split it.
-     - COVERED_21
+     - The shared pole sits after the sum: a transconductor in unity feedback between each
+       amplifier and its comparators, on its own capacitor and its own bias line (VB_FILT),
+       reset with the amplifier by ACK. The followers are unchanged.
+     - ``colour_3n_mismatch``: 2x and 10x steps under the three splits at 3 nA, 8 samples at
+       tt, no request; the colour benches print the largest move over the nearer trip.
    * - 22
      - Separate allowances add up to a trip. A 3 % slope mismatch leaves 0.58 of the trip on a
        10x step; with half the trip for transit and 0.16 for the release step the sum is about
        1.2 trips with every allowance met. The slope match needed is 1.9 % or better at 1 nA
        and 1.1 % or better at 140 nA.
      - medium
-     - One additive budget a row: transit, static residual, release step and mismatch together
-       stay under the nearer trip with margin, and each colour-step row prints its largest move
-       as a share of the nearer trip.
-     - COVERED_22
+     - One budget a row, in the document Brightness under colour: transit, static residual,
+       release step and mismatch added. The receptors' slopes were straightened and their
+       path gains matched within 1 %, and the filter's designed offset cancels most of the
+       release step.
+     - ``colour_2x_3n``, ``colour_10x_3n``, ``colour_2x_140n`` and ``colour_3n_mismatch``; the
+       colour benches print each term.
    * - 23
      - A whole 16 x 16 array in transistors is about 79,000 devices. One extracted pixel takes
        about 5 CPU-minutes for 13.5 ms of wafer sort, so the array needs some 20 CPU-hours a

@@ -11,24 +11,33 @@ whose output falls by n·U_T per e-fold of light, green by an N-type receptor wh
 by the same amount. Source followers buffer the receptors. In each channel one P follower and the
 green N follower drive 24-unit MIM capacitors onto the floating input of a cascoded differencing
 amplifier with a 2-unit feedback capacitor, so a common change of light cancels and a change of
-ratio is amplified about twelve times. Two comparators, replicas of the amplifier's input and
-load with their own load bias, turn a rise of the amplifier output into ON and a fall into OFF.
-The readout's acknowledge, at least 10 us long, closes a complementary reset switch across
-the amplifier. A test injector mirrors bench currents into the three nodes for wafer sort in the dark.
+ratio is amplified about twelve times. A slow filter, a transconductor of a few hundred
+picoamps on its own capacitor, follows each amplifier, so that a brightness step under coloured
+light, whose colour paths settle at different speeds, reaches the comparators only as a small
+bump. Two comparators, replicas of the amplifier's input and load with their own load bias,
+turn a rise of the filter's output into ON and a fall into OFF. The readout's acknowledge, at
+least 10 us long, closes a complementary reset switch across the amplifier and ties the
+filter's output to the amplifier's. The document Brightness under colour (doc/brightness.md)
+gives the design, its budget and its rows. A test injector mirrors bench currents into the three nodes for wafer sort in the dark.
 
 ```
  PD_R ──[receptor P]──[follower P]──C_P──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
- PD_G ──[receptor N]──[follower N]──C_N──┘                                  ACK_RG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_RG, REQ_OFF_RG
+ PD_G ──[receptor N]──[follower N]──C_N──┘                                           ACK_RG ──┘
                            └────────C_N──┐
-                                          ├──[amplifier, C_F, reset]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
- PD_B ──[receptor P]──[follower P]──C_P──┘                                  ACK_BG ──┘
+                                          ├──[amplifier, C_F, reset]──[filter]──[ON/OFF]── REQ_ON_BG, REQ_OFF_BG
+ PD_B ──[receptor P]──[follower P]──C_P──┘                                           ACK_BG ──┘
  TEST, SEL_R, SEL_B, IBASE, ISTEP ──[injector]── into PD_R, PD_G, PD_B
 ```
 
 ## Results
 
-Both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
+The circuit has since gained the filter, straighter receptor slopes and the VB_FILT port, and
+the layout does not draw them yet, so the tables below describe the circuit of commit 97fc7c7.
+The new circuit's figures, on the schematic at three corners, are in the document Brightness
+under colour; the next sign-off run on the redrawn pixel replaces these tables.
+
+For commit 97fc7c7, both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
 is caught. The figures come from one run of `.ci/run` on a clean clone (commit 97fc7c7: `signoff
 run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 28.4 minutes on 8 cores, with
 another simulation job sharing the machine for part of it). Corners are tt (1.8 V, 27 C),
@@ -252,14 +261,15 @@ CI run above.
 | single_pfet_reset: the reset switch is a single pfet, in the netlist and the layout, so its P+ leakage is not cancelled | `tests/faults/single_pfet_reset.patch` | channel_release_drift at ff_hot (252 %); tt still passes (19.5 %) |
 | fixed_ack_pulse: the sequencer's ACK is a fixed two-clock pulse that does not wait for the request to fall | `tests/faults/fixed_ack_pulse.patch` | sequencer_bench (11 failures) |
 | blue_finger_on_red: one of the blue receptor's four feedback fingers takes its gate from the red receptor's output, in the netlist and the layout | `tests/faults/blue_finger_on_red.patch` | model_agreement at every corner (1.62 to 1.65): the pixel's B/G thresholds fall to 0.065 to 0.078 while the fitted model's stay near 0.17 and 0.13 |
+| comparators_on_amplifier: both comparators of each channel keep their inputs on the amplifier's output, as before the filter, in the netlist | `tests/faults/comparators_on_amplifier.patch` | colour_10x_3n on the schematic at every corner (8, 8 and 6 requests at tt, ss_cold and ff_hot); not yet in the CI run above |
 
 ## Open items
 
-None. Every row, cell and fault of the specification is built and met, and `signoff/pending` is
-empty. The weak points that no row holds are written down in the datasheet's Known limits: common
-brightness steps fire under unequal colour (the Records document), quiet_1n_margin (a stretch
-row) is missed at 0.57, release_drift_20p reaches 0.36 in one mismatch sample of eight, and the
-pixel is larger than it need be.
+The colour-robust circuit (the document Brightness under colour) is on the schematic only: the
+layout does not yet draw the filter, the VB_FILT port or the resized front-end devices, the
+Verilog-A model has no filter or VB_FILT port, and the planted fault comparators_on_amplifier
+edits the netlist only. threshold_light_spread, a stretch row, is missed at ff_hot (1.44 against
+1.3) by the dark current at 20 pA. The pixel is larger than it need be.
 
 ## Ports
 
@@ -272,7 +282,8 @@ pixel is larger than it need be.
 | VB_SFP, VB_SFN | bias | follower current-source gate lines |
 | VB_DIFF, VB_CASD | bias | amplifier load and cascode gate lines |
 | VB_ON, VB_OFF | bias | comparator load gate lines, which set the thresholds |
-| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier, and must last at least 10 us |
+| VB_FILT | bias | filter tail gate line, which sets the filter's time constant (the 27th port) |
+| ACK_RG, ACK_BG | input | acknowledge; high resets the channel's amplifier and filter, and must last at least 10 us |
 | REQ_ON_RG, REQ_OFF_RG, REQ_ON_BG, REQ_OFF_BG | output | requests, active high until acknowledged |
 | TEST, SEL_R, SEL_B | input | test mode and step select |
 | IBASE, ISTEP | current input | wafer-sort base and step currents |
@@ -291,6 +302,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/ngspice.py` | runs a deck in a folder of its own, finds its failures, and reads its wrdata files; the kit's models at a corner |
 | `scripts/coupling.py` | prints the largest digital-to-sensitive coupling in an extracted netlist |
 | `scripts/plot_layout.py` | draws the layout picture and prints the pixel's size |
+| `scripts/plot_colour.py` | draws a colour bench's comparator inputs against their trips (doc/plots/colour_steps.png) |
 | `scripts/wire_loads.py` | writes the front-end wire loads of `benches/wire_loads.inc` from the extraction (`make wire-loads`) |
 | `scripts/crossings.py` | runs the block benches at the corner crossings (`make crossings`) |
 | `model/caber_pixel.va` | the Verilog-A pixel model (`make model`) |

@@ -266,3 +266,66 @@ Both targets now make the clone's Python environment, and `make demo` draws the 
 **Swing plot named the wrong netlist.** The plot's title still said transistor schematic from
 before the pixel was drawn, while the swing bench simulates the extracted pixel. The Makefile now
 gives the title, which names the run and what it simulated.
+
+## Brightness under colour
+
+Figures are from schematic runs at tt unless a corner is named, on the colour_3n, channel,
+frontend and loop benches (the document Brightness under colour describes them).
+
+**Straight slopes are not matched slopes.** The first cut of the filter left the 10x step under
+the 625 nm split firing once each way: the comparators' input settled 73 mV toward ON after the
+step up, against a 37 mV OFF trip. The regular pfet feedback's slope rises from 33.9 mV per e-fold
+at 0.5 nA to 35.2 at 2 nA and 41 at 20 nA, and the N feedback's 1/1 nfet does the same, so the
+two paths match at equal currents but not with red at 2 nA and green at 0.5 nA. A low-VT pfet of
+96/0.5 (34.4 to 35.3 mV over 0.5 to 20 nA) and an nfet of 16/1 keep both slopes within 2 %.
+
+**Low-VT feedback crushed the P cascode.** The low-VT feedback holds its gate 0.17 V above PD at
+20 pA, so the receptor's output rose above the cascode's source and left it 3.6 mV; the red
+slope fell 16 % at 20 pA. A 0.5 um input holds PD 0.35 V lower (0.98 V at tt), which leaves the
+cascode about 210 mV at ff_hot and 20 pA and the load about 217 mV at ss_cold and 200 nA.
+
+**Red path 2.4 % below green.** With PD lower, the P feedback's source sits further from its
+well, so its slope fell to 33.5 mV against the N feedback's 34.6. A minimum-length low-VT
+follower has 1.5 % more gain than the 0.5 um one and brings the two paths within 1 % at 1 nA at
+every corner (frontend.gain_ratio 0.986 to 0.998).
+
+**Boosting the filter from the amplifier's load line.** A VB_DIFF unit switched into the filter's
+tail by ACK kicked the VB_DIFF line as ACK fell, which moved the amplifier's reset level while
+the reset opened: the release step grew from 9.0 to 15.5 mV.
+
+**Boosting the filter at all.** With the boost on the filter's own line, the transconductor's
+tail and mirror nodes had to move 0.15 to 0.25 V at picoamps once ACK fell, and the filter's
+output rose 32 mV over the next 100 us. The bias now never changes; a switch closed by ACK ties
+the filter's output to the amplifier's output instead.
+
+**The mirror remembered the last event.** When the amplifier fell past the filter, the
+transconductor's input device cut off and its mirror gate rose about 0.3 V, which a 10 us ACK
+did not undo: the channel's residual was 0.21 of the nearer trip. A bleed of a quarter of the
+tail on each mirror side keeps the mirror on (residual 0.03 to 0.05). A larger mirror, for
+offset, brought it back to 0.16, and four times the current and capacitor took it to 0.02.
+
+**Filter offset.** With 4 um² devices the filter's offset had a sigma of 5.5 mV (8 samples), and
+the R/G OFF threshold's sigma over mean reached 0.19 at 70 C. With 16 um² devices it is 2.5 mV.
+
+**Release step at the comparators.** The filter's switch added 2.2 mV to the amplifier's release
+step and the transconductor's own offset 2.5 mV, so the comparators' input moved up to 24 mV
+toward ON over 20 ms at ff_hot (channel_release_drift 36.7 %). The feedback side of the pair is
+now wider than the input side, a designed offset that cancels most of the release step at the
+comparators, and the OFF load takes 2.6 times the amplifier's half current so that OFF sits
+about as far from the rest level as ON.
+
+**Offset tuned on the wrong release step.** The designed offset was first sized at -11 mV (a
+ratio of 1.375) from the channel bench, whose amplifier steps 8 to 11 mV at the release. In the
+pixel the amplifier steps only 1 to 6 mV, so the comparators' input came to rest 5 mV (tt) to
+13.7 mV (ff_hot) below its reset level, and quiet_1n_margin reached 0.505 at ff_hot. A ratio of
+1.15 (about -5 mV) leaves the rest level within 0.5 mV at tt and 7.6 mV at ff_hot.
+
+**A slower filter delayed the start-up.** With the filter line at 40 pA a unit (tau_f about
+80 us), the dark pixel's start-up move at ff_hot ended 6 mV past the ON trip, and the filter
+took 2.5 time constants to reach it: the last request came 298 us after TEST's rise, against
+the 200 us of test_settle. At 80 pA it came at 193 us, at 100 pA at 172 us; the default is now
+100 pA, which halves the transit's rejection against 40 pA but leaves every colour step quiet.
+
+**Trips read at the amplifier.** With the filter in place, the channel bench's trips read at the
+amplifier's output on its 3 ms ramp came out 11 mV high, because the filter lags the ramp.
+The channel and margin benches now read the comparators' input, the filter's output.
