@@ -5,8 +5,8 @@
 * margin_up, a forced reset at reset_2, and both ratios down from margin_down. The trip levels
 * are the comparators' input (the filter's output) at the first ON after margin_up and the
 * first OFF after margin_down, each against the level that its forced reset left. The
-* excursion is the comparators' input's largest move from its reset level over the stimulus window, which begins at the first
-* release, so it holds the release step. margin_share is the larger of the rise over the ON
+* excursion is the comparators' input's largest move from its reset level over the stimulus
+* window, which begins at the first release, so it holds the release step. margin_share is the larger of the rise over the ON
 * trip and the fall under the OFF trip, over both channels; margin_share_nearer puts the
 * larger move of either sign over the nearer of the two trips.
 
