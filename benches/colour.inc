@@ -126,15 +126,18 @@ echo "margin_2x = $&margin_2x"
 * (the rest level before the first step, from the reset level), and for each step size the
 * static residual (the level at the end of the up dwell, from the level before the step) and
 * the transit (the largest move in either dwell beyond that dwell's own settled change).
+* Named vectors, since a node name built in a loop escapes the extracted netlist's renaming.
+let filtered_rg = v(xdut.xchannel_rg.filtered)
+let filtered_bg = v(xdut.xchannel_bg.filtered)
 foreach split 625 525 460
   let release = colour_release_{$split}
   let reset_at = release - 1u
   let up_2x = release + colour_settle
   let up_10x = colour_large_{$split}
   foreach channel rg bg
-    meas tran level_reset find v(xdut.xchannel_{$channel}.filtered) at=$&reset_at
+    meas tran level_reset find filtered_{$channel} at=$&reset_at
     let before_at = up_2x - 1u
-    meas tran level_rest find v(xdut.xchannel_{$channel}.filtered) at=$&before_at
+    meas tran level_rest find filtered_{$channel} at=$&before_at
     let release_mv = 1000*(level_rest - level_reset)
     echo "release_{$channel}_{$split}_mv = $&release_mv"
     foreach size 2x 10x
@@ -149,10 +152,10 @@ foreach split 625 525 460
           let leg_start = up_at + $leg*colour_dwell
           let leg_before = leg_start - 1u
           let leg_end = leg_start + colour_dwell - 1u
-          meas tran leg_from find v(xdut.xchannel_{$channel}.filtered) at=$&leg_before
-          meas tran leg_to find v(xdut.xchannel_{$channel}.filtered) at=$&leg_end
-          meas tran leg_high max v(xdut.xchannel_{$channel}.filtered) from=$&leg_start to=$&leg_end
-          meas tran leg_low min v(xdut.xchannel_{$channel}.filtered) from=$&leg_start to=$&leg_end
+          meas tran leg_from find filtered_{$channel} at=$&leg_before
+          meas tran leg_to find filtered_{$channel} at=$&leg_end
+          meas tran leg_high max filtered_{$channel} from=$&leg_start to=$&leg_end
+          meas tran leg_low min filtered_{$channel} from=$&leg_start to=$&leg_end
           let leg_move = 1000*max(leg_high - leg_from, leg_from - leg_low)
           let transit_mv = max(transit_mv, leg_move - 1000*abs(leg_to - leg_from))
           if $leg = 0
