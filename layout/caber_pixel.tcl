@@ -500,7 +500,7 @@ proc chanarray {x0 y0 s} {
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
-# switch, away from the PD and receptor lanes. The 32 um feedback pfet is drawn as four 8 um devices
+# switch, away from the PD and receptor lanes. The 96 um feedback pfet is drawn as four 24 um devices
 # side by side, in parallel.
 proc frontend_p {c} {
     set C [string toupper $c]
@@ -511,14 +511,14 @@ proc frontend_p {c} {
         [list c cm_$c] \
         [list d ${c}_load nfet_01v8 4 4 receptor_$c VB_PRP VSS] \
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
-        [list d ${c}_input pfet_01v8 8 0.15 ${c}_cas PD_$C VDD] \
+        [list d ${c}_input pfet_01v8 8 0.5 ${c}_cas PD_$C VDD] \
         [list r PD_$C] \
-        [list d ${c}_feedback_1 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_2 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_3 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_4 pfet_01v8 8 0.22 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
         [list r receptor_$c] \
-        [list d ${c}_follower pfet_01v8_lvt 4 0.5 VSS receptor_$c follower_$c] \
+        [list d ${c}_follower pfet_01v8_lvt 8 0.35 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
         [list f bridge_$c]]
 }
@@ -527,11 +527,11 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {r TEST TEST_g} {s 2}
     {d green_switch nfet_01v8 0.42 2 green_mid TEST_g PD_G {diffcov 40 viasrc 0}}
     {c cm_g}
-    {d g_input nfet_01v8 2 0.5 g_cas PD_G VSS}
+    {d g_input nfet_01v8 1 2 g_cas PD_G VSS}
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
     {d g_load pfet_01v8 1 4 receptor_g VB_PRN VDD}
     {r PD_G}
-    {d g_feedback nfet_01v8 1 1 VDD receptor_g PD_G}
+    {d g_feedback nfet_01v8 16 1 VDD receptor_g PD_G}
     {r receptor_g}
     {d g_follower nfet_01v8 2 2 VDD receptor_g follower_g}
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
@@ -638,17 +638,33 @@ set rowC {
     {d reset_n nfet_01v8 0.42 0.15 amplifier_rg ACK_RG summing_rg}
     {d reset_p pfet_01v8 0.42 0.15 amplifier_rg ack_bar_rg summing_rg}
     {a n1_rg 14.8}
-    {d on_input pfet_01v8 2 1 on_tap_rg amplifier_rg VDD}
+    {d on_input pfet_01v8 2 1 on_tap_rg filtered_rg VDD}
     {d input_1 pfet_01v8 2 1 amplifier_tap_rg summing_rg VDD}
     {a f_rg 23.7}
     {d input_2 pfet_01v8 2 1 amplifier_tap_rg summing_rg VDD}
-    {d off_input pfet_01v8 2 1 off_tap_rg amplifier_rg VDD}
+    {d off_input pfet_01v8 2 1 off_tap_rg filtered_rg VDD}
     {a n2_rg 32.6}
     {d cascode_2 pfet_01v8 2 0.5 amplifier_rg VB_CASD amplifier_tap_rg}
     {d load_upper_1 nfet_01v8 4 0.5 amplifier_rg VB_DIFF load_1_rg}
     {a p2_rg 41.5}
     {d load_upper_2 nfet_01v8 4 0.5 amplifier_rg VB_DIFF load_2_rg}
     {a exit_rg 53.03}
+}
+set rowG {
+    {d filter_bleed_mirror nfet_01v8 2 16 filter_mirror_rg VB_FILT VSS}
+    {d filter_input nfet_01v8 4 4 filter_mirror_rg amplifier_rg filter_tail_rg}
+    {d filter_tail nfet_01v8 4 8 filter_tail_rg VB_FILT VSS}
+    {d filter_feedback nfet_01v8 4.6 4 filtered_rg filtered_rg filter_tail_rg}
+    {d filter_bleed_output nfet_01v8 2 16 filtered_rg VB_FILT VSS}
+    {d filter_reset_n nfet_01v8 0.42 0.15 filtered_rg ACK_RG amplifier_rg}
+    {r amplifier_rg}
+    {d filter_reset_p pfet_01v8 0.42 0.15 filtered_rg ack_bar_rg amplifier_rg}
+    {d filter_mirror pfet_01v8 2 8 filtered_rg filter_mirror_rg VDD}
+    {d filter_mirror_diode pfet_01v8 2 8 filter_mirror_rg filter_mirror_rg VDD}
+    {r filter_mirror_rg}
+    {r filtered_rg}
+    {d filter_capacitor_1 pfet_01v8 8 3 VDD filtered_rg VDD}
+    {d filter_capacitor_2 pfet_01v8 8 3 VDD filtered_rg VDD}
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
@@ -658,6 +674,7 @@ set wL [rowwidth $rowL]
 set wD [rowwidth $rowD]
 set wI [rowwidth $rowI]
 set wJ [rowwidth $rowJ]
+set wG [rowwidth $rowG]
 
 # ---- row F and its lanes
 row F 0.0 $rowF
@@ -698,6 +715,10 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     row $ch $y $chitems $M $bgmap $x
     lanes $ch bottom $chbot
     set t1 [lanes $ch top $chtop]
+    if {$inj eq ""} {
+        puts "row $ch from $x, M $M"
+        return $t1
+    }
     set xi [expr {$M - $x + 1.5}]
     set DX($inj) $xi
     set y [expr {$ybase + 1.2 + 0.8 + ([llength $injbot] - 1) * $pitch}]
@@ -734,9 +755,21 @@ set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     step_r step_b step_r_bar step_b_bar test_bar VSS VDD
 }]
 
+# ---- the filter's tier, channel rows only
+set ytopG [tier $ytopD G $rowG {
+    VB_FILT {amplifier_rg amplifier_bg} {filtered_rg filtered_bg} {filter_mirror_rg filter_mirror_bg}
+    {ACK_RG ACK_BG} {ack_bar_rg ack_bar_bg}
+} {
+    {filter_mirror_rg filter_mirror_bg}
+    {filter_tail_rg filter_tail_bg}
+    {filtered_rg filtered_bg}
+    {amplifier_rg amplifier_bg}
+    VSS VDD
+} "" {} {} {}]
+
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 18
-set yC [expr {$ytopD + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+set nCbot 20
+set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2}]
@@ -773,14 +806,15 @@ lanes C bottom {
     {off_tap_rg off_tap_bg}
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
-    VDD VB_CASD VB_DIFF VB_ON VB_OFF
+    {filtered_rg filtered_bg}
+    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
     {follower_r follower_b} follower_g
 }
 
 # ---------------------------------------------------------------- wiring
 
-foreach rowname {F L I D J C} { stubs $rowname }
-foreach rowname {F I J C} {
+foreach rowname {F L I D J G C} { stubs $rowname }
+foreach rowname {F I J G C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -845,7 +879,10 @@ proc chbridges {ch list} {
         lassign $k n side
         set x [freex $x 1 $M]
         set to [expr {$n eq "VSS" ? {F top} : {C bottom}}]
-        if {[string match V* $n]} {
+        if {$n eq "ACK"} {
+            bridge ACK_RG $x [list $ch $side] $to
+            bridge ACK_BG [expr {$M - $x}] [list $ch $side] $to
+        } elseif {[string match V* $n]} {
             bridge $n $x [list $ch $side] $to
             bridge $n [expr {$M - $x}] [list $ch $side] $to
         } else {
@@ -858,6 +895,8 @@ proc chbridges {ch list} {
 chbridges L {{load_1 top} {load_2 top} {VSS top} {VB_DIFF bottom}}
 chbridges D {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
              {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
+chbridges G {{filtered bottom} {amplifier bottom} {ACK bottom} {ack_bar bottom} {VB_FILT bottom}
+             {VSS top} {VDD top}}
 # injector rows in the corner: {NET ROW SIDE ROW SIDE}, from the left end of the upper row
 proc injbridges {from list} {
     global DX
@@ -886,7 +925,7 @@ set XR [expr {$M + 0.25}]
 foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bottom VDD}
            {F bottom VB_SFP} {F bottom VB_SFN} {F bottom VB_PRP} {F bottom VB_CASP}
            {F bottom VB_PRN} {F bottom VB_CASN} {C bottom VB_CASD} {C bottom VB_DIFF}
-           {C bottom VB_ON} {C bottom VB_OFF}} {
+           {C bottom VB_ON} {C bottom VB_OFF} {C bottom VB_FILT}} {
     lassign $k r s n
     touch $r $s $n $XL
     touch $r $s $n $XR
@@ -919,7 +958,7 @@ proc portlabel {rowname side net x} {
 }
 foreach n {VDD VSS} { portlabel C top $n $XL }
 foreach n {VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN} { portlabel F bottom $n $XL }
-foreach n {VB_CASD VB_DIFF VB_ON VB_OFF ACK_RG} { portlabel C bottom $n $XL }
+foreach n {VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT ACK_RG} { portlabel C bottom $n $XL }
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
