@@ -225,6 +225,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 if {!$DRY && ![dict get $d gm1]} {
                     square viali $gxx $gyy 0.085
                 }
+                if {!$DRY && [info exists ::env(CABER_ROWS)]} { puts [format "device %s %-24s x %7.2f..%7.2f" $name $dname $cx [expr {$cx + $wd}]] }
                 set lastedge [expr {$cx + $wd}]
                 set cx [expr {$cx + $wd + $gap}]
                 set prevdev $type
@@ -513,10 +514,18 @@ proc frontend_p {c} {
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
         [list d ${c}_input pfet_01v8 8 0.5 ${c}_cas PD_$C VDD] \
         [list r PD_$C] \
-        [list d ${c}_feedback_1 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_2 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_3 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_4 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 8 0.35 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
@@ -531,13 +540,17 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
     {d g_load pfet_01v8 1 4 receptor_g VB_PRN VDD}
     {r PD_G}
-    {d g_feedback nfet_01v8 16 1 VDD receptor_g PD_G}
+    {d g_feedback_a nfet_01v8 8 1 VDD receptor_g PD_G}
+    {d g_feedback_b nfet_01v8 8 1 VDD receptor_g PD_G}
     {r receptor_g}
     {d g_follower nfet_01v8 2 2 VDD receptor_g follower_g}
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
     {f bridge_g}
     {c settle}
-} [frontend_p b] {
+} [frontend_p b]]
+
+# the injector's output mirrors and tees
+set rowK {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
     {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
@@ -552,7 +565,12 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {r base_pgate}
     {r test_bar}
     {r TEST}
-}]
+    {r step_gate}
+    {r red_step_gate}
+    {r blue_step_gate}
+    {r step_r}
+    {r step_b}
+}
 
 # the rest of the injector: step switches, current inputs and their diodes, step logic
 set rowI {
@@ -669,24 +687,24 @@ set rowG {
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
+set rowA [concat $rowL [lrange $rowD 2 end] [lrange $rowD 0 1]]
+set rowK [concat $rowI $rowJ $rowK]
 set wC [rowwidth $rowC X0]
-set wL [rowwidth $rowL]
-set wD [rowwidth $rowD]
-set wI [rowwidth $rowI]
-set wJ [rowwidth $rowJ]
+set wA [rowwidth $rowA]
 set wG [rowwidth $rowG]
+set wK [rowwidth $rowK]
 
 # ---- row F and its lanes
 row F 0.0 $rowF
-set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wL + $wI + 0.5), 2.0 * ($wD + $wJ + 0.5))}]
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wA + 0.5), 2.0 * ($wG + 0.5), $wK + 3.0)}]
 set EXCL(F,top) {}
 set ytopF [lanes F top {
     {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b step_gate}
+    {receptor_r receptor_g receptor_b}
     VDD
-    {r_cas g_cas b_cas base_pgate}
-    {follower_r follower_g follower_b step_low}
+    {r_cas g_cas b_cas}
+    {follower_r follower_g follower_b}
     red_mid green_mid blue_mid
     {} {} {}
     test_bar TEST
@@ -695,11 +713,9 @@ set ytopF [lanes F top {
 # front ends: without them the photodiode nets see 0.027 fF from test_bar and TEST, with
 # them 0.024 fF.
 set ybotF [lanes F bottom {
-    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
-    {receptor_r receptor_g receptor_b red_step_gate}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B}
+    {receptor_r receptor_g receptor_b}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
-    base_gate blue_step_gate
-    test_bar TEST
 }]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
@@ -729,18 +745,26 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     puts "rows $ch, $inj: $ch from $x, $inj from $xi to $XMAX($inj), M $M"
     return [expr {max($t1, $t2)}]
 }
-set ytopL [tier $ytopF L $rowL {VB_DIFF} {
+# ---- the injector's row, its ports on the right edge
+set nKbot 18
+set yK [expr {$ytopF + 1.2 + 0.8 + ($nKbot - 1) * $pitch}]
+set DX(K) 1.5
+row K $yK $rowK "" {} $DX(K)
+lanes K bottom {
+    {step_r_bar} {step_r} step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
+    base_low IBASE step_low SEL_R SEL_B red_step_gate blue_step_gate base_pgate
+}
+set ytopK [lanes K top {
+    red_step_gate blue_step_gate base_pgate step_pgate {base_turn_mid step_turn_mid}
+    base_low IBASE base_gate step_low ISTEP {nand_r_mid nand_b_mid} step_r step_b step_r_bar
+    step_b_bar test_bar red_mid blue_mid green_mid step_gate TEST VDD VSS
+}]
+puts "row K from $DX(K) to $XMAX(K), M $M"
+
+# ---- the channels' tiers: loads and comparator stages, then the filter
+set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
-    VSS
-} I $rowI {
-    {step_r_bar base_low} {step_r IBASE} step_b_bar step_b step_pgate base_gate
-    TEST ISTEP step_gate test_bar
-} {
-    {red_step_gate base_low} {blue_step_gate IBASE} {base_pgate base_gate} step_pgate
-    {base_turn_mid step_turn_mid} VDD VSS
-}]
-set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {on_load_rg on_load_bg}
@@ -748,15 +772,10 @@ set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     VSS VDD
-} J $rowJ {
-    {step_low} step_r_bar step_b_bar TEST ISTEP SEL_R SEL_B
-} {
-    {step_low} ISTEP {nand_r_mid nand_b_mid}
-    step_r step_b step_r_bar step_b_bar test_bar VSS VDD
-}]
+} "" {} {} {}]
 
 # ---- the filter's tier, channel rows only
-set ytopG [tier $ytopD G $rowG {
+set ytopG [tier $ytopA G $rowG {
     VB_FILT {amplifier_rg amplifier_bg} {filtered_rg filtered_bg} {filter_mirror_rg filter_mirror_bg}
     {ACK_RG ACK_BG} {ack_bar_rg ack_bar_bg}
 } {
@@ -768,7 +787,7 @@ set ytopG [tier $ytopD G $rowG {
 } "" {} {} {}]
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 20
+set nCbot 21
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
@@ -802,7 +821,8 @@ lanes C bottom {
     {ack_bar_rg ack_bar_bg}
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
-    {off_bar_rg off_bar_bg on_tap_rg on_tap_bg}
+    {off_bar_rg off_bar_bg}
+    {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
@@ -813,8 +833,8 @@ lanes C bottom {
 
 # ---------------------------------------------------------------- wiring
 
-foreach rowname {F L I D J G C} { stubs $rowname }
-foreach rowname {F I J G C} {
+foreach rowname {F K A G C} { stubs $rowname }
+foreach rowname {F K G C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -892,12 +912,11 @@ proc chbridges {ch list} {
         set x [expr {$x + 1.0}]
     }
 }
-chbridges L {{load_1 top} {load_2 top} {VSS top} {VB_DIFF bottom}}
-chbridges D {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
-             {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
+chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top} {on_tap top} {off_tap top}
+             {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
 chbridges G {{filtered bottom} {amplifier bottom} {ACK bottom} {ack_bar bottom} {VB_FILT bottom}
              {VSS top} {VDD top}}
-# injector rows in the corner: {NET ROW SIDE ROW SIDE}, from the left end of the upper row
+# injector row to row F: {NET ROW SIDE ROW SIDE}, from the left end of the injector's row
 proc injbridges {from list} {
     global DX
     set x [expr {$DX($from) + 0.8}]
@@ -908,16 +927,8 @@ proc injbridges {from list} {
         set x [expr {$x + 1.0}]
     }
 }
-injbridges I {{base_pgate F top I top} {base_gate F bottom I bottom} {red_step_gate F bottom I top}
-              {blue_step_gate F bottom I top} {TEST F top I bottom} {test_bar F top I bottom}
-              {step_gate F top I bottom} {VSS F top I top} {VDD F top I top}}
-injbridges J {{TEST I bottom J bottom} {test_bar I bottom J top} {step_r I bottom J top}
-              {step_b I bottom J top} {step_r_bar I bottom J bottom} {step_b_bar I bottom J bottom}
-              {ISTEP I bottom J bottom} {step_low F top J top}}
-foreach n {VSS VDD} {
-    set x [freex [expr {$M - 1.0}] -1]
-    bridge $n $x {J top} {C bottom}
-}
+injbridges K {{red_mid F top K top} {green_mid F top K top} {blue_mid F top K top}
+              {test_bar F top K top} {TEST F top K top} {VSS F top K top} {VDD F top K top}}
 
 # supplies and biases edge to edge; ports at the edges
 set XL -0.25
@@ -931,8 +942,8 @@ foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bot
     touch $r $s $n $XR
 }
 foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
-foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {J bottom TEST} {J bottom SEL_R}
-           {J bottom SEL_B} {I bottom IBASE} {J bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {K bottom TEST} {K bottom SEL_R}
+           {K bottom SEL_B} {K bottom IBASE} {K bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
 if {[info exists env(CABER_LANES)]} {
@@ -962,8 +973,7 @@ foreach n {VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT ACK_RG} { portlabel C bottom $n 
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
-foreach n {TEST SEL_R SEL_B ISTEP} { portlabel J bottom $n $XR }
-portlabel I bottom IBASE $XR
+foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
 
 # ---------------------------------------------------------------- size and write
 
