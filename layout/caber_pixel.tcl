@@ -787,15 +787,20 @@ set ytopG [tier $ytopA G $rowG {
 } "" {} {} {}]
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 21
+# The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
+if {![info exists ARRAYDROP]} { set ARRAYDROP 12.0 }
+if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
+if {![info exists nCbot]} { set nCbot 27 }
+if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
-set Y0 [expr {$yC + 1.2}]
+set Y0 [expr {$yC + 1.2 - $ARRAYDROP}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
 lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
 lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
 set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
+set EXCL(C,bottom) $EXCL(C,top)
 lanes C top {
     {summing_rg summing_bg}
     VSS
@@ -813,7 +818,7 @@ lanes C top {
     {amplifier_rg amplifier_bg}
     VDD
 }
-lanes C bottom {
+set ylastC [lanes C bottom {
     {summing_rg summing_bg}
     VSS
     {amplifier_rg amplifier_bg}
@@ -829,7 +834,8 @@ lanes C bottom {
     {filtered_rg filtered_bg}
     VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
     {follower_r follower_b} follower_g
-}
+}]
+if {$ylastC + $pitch < $ytopG + 0.7} { error "row C's lower lanes reach tier G: [expr {$ylastC + $pitch}] against $ytopG" }
 
 # ---------------------------------------------------------------- wiring
 
@@ -886,10 +892,15 @@ proc freex {x dir {mirror ""}} {
     if {$mirror ne ""} { lappend BX [expr {$mirror - $x}] }
     return $x
 }
-foreach n {vss vdd r g b} { lappend BX $FREE(bridge_$n) }
+# The follower bridges pass the arrays: red's and blue's outside them, green's on the centre line.
+foreach n {vss vdd} { lappend BX $FREE(bridge_$n) }
 bridge VSS $FREE(bridge_vss) {F top} {C bottom}
 bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
-foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
+set xfr [expr {$X0 - 5.0}]
+lappend BX $xfr [expr {$M - $xfr}] [expr {$M / 2.0}]
+bridge follower_r $xfr {F top} {C bottom}
+bridge follower_b [expr {$M - $xfr}] {F top} {C bottom}
+bridge follower_g [expr {$M / 2.0}] {F top} {C bottom}
 # Channel rows: each net to its lane in row C (VSS to row F: row C's VSS lane lies too
 # near the array's ring plate, capm.2b). Channel B/G's bridges mirror channel R/G's.
 proc chbridges {ch list} {
