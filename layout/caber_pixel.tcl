@@ -788,9 +788,9 @@ set ytopG [tier $ytopA G $rowG {
 
 # ---- row C, mirrored about the pixel's centre line
 # The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
-if {![info exists ARRAYDROP]} { set ARRAYDROP 12.0 }
+if {![info exists ARRAYDROP]} { set ARRAYDROP 4.0 }
 if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
-if {![info exists nCbot]} { set nCbot 27 }
+if {![info exists nCbot]} { set nCbot 21 }
 if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
