@@ -23,7 +23,11 @@ load caber_pixel
 # box values are in internal units of 5 nm
 proc u {v} { expr {round($v * 200.0)} }
 
+# The script runs its floorplan twice (see the end): the first pass draws nothing and only
+# measures each lane's span, so that the second can pack lanes.
+set PASS 2
 proc rect {layer x1 y1 x2 y2} {
+    if {$::PASS == 1} return
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -140,6 +144,7 @@ load caber_pixel
 
 proc unit {x y s} {
     global MIM
+    if {$::PASS == 1} return
     box values [u $x] [u $y] [u $x] [u $y]
     if {$s > 0} { getcell $MIM child 0 0 } else { getcell $MIM child 0 0 h }
 }
@@ -195,7 +200,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
                 set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
                 set oy [expr {$y0 - $by1}]
-                if {!$DRY} {
+                if {!$DRY && $::PASS == 2} {
                     box values [u $ox] [u $oy] [u $ox] [u $oy]
                     getcell [dict get $d cell] child 0 0
                 }
@@ -276,9 +281,45 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
 # lanes ROW SIDE {lane lane ...}: each lane is a list of nets whose spans do not overlap.
 # EXCL(ROW,SIDE) lists heights that lanes must keep 0.6 um from (via2 tabs under arrays).
 
+# Lane packing: in the second pass, the lanes of a row side listed in PACK(ROW,SIDE) = K
+# keep their first K entries and then take each net, in the table's order, into the first
+# lane where the first pass's spans leave it room.
+proc packtable {rowname side table} {
+    global PACK PSPAN PASS
+    if {$PASS != 2 || ![info exists PACK($rowname,$side)]} { return $table }
+    set keep $PACK($rowname,$side)
+    set out [lrange $table 0 [expr {$keep - 1}]]
+    set occ {}
+    set nets {}
+    foreach lane [lrange $table $keep end] {
+        foreach net $lane {
+            set k "$rowname,$side,$net"
+            if {[info exists PSPAN($k)]} {
+                lassign $PSPAN($k) a b
+                set a [expr {$a - 0.45}]; set b [expr {$b + 0.45}]
+            } else { set a 1e9; set b -1e9 }
+            set placed 0
+            for {set i 0} {$i < [llength $nets]} {incr i} {
+                set ok 1
+                foreach o [lindex $occ $i] { lassign $o oa ob; if {$a < $ob && $oa < $b} { set ok 0; break } }
+                if {$ok} {
+                    lset occ $i [concat [lindex $occ $i] [list [list $a $b]]]
+                    lset nets $i [concat [lindex $nets $i] [list $net]]
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} { lappend occ [list [list $a $b]]; lappend nets [list $net] }
+        }
+    }
+    return [concat $out $nets]
+}
+proc nlanes {rowname side table} { llength [packtable $rowname $side $table] }
+
 proc lanes {rowname side table {step ""}} {
     global LANE ROWTOP ROWBOT pitch EXCL
     if {$step eq ""} { set step $pitch }
+    set table [packtable $rowname $side $table]
     set k 0
     if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
     set excl {}
@@ -686,13 +727,14 @@ set rowG {
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
+set BODY {
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
 set rowA [concat $rowL [lrange $rowD 2 end] [lrange $rowD 0 1]]
-set rowK [concat $rowI $rowJ $rowK]
+set rowKall [concat $rowI $rowJ $rowK]
 set wC [rowwidth $rowC X0]
 set wA [rowwidth $rowA]
 set wG [rowwidth $rowG]
-set wK [rowwidth $rowK]
+set wK [rowwidth $rowKall]
 
 # ---- row F and its lanes
 row F 0.0 $rowF
@@ -726,7 +768,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     set w [rowwidth $chitems]
     set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
     set DX($ch) $x
-    set y [expr {$ybase + 1.2 + 0.8 + ([llength $chbot] - 1) * $pitch}]
+    set y [expr {$ybase + 1.2 + 0.8 + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
     row $ch $y $chitems "" {} $x
     row $ch $y $chitems $M $bgmap $x
     lanes $ch bottom $chbot
@@ -746,14 +788,14 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     return [expr {max($t1, $t2)}]
 }
 # ---- the injector's row, its ports on the right edge
-set nKbot 18
-set yK [expr {$ytopF + 1.2 + 0.8 + ($nKbot - 1) * $pitch}]
-set DX(K) 1.5
-row K $yK $rowK "" {} $DX(K)
-lanes K bottom {
-    {step_r_bar} {step_r} step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
+set Kbot {
+    step_r_bar step_r step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
     base_low IBASE step_low SEL_R SEL_B red_step_gate blue_step_gate base_pgate
 }
+set yK [expr {$ytopF + 1.2 + 0.8 + ([nlanes K bottom $Kbot] - 1) * $pitch}]
+set DX(K) 1.5
+row K $yK $rowKall "" {} $DX(K)
+lanes K bottom $Kbot
 set ytopK [lanes K top {
     red_step_gate blue_step_gate base_pgate step_pgate {base_turn_mid step_turn_mid}
     base_low IBASE base_gate step_low ISTEP {nand_r_mid nand_b_mid} step_r step_b step_r_bar
@@ -969,14 +1011,14 @@ foreach r $RISE(F) {
     if {[string match PD_* $net]} {
         rect m1 [expr {$x - $stubw / 2}] $yedge [expr {$x + $stubw / 2}] [laney F bottom $net]
         box values [u [expr {$x - 0.13}]] [u $yedge] [u [expr {$x + 0.13}]] [u [expr {$yedge + 0.3}]]
-        label $net c m1
+        if {$PASS == 2} { label $net c m1 }
     }
 }
 
 proc portlabel {rowname side net x} {
     set y [laney $rowname $side $net]
     box values [u [expr {$x - 0.25}]] [u [expr {$y - 0.15}]] [u [expr {$x + 0.25}]] [u [expr {$y + 0.15}]]
-    label $net c m2
+    if {$::PASS == 2} { label $net c m2 }
 }
 foreach n {VDD VSS} { portlabel C top $n $XL }
 foreach n {VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN} { portlabel F bottom $n $XL }
@@ -985,6 +1027,17 @@ foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
 foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
+
+}
+
+# Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
+foreach k {K,top K,bottom A,top A,bottom G,top G,bottom} { set PACK($k) 0 }
+set PASS 1
+eval $BODY
+array set PSPAN [array get SPAN]
+foreach a {TERM RISE FREE MARK ROWTOP ROWBOT XMAX LANE SPAN EXCL DX} { array unset $a }
+set PASS 2
+eval $BODY
 
 # ---------------------------------------------------------------- size and write
 
