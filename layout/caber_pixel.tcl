@@ -832,7 +832,24 @@ set ytopG [tier $ytopA G $rowG {
 # The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
 if {![info exists ARRAYDROP]} { set ARRAYDROP 4.0 }
 if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
-if {![info exists nCbot]} { set nCbot 21 }
+set Cbot {
+    {summing_rg summing_bg}
+    VSS
+    {amplifier_rg amplifier_bg}
+    {ACK_RG ACK_BG}
+    {ack_bar_rg ack_bar_bg}
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {off_bar_rg off_bar_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    {filtered_rg filtered_bg}
+    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
+    {follower_r follower_b} follower_g
+}
+set nCbot [nlanes C bottom $Cbot]
 if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
@@ -860,23 +877,7 @@ lanes C top {
     {amplifier_rg amplifier_bg}
     VDD
 }
-set ylastC [lanes C bottom {
-    {summing_rg summing_bg}
-    VSS
-    {amplifier_rg amplifier_bg}
-    {ACK_RG ACK_BG}
-    {ack_bar_rg ack_bar_bg}
-    {on_stage_rg on_stage_bg}
-    {off_stage_rg off_stage_bg}
-    {off_bar_rg off_bar_bg}
-    {on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
-    {load_1_rg load_1_bg}
-    {load_2_rg load_2_bg}
-    {filtered_rg filtered_bg}
-    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
-    {follower_r follower_b} follower_g
-}]
+set ylastC [lanes C bottom $Cbot]
 if {$ylastC + $pitch < $ytopG + 0.7} { error "row C's lower lanes reach tier G: [expr {$ylastC + $pitch}] against $ytopG" }
 
 # ---------------------------------------------------------------- wiring
@@ -1032,6 +1033,7 @@ foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
 
 # Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
 foreach k {K,top K,bottom A,top A,bottom G,top G,bottom} { set PACK($k) 0 }
+set PACK(C,bottom) 5
 set PASS 1
 eval $BODY
 array set PSPAN [array get SPAN]
