@@ -291,26 +291,38 @@ proc packtable {rowname side table} {
     set out [lrange $table 0 [expr {$keep - 1}]]
     set occ {}
     set nets {}
-    foreach lane [lrange $table $keep end] {
-        foreach net $lane {
-            set k "$rowname,$side,$net"
+    # A channel net and its mirror image move together, so that the channels stay mirrored.
+    set all [concat {*}[lrange $table $keep end]]
+    set done {}
+    foreach net $all {
+        if {[lsearch -exact $done $net] >= 0} continue
+        set unit [list $net]
+        set pair [string map {_rg _bg _RG _BG} $net]
+        if {$pair ne $net && [lsearch -exact $all $pair] >= 0} { lappend unit $pair }
+        lappend done {*}$unit
+        set iv {}
+        foreach n $unit {
+            set k "$rowname,$side,$n"
             if {[info exists PSPAN($k)]} {
                 lassign $PSPAN($k) a b
-                set a [expr {$a - 0.45}]; set b [expr {$b + 0.45}]
-            } else { set a 1e9; set b -1e9 }
-            set placed 0
-            for {set i 0} {$i < [llength $nets]} {incr i} {
-                set ok 1
-                foreach o [lindex $occ $i] { lassign $o oa ob; if {$a < $ob && $oa < $b} { set ok 0; break } }
-                if {$ok} {
-                    lset occ $i [concat [lindex $occ $i] [list [list $a $b]]]
-                    lset nets $i [concat [lindex $nets $i] [list $net]]
-                    set placed 1
-                    break
-                }
+                lappend iv [list [expr {$a - 0.45}] [expr {$b + 0.45}]]
             }
-            if {!$placed} { lappend occ [list [list $a $b]]; lappend nets [list $net] }
         }
+        set placed 0
+        for {set i 0} {$i < [llength $nets]} {incr i} {
+            set ok 1
+            foreach o [lindex $occ $i] {
+                lassign $o oa ob
+                foreach v $iv { lassign $v a b; if {$a < $ob && $oa < $b} { set ok 0 } }
+            }
+            if {$ok} {
+                lset occ $i [concat [lindex $occ $i] $iv]
+                lset nets $i [concat [lindex $nets $i] $unit]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend occ $iv; lappend nets $unit }
     }
     return [concat $out $nets]
 }
@@ -835,8 +847,8 @@ if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
 set Cbot {
     {summing_rg summing_bg}
     VSS
-    {amplifier_rg amplifier_bg}
     {ACK_RG ACK_BG}
+    {amplifier_rg amplifier_bg}
     {ack_bar_rg ack_bar_bg}
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
@@ -968,7 +980,7 @@ proc chbridges {ch list} {
 }
 chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top} {on_tap top} {off_tap top}
              {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
-chbridges G {{filtered bottom} {amplifier bottom} {ACK bottom} {ack_bar bottom} {VB_FILT bottom}
+chbridges G {{ACK bottom} {amplifier bottom} {ack_bar bottom} {filtered bottom} {VB_FILT bottom}
              {VSS top} {VDD top}}
 # injector row to row F: {NET ROW SIDE ROW SIDE}, from the left end of the injector's row
 proc injbridges {from list} {
@@ -1032,8 +1044,9 @@ foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
 }
 
 # Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
-foreach k {K,top K,bottom A,top A,bottom G,top G,bottom} { set PACK($k) 0 }
-set PACK(C,bottom) 5
+# Tier G's gate lanes keep their order: ACK beside the filter's output put 6 fF between them.
+foreach k {K,top K,bottom A,top A,bottom G,top} { set PACK($k) 0 }
+set PACK(C,bottom) 6
 set PASS 1
 eval $BODY
 array set PSPAN [array get SPAN]
