@@ -23,7 +23,11 @@ load caber_pixel
 # box values are in internal units of 5 nm
 proc u {v} { expr {round($v * 200.0)} }
 
+# The script runs its floorplan twice (see the end): the first pass draws nothing and only
+# measures each lane's span, so that the second can pack lanes.
+set PASS 2
 proc rect {layer x1 y1 x2 y2} {
+    if {$::PASS == 1} return
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -140,6 +144,7 @@ load caber_pixel
 
 proc unit {x y s} {
     global MIM
+    if {$::PASS == 1} return
     box values [u $x] [u $y] [u $x] [u $y]
     if {$s > 0} { getcell $MIM child 0 0 } else { getcell $MIM child 0 0 h }
 }
@@ -195,7 +200,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
                 set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
                 set oy [expr {$y0 - $by1}]
-                if {!$DRY} {
+                if {!$DRY && $::PASS == 2} {
                     box values [u $ox] [u $oy] [u $ox] [u $oy]
                     getcell [dict get $d cell] child 0 0
                 }
@@ -225,6 +230,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 if {!$DRY && ![dict get $d gm1]} {
                     square viali $gxx $gyy 0.085
                 }
+                if {!$DRY && [info exists ::env(CABER_ROWS)]} { puts [format "device %s %-24s x %7.2f..%7.2f" $name $dname $cx [expr {$cx + $wd}]] }
                 set lastedge [expr {$cx + $wd}]
                 set cx [expr {$cx + $wd + $gap}]
                 set prevdev $type
@@ -275,9 +281,57 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
 # lanes ROW SIDE {lane lane ...}: each lane is a list of nets whose spans do not overlap.
 # EXCL(ROW,SIDE) lists heights that lanes must keep 0.6 um from (via2 tabs under arrays).
 
+# Lane packing: in the second pass, the lanes of a row side listed in PACK(ROW,SIDE) = K
+# keep their first K entries and then take each net, in the table's order, into the first
+# lane where the first pass's spans leave it room.
+proc packtable {rowname side table} {
+    global PACK PSPAN PASS
+    if {$PASS != 2 || ![info exists PACK($rowname,$side)]} { return $table }
+    set keep $PACK($rowname,$side)
+    set out [lrange $table 0 [expr {$keep - 1}]]
+    set occ {}
+    set nets {}
+    # A channel net and its mirror image move together, so that the channels stay mirrored.
+    set all [concat {*}[lrange $table $keep end]]
+    set done {}
+    foreach net $all {
+        if {[lsearch -exact $done $net] >= 0} continue
+        set unit [list $net]
+        set pair [string map {_rg _bg _RG _BG} $net]
+        if {$pair ne $net && [lsearch -exact $all $pair] >= 0} { lappend unit $pair }
+        lappend done {*}$unit
+        set iv {}
+        foreach n $unit {
+            set k "$rowname,$side,$n"
+            if {[info exists PSPAN($k)]} {
+                lassign $PSPAN($k) a b
+                lappend iv [list [expr {$a - 0.45}] [expr {$b + 0.45}]]
+            }
+        }
+        set placed 0
+        for {set i 0} {$i < [llength $nets]} {incr i} {
+            set ok 1
+            foreach o [lindex $occ $i] {
+                lassign $o oa ob
+                foreach v $iv { lassign $v a b; if {$a < $ob && $oa < $b} { set ok 0 } }
+            }
+            if {$ok} {
+                lset occ $i [concat [lindex $occ $i] $iv]
+                lset nets $i [concat [lindex $nets $i] $unit]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend occ $iv; lappend nets $unit }
+    }
+    return [concat $out $nets]
+}
+proc nlanes {rowname side table} { llength [packtable $rowname $side $table] }
+
 proc lanes {rowname side table {step ""}} {
     global LANE ROWTOP ROWBOT pitch EXCL
     if {$step eq ""} { set step $pitch }
+    set table [packtable $rowname $side $table]
     set k 0
     if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
     set excl {}
@@ -513,10 +567,18 @@ proc frontend_p {c} {
         [list d ${c}_cascode pfet_01v8 8 0.25 receptor_$c VB_CASP ${c}_cas] \
         [list d ${c}_input pfet_01v8 8 0.5 ${c}_cas PD_$C VDD] \
         [list r PD_$C] \
-        [list d ${c}_feedback_1 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_2 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_3 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_4 pfet_01v8_lvt 24 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 8 0.35 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
@@ -531,13 +593,17 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d g_cascode nfet_01v8 1 0.5 receptor_g VB_CASN g_cas}
     {d g_load pfet_01v8 1 4 receptor_g VB_PRN VDD}
     {r PD_G}
-    {d g_feedback nfet_01v8 16 1 VDD receptor_g PD_G}
+    {d g_feedback_a nfet_01v8 8 1 VDD receptor_g PD_G}
+    {d g_feedback_b nfet_01v8 8 1 VDD receptor_g PD_G}
     {r receptor_g}
     {d g_follower nfet_01v8 2 2 VDD receptor_g follower_g}
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
     {f bridge_g}
     {c settle}
-} [frontend_p b] {
+} [frontend_p b]]
+
+# the injector's output mirrors and tees
+set rowK {
     {d red_tee nfet_01v8 0.42 1 red_mid test_bar VSS}
     {d blue_tee nfet_01v8 0.42 1 blue_mid test_bar VSS}
     {d green_mirror nfet_01v8 1 4 green_mid base_gate VSS}
@@ -552,7 +618,12 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {r base_pgate}
     {r test_bar}
     {r TEST}
-}]
+    {r step_gate}
+    {r red_step_gate}
+    {r blue_step_gate}
+    {r step_r}
+    {r step_b}
+}
 
 # the rest of the injector: step switches, current inputs and their diodes, step logic
 set rowI {
@@ -668,25 +739,26 @@ set rowG {
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
+set BODY {
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
+set rowA [concat $rowL [lrange $rowD 2 end] [lrange $rowD 0 1]]
+set rowKall [concat $rowI $rowJ $rowK]
 set wC [rowwidth $rowC X0]
-set wL [rowwidth $rowL]
-set wD [rowwidth $rowD]
-set wI [rowwidth $rowI]
-set wJ [rowwidth $rowJ]
+set wA [rowwidth $rowA]
 set wG [rowwidth $rowG]
+set wK [rowwidth $rowKall]
 
 # ---- row F and its lanes
 row F 0.0 $rowF
-set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wL + $wI + 0.5), 2.0 * ($wD + $wJ + 0.5))}]
+set M [expr {max(2.0 * ($X0 + 53.03 + 1.5), $XMAX(F), 2.0 * ($wA + 0.5), 2.0 * ($wG + 0.5), $wK + 3.0)}]
 set EXCL(F,top) {}
 set ytopF [lanes F top {
     {PD_R PD_G PD_B}
     VSS
-    {receptor_r receptor_g receptor_b step_gate}
+    {receptor_r receptor_g receptor_b}
     VDD
-    {r_cas g_cas b_cas base_pgate}
-    {follower_r follower_g follower_b step_low}
+    {r_cas g_cas b_cas}
+    {follower_r follower_g follower_b}
     red_mid green_mid blue_mid
     {} {} {}
     test_bar TEST
@@ -695,11 +767,9 @@ set ytopF [lanes F top {
 # front ends: without them the photodiode nets see 0.027 fF from test_bar and TEST, with
 # them 0.024 fF.
 set ybotF [lanes F bottom {
-    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B base_pgate}
-    {receptor_r receptor_g receptor_b red_step_gate}
+    {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B}
+    {receptor_r receptor_g receptor_b}
     VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN
-    base_gate blue_step_gate
-    test_bar TEST
 }]
 puts "row F: width $XMAX(F), top $ROWTOP(F)"
 
@@ -710,7 +780,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     set w [rowwidth $chitems]
     set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
     set DX($ch) $x
-    set y [expr {$ybase + 1.2 + 0.8 + ([llength $chbot] - 1) * $pitch}]
+    set y [expr {$ybase + 1.2 + 0.8 + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
     row $ch $y $chitems "" {} $x
     row $ch $y $chitems $M $bgmap $x
     lanes $ch bottom $chbot
@@ -729,18 +799,26 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     puts "rows $ch, $inj: $ch from $x, $inj from $xi to $XMAX($inj), M $M"
     return [expr {max($t1, $t2)}]
 }
-set ytopL [tier $ytopF L $rowL {VB_DIFF} {
+# ---- the injector's row, its ports on the right edge
+set Kbot {
+    step_r_bar step_r step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
+    base_low IBASE step_low SEL_R SEL_B red_step_gate blue_step_gate base_pgate
+}
+set yK [expr {$ytopF + 1.2 + 0.8 + ([nlanes K bottom $Kbot] - 1) * $pitch}]
+set DX(K) 1.5
+row K $yK $rowKall "" {} $DX(K)
+lanes K bottom $Kbot
+set ytopK [lanes K top {
+    red_step_gate blue_step_gate base_pgate step_pgate {base_turn_mid step_turn_mid}
+    base_low IBASE base_gate step_low ISTEP {nand_r_mid nand_b_mid} step_r step_b step_r_bar
+    step_b_bar test_bar red_mid blue_mid green_mid step_gate TEST VDD VSS
+}]
+puts "row K from $DX(K) to $XMAX(K), M $M"
+
+# ---- the channels' tiers: loads and comparator stages, then the filter
+set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
-    VSS
-} I $rowI {
-    {step_r_bar base_low} {step_r IBASE} step_b_bar step_b step_pgate base_gate
-    TEST ISTEP step_gate test_bar
-} {
-    {red_step_gate base_low} {blue_step_gate IBASE} {base_pgate base_gate} step_pgate
-    {base_turn_mid step_turn_mid} VDD VSS
-}]
-set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {on_load_rg on_load_bg}
@@ -748,15 +826,10 @@ set ytopD [tier $ytopL D $rowD {VB_CASD VB_ON VB_OFF} {
     {on_tap_rg on_tap_bg}
     {off_tap_rg off_tap_bg}
     VSS VDD
-} J $rowJ {
-    {step_low} step_r_bar step_b_bar TEST ISTEP SEL_R SEL_B
-} {
-    {step_low} ISTEP {nand_r_mid nand_b_mid}
-    step_r step_b step_r_bar step_b_bar test_bar VSS VDD
-}]
+} "" {} {} {}]
 
 # ---- the filter's tier, channel rows only
-set ytopG [tier $ytopD G $rowG {
+set ytopG [tier $ytopA G $rowG {
     VB_FILT {amplifier_rg amplifier_bg} {filtered_rg filtered_bg} {filter_mirror_rg filter_mirror_bg}
     {ACK_RG ACK_BG} {ack_bar_rg ack_bar_bg}
 } {
@@ -768,15 +841,37 @@ set ytopG [tier $ytopD G $rowG {
 } "" {} {} {}]
 
 # ---- row C, mirrored about the pixel's centre line
-set nCbot 20
+# The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
+if {![info exists ARRAYDROP]} { set ARRAYDROP 4.0 }
+if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
+set Cbot {
+    {summing_rg summing_bg}
+    VSS
+    {ACK_RG ACK_BG}
+    {amplifier_rg amplifier_bg}
+    {ack_bar_rg ack_bar_bg}
+    {on_stage_rg on_stage_bg}
+    {off_stage_rg off_stage_bg}
+    {off_bar_rg off_bar_bg}
+    {on_tap_rg on_tap_bg}
+    {off_tap_rg off_tap_bg}
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    {filtered_rg filtered_bg}
+    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
+    {follower_r follower_b} follower_g
+}
+set nCbot [nlanes C bottom $Cbot]
+if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
-set Y0 [expr {$yC + 1.2}]
+set Y0 [expr {$yC + 1.2 - $ARRAYDROP}]
 puts "row C: X0 $X0, M $M, top $ROWTOP(C)"
 lassign [chanarray $X0 $Y0 1] tapsrg xexrg ybus Yrows
 lassign [chanarray [expr {$M - $X0}] $Y0 -1] tapsbg xexbg ybus Yrows
 set EXCL(C,top) [concat [lrange $Yrows 1 5] [list $ybus]]
+set EXCL(C,bottom) $EXCL(C,top)
 lanes C top {
     {summing_rg summing_bg}
     VSS
@@ -794,27 +889,13 @@ lanes C top {
     {amplifier_rg amplifier_bg}
     VDD
 }
-lanes C bottom {
-    {summing_rg summing_bg}
-    VSS
-    {amplifier_rg amplifier_bg}
-    {ACK_RG ACK_BG}
-    {ack_bar_rg ack_bar_bg}
-    {on_stage_rg on_stage_bg}
-    {off_stage_rg off_stage_bg}
-    {off_bar_rg off_bar_bg on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
-    {load_1_rg load_1_bg}
-    {load_2_rg load_2_bg}
-    {filtered_rg filtered_bg}
-    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
-    {follower_r follower_b} follower_g
-}
+set ylastC [lanes C bottom $Cbot]
+if {$ylastC + $pitch < $ytopG + 0.7} { error "row C's lower lanes reach tier G: [expr {$ylastC + $pitch}] against $ytopG" }
 
 # ---------------------------------------------------------------- wiring
 
-foreach rowname {F L I D J G C} { stubs $rowname }
-foreach rowname {F I J G C} {
+foreach rowname {F K A G C} { stubs $rowname }
+foreach rowname {F K G C} {
     foreach r $RISE($rowname) {
         lassign $r net x below
         riser $net $x [list [list $rowname top] [list $rowname bottom $below]]
@@ -866,10 +947,15 @@ proc freex {x dir {mirror ""}} {
     if {$mirror ne ""} { lappend BX [expr {$mirror - $x}] }
     return $x
 }
-foreach n {vss vdd r g b} { lappend BX $FREE(bridge_$n) }
+# The follower bridges pass the arrays: red's and blue's outside them, green's on the centre line.
+foreach n {vss vdd} { lappend BX $FREE(bridge_$n) }
 bridge VSS $FREE(bridge_vss) {F top} {C bottom}
 bridge VDD $FREE(bridge_vdd) {F top} {C bottom}
-foreach c {r g b} { bridge follower_$c $FREE(bridge_$c) {F top} {C bottom} }
+set xfr [expr {$X0 - 5.0}]
+lappend BX $xfr [expr {$M - $xfr}] [expr {$M / 2.0}]
+bridge follower_r $xfr {F top} {C bottom}
+bridge follower_b [expr {$M - $xfr}] {F top} {C bottom}
+bridge follower_g [expr {$M / 2.0}] {F top} {C bottom}
 # Channel rows: each net to its lane in row C (VSS to row F: row C's VSS lane lies too
 # near the array's ring plate, capm.2b). Channel B/G's bridges mirror channel R/G's.
 proc chbridges {ch list} {
@@ -892,12 +978,11 @@ proc chbridges {ch list} {
         set x [expr {$x + 1.0}]
     }
 }
-chbridges L {{load_1 top} {load_2 top} {VSS top} {VB_DIFF bottom}}
-chbridges D {{on_stage top} {off_stage top} {on_tap top} {off_tap top} {VSS top} {VDD top}
-             {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
-chbridges G {{filtered bottom} {amplifier bottom} {ACK bottom} {ack_bar bottom} {VB_FILT bottom}
+chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top} {on_tap top} {off_tap top}
+             {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
+chbridges G {{ACK bottom} {amplifier bottom} {ack_bar bottom} {filtered bottom} {VB_FILT bottom}
              {VSS top} {VDD top}}
-# injector rows in the corner: {NET ROW SIDE ROW SIDE}, from the left end of the upper row
+# injector row to row F: {NET ROW SIDE ROW SIDE}, from the left end of the injector's row
 proc injbridges {from list} {
     global DX
     set x [expr {$DX($from) + 0.8}]
@@ -908,16 +993,8 @@ proc injbridges {from list} {
         set x [expr {$x + 1.0}]
     }
 }
-injbridges I {{base_pgate F top I top} {base_gate F bottom I bottom} {red_step_gate F bottom I top}
-              {blue_step_gate F bottom I top} {TEST F top I bottom} {test_bar F top I bottom}
-              {step_gate F top I bottom} {VSS F top I top} {VDD F top I top}}
-injbridges J {{TEST I bottom J bottom} {test_bar I bottom J top} {step_r I bottom J top}
-              {step_b I bottom J top} {step_r_bar I bottom J bottom} {step_b_bar I bottom J bottom}
-              {ISTEP I bottom J bottom} {step_low F top J top}}
-foreach n {VSS VDD} {
-    set x [freex [expr {$M - 1.0}] -1]
-    bridge $n $x {J top} {C bottom}
-}
+injbridges K {{red_mid F top K top} {green_mid F top K top} {blue_mid F top K top}
+              {test_bar F top K top} {TEST F top K top} {VSS F top K top} {VDD F top K top}}
 
 # supplies and biases edge to edge; ports at the edges
 set XL -0.25
@@ -931,8 +1008,8 @@ foreach k {{F top VSS} {F top VDD} {C top VSS} {C top VDD} {C bottom VSS} {C bot
     touch $r $s $n $XR
 }
 foreach k {{C bottom ACK_RG} {C top REQ_ON_RG} {C top REQ_OFF_RG}} { lassign $k r s n; touch $r $s $n $XL }
-foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {J bottom TEST} {J bottom SEL_R}
-           {J bottom SEL_B} {I bottom IBASE} {J bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
+foreach k {{C bottom ACK_BG} {C top REQ_ON_BG} {C top REQ_OFF_BG} {K bottom TEST} {K bottom SEL_R}
+           {K bottom SEL_B} {K bottom IBASE} {K bottom ISTEP}} { lassign $k r s n; touch $r $s $n $XR }
 
 draw_lanes
 if {[info exists env(CABER_LANES)]} {
@@ -947,14 +1024,14 @@ foreach r $RISE(F) {
     if {[string match PD_* $net]} {
         rect m1 [expr {$x - $stubw / 2}] $yedge [expr {$x + $stubw / 2}] [laney F bottom $net]
         box values [u [expr {$x - 0.13}]] [u $yedge] [u [expr {$x + 0.13}]] [u [expr {$yedge + 0.3}]]
-        label $net c m1
+        if {$PASS == 2} { label $net c m1 }
     }
 }
 
 proc portlabel {rowname side net x} {
     set y [laney $rowname $side $net]
     box values [u [expr {$x - 0.25}]] [u [expr {$y - 0.15}]] [u [expr {$x + 0.25}]] [u [expr {$y + 0.15}]]
-    label $net c m2
+    if {$::PASS == 2} { label $net c m2 }
 }
 foreach n {VDD VSS} { portlabel C top $n $XL }
 foreach n {VB_SFP VB_SFN VB_PRP VB_CASP VB_PRN VB_CASN} { portlabel F bottom $n $XL }
@@ -962,8 +1039,20 @@ foreach n {VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT ACK_RG} { portlabel C bottom $n 
 foreach n {REQ_ON_RG REQ_OFF_RG} { portlabel C top $n $XL }
 foreach n {ACK_BG} { portlabel C bottom $n $XR }
 foreach n {REQ_ON_BG REQ_OFF_BG} { portlabel C top $n $XR }
-foreach n {TEST SEL_R SEL_B ISTEP} { portlabel J bottom $n $XR }
-portlabel I bottom IBASE $XR
+foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
+
+}
+
+# Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
+# Tier G's gate lanes keep their order: ACK beside the filter's output put 6 fF between them.
+foreach k {K,top K,bottom A,top A,bottom G,top} { set PACK($k) 0 }
+set PACK(C,bottom) 6
+set PASS 1
+eval $BODY
+array set PSPAN [array get SPAN]
+foreach a {TERM RISE FREE MARK ROWTOP ROWBOT XMAX LANE SPAN EXCL DX} { array unset $a }
+set PASS 2
+eval $BODY
 
 # ---------------------------------------------------------------- size and write
 
