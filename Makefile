@@ -171,6 +171,7 @@ SPEC := build/signoff/caber/spec
 
 datasheet: | $(READY)
 	$(PYTHON) scripts/datasheet_table.py signoff/caber.toml $(SPEC)/values.csv --run "$(RUN)" --update doc/datasheet.md
+	$(PYTHON) scripts/datasheet_table.py signoff/caber.toml $(SPEC)/values.csv --run "$(RUN)" --update README.md
 	$(PYTHON) scripts/brightness_table.py signoff/caber.toml $(SPEC) --run "$(RUN)" --update doc/datasheet.md
 	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc/plots --config signoff/caber.toml --run "$(RUN)"
 

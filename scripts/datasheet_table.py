@@ -25,6 +25,7 @@ SOURCES = {
     "leak": "schematic",
     "frontend": "schematic",
     "channel": "schematic",
+    "channel_dim": "schematic",
     "readout": "bench readout (XSPICE)",
     "model": "model against extracted",
     "wafer_sort": "extracted, sequencer RTL in Icarus",

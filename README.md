@@ -32,109 +32,39 @@ gives the design, its budget and its rows. A test injector mirrors bench current
 
 ## Results
 
-The circuit has since gained the filter, straighter receptor slopes and the VB_FILT port, and
-the layout does not draw them yet, so the tables below describe the circuit of commit 97fc7c7.
-The new circuit's figures, on the schematic at three corners, are in the document Brightness
-under colour; the next sign-off run on the redrawn pixel replaces these tables.
+Both sign-off configurations were run by one `.ci/run` on a clean clone: RUN_PLACEHOLDER.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V,
+70 C, passives low). The table below is written by `make datasheet` from that run's figures,
+the worst at each corner; the datasheet, doc/datasheet.md, holds the same table with the
+brightness-under-colour table and the curves. The source column says what was simulated:
+**extracted** is the drawn pixel after Magic's capacitance-only extraction, **schematic** is a
+block's transistor netlist loaded with the drawn pixel's front-end wiring
+(`benches/wire_loads.inc`), **model** is the Verilog-A model fitted in the same run, and
+**RTL** and **routed gates** are the sequencer in Icarus and after the OpenROAD flow. Rows
+marked stretch are goals of the project's own that do not gate the sign-off.
 
-For commit 97fc7c7, both sign-off configurations end SIGNOFF PASS: every row below is met, and every planted fault
-is caught. The figures come from one run of `.ci/run` on a clean clone (commit 97fc7c7: `signoff
-run` on `signoff/caber.toml` and `signoff/caber_drawn.toml`, 28.4 minutes on 8 cores, with
-another simulation job sharing the machine for part of it). Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low). The
-datasheet, doc/datasheet.md, lists every row at every corner from the same run.
-The source column says what was simulated: **extracted** is the drawn pixel after Magic's
-capacitance-only extraction, **schematic** is a block's transistor netlist loaded with the
-drawn pixel's front-end wiring (`benches/wire_loads.inc`), **model** is the Verilog-A model
-fitted in the same run, and **RTL** and **routed gates** are the sequencer in Icarus and after
-the OpenROAD flow. Rows with no corner show under tt.
+<!-- rows: begin -->
+<!-- rows: end -->
 
-| Row | Bench figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| function_tt_cycles, function_cycles | swing.missed_cycles | 0 | 0 | 0 | 0 | extracted |
-| function_tt_excess, function_excess | swing.rg_minus_bg | ≥ 1 | 52 | 49 | 54 | extracted |
-| fire_1n | step_1n.latency_ms, worst | ≤ 1 ms | 0.0123 | 0.0129 | 0.0119 | extracted |
-| quiet_1n | small_1n.events | 0 | 0 | 0 | 0 | extracted |
-| fire_20p | step_20p.latency_ms, worst | ≤ 20 ms | 0.196 | 0.222 | 0.252 | extracted |
-| steady_20p | step_20p.steady_events | 0 | 0 | 0 | 0 | extracted |
-| fire_200n | step_200n.latency_ms, worst | ≤ 20 ms | 0.0076 | 0.0075 | 0.0076 | extracted |
-| steady_200n | step_200n.steady_events | 0 | 0 | 0 | 0 | extracted |
-| common_2x | common_1n.events_2x | 0 | 0 | 0 | 0 | extracted |
-| common_10x (stretch) | common_1n.events_10x | 0 | 0 | 0 | 0 | extracted |
-| latency_20p (stretch) | step_20p.latency_ms, worst | ≤ 5 ms | 0.196 | 0.222 | 0.252 | extracted |
-| receptor_stability | loop.receptor_pm_deg, least | ≥ 45° | 64.7 | 66.2 | 65.0 | schematic |
-| amplifier_stability | loop.amplifier_pm_deg | ≥ 45° | 114.8 | 114.1 | 114.4 | schematic |
-| supply | supply.idd_ua | ≤ 3 uA (tt) | 0.514 | | | extracted |
-| injector_leak | leak.leak_pa, worst | ≤ 2 pA (ff_hot) | | | 0.218 | schematic |
-| threshold_sigma_rg | threshold.on_rg_ln, sigma/mean | ≤ 0.25 | 0.088 to 0.105 over 0, 27, 70 C, 24 samples each | | | extracted |
-| threshold_sigma_bg | threshold.on_bg_ln, sigma/mean | ≤ 0.25 | 0.095 to 0.113 over 0, 27, 70 C, 24 samples each | | | extracted |
-| model_agreement | model.firing_error | ≤ 0.2 | 0.023 | 0.021 | 0.047 | model against extracted |
-| wafer_sort | wafer_sort.pass | 1 | 1 | 1 | 1 | extracted, sequencer RTL in Icarus |
-| sequencer_bench | sequencer.failures | 0 | 0 | | | RTL |
-| sequencer_reset | sequencer.reset_unknowns | 0 | 0 | | | RTL |
-| sequencer_route | flow.violations | 0 | 0 | | | routed gates, sky130hd |
-| sequencer_slack | flow.slack_ns, worst of slow and fast | ≥ 0 ns | 0.107 (hold, fast) | | | routed gates, sky130hd |
-| fire_1n (signoff/caber_drawn.toml) | step_1n.latency_ms, worst | ≤ 1 ms | 0.0123 | 0.0129 | 0.0119 | extracted |
+The filter line has two modes, set by its current alone: the default, 100 pA a unit (the
+filter's time constant about 35 us), in which every row runs, and a dim mode at 10 pA a unit,
+in which the 125 pA colour bench and the rows named `*_dim` run. The datasheet gives both with
+their latencies.
 
-Rows of the project's own:
+A margin share is the largest move of the comparators' input (the filter's output) from its
+reset level over the stimulus window, over the nearer of the channel's two trip levels, which
+each run measures from ramps that start at forced resets. The noise rows are estimates from
+`.noise`, because ngspice's devices are silent in transient; noise_steady sizes its seeded
+noise currents at each corner as the photocurrent's shot noise plus the front end's own noise
+referred to the node.
 
-| Row | Bench figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| first_kind_1n, _20p, _200n | step_*.wrong_first | 0 | 0 | 0 | 0 | extracted |
-| test_mode_order | test_mode.order_ok | 1 | 1 | 1 | 1 | extracted |
-| test_settle | test_start.settle_us | ≤ 200 us | 175 | 177 | 154 | extracted |
-| receptor_noise | noise.ln_rms, worst (.noise estimate) | ≤ 0.0217 | 0.0142 | 0.0138 | 0.0196 | schematic |
-| noise_quiet_20p | noise_steady.events (noise sized from .noise) | 0 | 0 | 0 | 0 | extracted |
-| digital_coupling | coupling.digital_sensitive_ff | ≤ 0.03 fF | 0.0245 (test_bar to PD_B) | | | extracted |
-| release_drift_20p | steady_margin.margin_share_nearer | ≤ 0.3 | 0.237 | 0.176 | 0.291 | extracted |
-| channel_residual | channel.residual_share | ≤ 0.1 | 0.023 | 0.013 | 0.004 | schematic |
-| channel_release_drift | channel.offset_share_pct | ≤ 30 % | 14.1 | 9.8 | 23.1 | schematic |
-| channel_gain | channel.gain_open | ≥ 250 | 4161 | 3549 | 5154 | schematic |
-| frontend_common | frontend.common_residual_ln, worst | ≤ 0.065 | 0.015 | 0.015 | 0.020 | schematic |
-| readout_delay, readout_width | readout.ack_delay_us, ack_width_us | 0.9 to 1.1 us, ≥ 9.9 us | 1.0005, 10 | 1.0005, 10 | 1.0005, 10 | bench part |
-| threshold_sigma_off_rg | threshold.off_rg_ln, sigma/mean | ≤ 0.25 | 0.128 to 0.137 over 0, 27, 70 C, 24 samples each | | | extracted |
-| threshold_sigma_off_bg | threshold.off_bg_ln, sigma/mean | ≤ 0.25 | 0.101 to 0.108 over 0, 27, 70 C, 24 samples each | | | extracted |
-| threshold_light_least, _greatest | threshold_light.least_ln, greatest_ln | ≥ 0.0488, ≤ 0.405 | 0.082, 0.180 | 0.079, 0.185 | 0.080, 0.227 | extracted |
-| quiet_1n_mismatch | quiet_margin.events, 8 samples at tt | 0 | 0 in every sample | | | extracted |
-| steady_20p_mismatch | steady_margin.events, 8 samples at tt | 0 | 0 in every sample | | | extracted |
-| common_2x_mismatch | common_margin.events, 8 samples at tt | 0 | 0 in every sample | | | extracted |
-| quiet_1n_margin (stretch) | quiet_margin.margin_share_nearer | ≤ 0.5 | 0.556 | 0.568 | 0.506 | extracted |
-| common_2x_margin (stretch) | common_margin.margin_share_nearer | ≤ 0.5 | 0.237 | 0.255 | 0.295 | extracted |
-| crossing rows at ss_cold, 1.98 V and ff_hot, 1.62 V | step_1n, loop, noise | as above | | met, 0.0136 ms, 65.4°, 0.0138 | met, 0.0109 ms, 65.3°, 0.0197 | as above |
+`make crossings` runs each block's shortest bench at the corner crossings that the three corners
+leave out, outside CI. Its record, the document Corner crossings, is of the pixel before the
+filter; it has not been run on the present circuit.
 
-A margin share is the amplifier output's largest move from its reset level over the stimulus
-window, over the nearer of the channel's two trip levels, which each run measures at the
-amplifier output from ramps that start at forced resets. Under mismatch (8 samples at tt) the
-shares spread further than the corners show: 0.22 to 0.36 for the release step and drift at
-20 pA, 0.52 to 0.88 for the 1.05x steps and 0.24 to 0.51 for the 2x common step, with no request
-in any sample. So one sample in eight exceeds 0.3 on the release step and drift, which the
-corner row does not hold. The noise rows are estimates from `.noise`, because ngspice's
-devices are silent in transient; noise_steady sizes its seeded noise currents at each corner
-as the photocurrent's shot noise plus the front end's own noise referred to the node (1.4 to
-1.9 pA rms at 20 pA).
-
-`make crossings` runs each block's shortest bench once at the corner crossings that the three
-corners leave out (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against
-transistors, sf and fs), outside CI. Every row held at every crossing. The record, with its
-command, is the document Corner crossings.
-
-Other figures from the same run:
-
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| Mean ON / OFF threshold at 1 nA, R/G, log ratio (threshold, 24 samples, 27 C at tt) | 0.165 / 0.136 | | | extracted |
-| ON / OFF threshold, R/G, at 20 pA (threshold_light) | 0.180 / 0.144 | 0.185 / 0.147 | 0.227 / 0.168 | extracted |
-| ON / OFF threshold, R/G, at 1 nA | 0.169 / 0.132 | 0.170 / 0.131 | 0.171 / 0.119 | extracted |
-| ON / OFF threshold, R/G, at 200 nA | 0.108 / 0.083 | 0.104 / 0.080 | 0.122 / 0.081 | extracted |
-| Receptor time constants at 1 nA, P / N (loop), us | 2.96 / 2.80 | 3.25 / 3.08 | 2.81 / 2.63 | schematic |
-| Cascode source voltages, P / N (loop), V | 1.34 / 0.50 | 1.02 / 0.55 | 1.71 / 0.43 | schematic |
-| Amplifier output step at reset release (step_20p), mV | 5.4 | 5.4 | 0.7 | extracted |
-| Amplifier output drift over 20 ms at 20 pA (step_20p), mV | 0.18 | −0.25 | 6.6 | extracted |
-| Start-up from the dark: requests after TEST rises, last at (test_start), us | 14, 166 | 10, 168 | 10, 145 | extracted |
-
-The acknowledge must last at least 10 us. After 2 us the follower outputs, at 5 and 10 nA, are
-still recovering from the reset's closing, and the channel keeps up to 0.43 of the nearer
-threshold (Design failures, Channel). The bench readout's ACK is 10 us.
+The acknowledge must last at least 10 us in either mode: after 2 us the follower outputs are
+still recovering from the reset's closing (Design failures, Channel). The bench readout's ACK is
+10 us.
 
 The main curve is `doc/plots/swing.png`, made by `make demo` from the swing bench at tt.
 

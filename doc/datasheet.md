@@ -56,7 +56,7 @@ its budget.
 | Supply | 1.62 V to 1.98 V |
 | Temperature | 0 C to 70 C |
 | Photocurrent per junction | 20 pA to 200 nA |
-| Bias lines | gate lines from the array's bias generator; on the benches, 16 replicas of each pixel device fed with 120 nA (VB_PRP, VB_CASP), 60 nA (VB_PRN, VB_CASN), 5 nA (VB_SFP), 10 nA (VB_SFN), 30 nA (VB_DIFF), 10.7 nA (VB_ON), 78 nA (VB_OFF), 600 nA (VB_CASD) and 100 pA (VB_FILT, 25 pA in the dim mode) |
+| Bias lines | gate lines from the array's bias generator; on the benches, 16 replicas of each pixel device fed with 120 nA (VB_PRP, VB_CASP), 60 nA (VB_PRN, VB_CASN), 5 nA (VB_SFP), 10 nA (VB_SFN), 30 nA (VB_DIFF), 10.7 nA (VB_ON), 78 nA (VB_OFF), 600 nA (VB_CASD) and 100 pA (VB_FILT, 10 pA in the dim mode) |
 | Acknowledge | at least 10 us high; the bench readout answers 1 us after a request |
 | Wafer sort | TEST high, IBASE 1 nA, ISTEP 0.5 nA, dark |
 | Area | 203.8 um x 85.7 um, 17,464 um² |
@@ -64,6 +64,17 @@ its budget.
 The corners of every run are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Rows named
 `*_ss_cold_1v98` and `*_ff_hot_1v62` take the supply to the other end at those corners.
+
+## Modes
+
+The filter line's current alone sets the mode; no port changes. Every row of the sign-off runs
+in the default mode but the 125 pA colour bench and the rows named `*_dim`, which run in the dim
+mode. Both modes keep the 10 us acknowledge.
+
+| Mode | VB_FILT, per unit | Filter time constant | fire_20p latency, worst, tt / ss_cold / ff_hot | fire_1n latency, worst, tt / ss_cold / ff_hot | Use |
+|---|---|---|---|---|---|
+| default | 100 pA | about 35 us | MODES_DEFAULT_20P | MODES_DEFAULT_1N | every total from 3 nA up, and all the specification's rows |
+| dim | 10 pA | about 350 us | MODES_DIM_20P | not run | coloured light below 1 nA in all, where the receptors settle in up to 1 ms |
 
 ## Results
 
