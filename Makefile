@@ -137,7 +137,8 @@ wafer-sort-wrong: | $(READY)
 RECORDS := build/records
 RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
 RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
-COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p brightness_625_1n brightness_460_1n
+COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p brightness_625_1n brightness_525_1n \
+    brightness_460_1n
 
 .PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 

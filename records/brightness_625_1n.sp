@@ -18,10 +18,10 @@ bctrl_b CTRL_B 0 v={3*level*share_b*v(COMMON)*exp(ramp_ln(time))}
 .tran 5e-06 0.0172 0 5e-06
 
 .control
-save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)
+save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata requests.txt v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)
-wrdata amplifier.txt v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)
+wrdata comparators.txt v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
 .endc

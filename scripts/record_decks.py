@@ -16,9 +16,10 @@ SWING_FREQUENCIES = (1, 3, 10, 30, 70, 200, 500, 1e3, 2e3, 3e3, 5e3, 1e4, 2e4, 5
 COLOUR_PATH = (625, 525, 460, 525, 625)
 COLOUR_LEG = 0.1
 
-# The pixel's amplifier outputs and the model's inner nodes that stand for them.
-PIXEL_AMPLIFIERS = ("xdut.xchannel_rg.amplifier", "xdut.xchannel_bg.amplifier")
-MODEL_AMPLIFIERS = ("n.xdut.ncaber#amplifier_rg", "n.xdut.ncaber#amplifier_bg")
+# The comparators' inputs (the filters' outputs) in the pixel, and the model's inner nodes
+# that stand for them.
+PIXEL_INPUTS = ("xdut.xchannel_rg.filtered", "xdut.xchannel_bg.filtered")
+MODEL_INPUTS = ("n.xdut.ncaber#filtered_rg", "n.xdut.ncaber#filtered_bg")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -53,14 +54,14 @@ vctrl_b CTRL_B 0 1
 """
 
 
-def requests_control(amplifiers=None):
+def requests_control(inputs=None):
     vectors = "v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)"
     saved = vectors
     lines = []
-    if amplifiers:
-        probes = " ".join(f"v({name})" for name in amplifiers)
+    if inputs:
+        probes = " ".join(f"v({name})" for name in inputs)
         saved += " " + probes
-        lines.append(f"wrdata amplifier.txt {probes}")
+        lines.append(f"wrdata comparators.txt {probes}")
     return "\n".join([".control", f"save {saved}", "run", "set wr_singlescale", "set wr_vecnames",
                       f"wrdata requests.txt {vectors}"] + lines + [".endc"])
 
@@ -146,7 +147,7 @@ bctrl_b CTRL_B 0 v={{3*level*share_b*v(COMMON)*exp(ramp_ln(time))}}
 
 .tran {step:.6g} {t['stop']:.9g} 0 {step:.6g}
 
-{requests_control(PIXEL_AMPLIFIERS)}
+{requests_control(PIXEL_INPUTS)}
 """
 
 
@@ -200,6 +201,8 @@ COMPARISONS = {
                        "level_name": "20p", "factor": 2, "dwell": 8e-3, "step": 20e-6},
     "brightness_625_1n": {"kind": "brightness", "deck": "records/brightness_625_1n.sp",
                           "split": 625, "level_name": "1n"},
+    "brightness_525_1n": {"kind": "brightness", "deck": "records/brightness_525_1n.sp",
+                          "split": 525, "level_name": "1n"},
     "brightness_460_1n": {"kind": "brightness", "deck": "records/brightness_460_1n.sp",
                           "split": 460, "level_name": "1n"},
 }
@@ -233,14 +236,14 @@ def swing_point(frequency, settle=None, cycles=None):
 
 def model_deck(text, deck_folder):
     """A deck written for the pixel, for the model: includes made absolute and the pixel's
-    amplifier probes replaced by the model's nodes."""
+    comparator-input probes replaced by the model's nodes."""
     def absolute(match):
         path = Path(match.group(2))
         if not path.is_absolute():
             path = (Path(deck_folder) / path).resolve()
         return f"{match.group(1)}{path}"
     text = re.sub(r"(?im)^(\s*\.include\s+)(\S+)", absolute, text)
-    for pixel, model in zip(PIXEL_AMPLIFIERS, MODEL_AMPLIFIERS):
+    for pixel, model in zip(PIXEL_INPUTS, MODEL_INPUTS):
         text = text.replace(pixel, model)
     return text
 

@@ -1,5 +1,5 @@
 """Caber record figures: requests per cycle and per window, expected counts, and the
-amplifier's margins under common steps, from the runs' wrdata files."""
+comparators' input's margins under common steps, from the runs' wrdata files."""
 
 import math
 import sys
@@ -19,15 +19,15 @@ VDD = 1.8
 RecordsError = ScriptError
 
 
-def read_amplifiers(path):
-    """Time and the two amplifier outputs of an ngspice wrdata file, whichever netlist's names
-    the outputs carry."""
+def read_inputs(path):
+    """Time and the two channels' comparator inputs (filter outputs) of an ngspice wrdata file,
+    whichever netlist's names they carry."""
     rows = wrdata_rows(path)
     _, header = rows[0]
     header = [field.lower() for field in header]
     if (len(header) != 3 or header[0] != "time"
-            or not all("amplifier" in field for field in header[1:])):
-        raise RecordsError(f"{path}: header is not a time and two amplifier columns")
+            or not all("filtered" in field for field in header[1:])):
+        raise RecordsError(f"{path}: header is not a time and two filter-output columns")
     if len(rows) < 3:
         raise RecordsError(f"{path} holds fewer than two samples")
     if any(len(fields) != 3 for _, fields in rows[1:]):
@@ -87,7 +87,7 @@ def expected_counts(start_split, end_split, thresholds):
 
 
 def nearer_margin(reset_level, high, low, on_trip, off_trip):
-    """Largest move of the amplifier from its reset level over the nearer trip level."""
+    """Largest move of the comparators' input from its reset level over the nearer trip level."""
     if on_trip <= 0 or off_trip <= 0:
         raise RecordsError(f"trip levels {on_trip:g} and {off_trip:g} V are not both positive")
     return max(high - reset_level, reset_level - low) / min(on_trip, off_trip)
@@ -95,10 +95,10 @@ def nearer_margin(reset_level, high, low, on_trip, off_trip):
 
 def brightness_margins(folder, timing, vdd=VDD):
     """Requests in each stepped window and each channel's margin there, as brightness_margin
-    figures: the amplifier's largest move from its level at the release over the nearer of
-    its two trip levels, found by the ramps at the end of the run."""
+    figures: the comparators' input's largest move from its level at the release over the nearer
+    of its two trip levels, found by the ramps at the end of the run."""
     time, requests = requests_of(folder, vdd)
-    amp_time, amplifiers = read_amplifiers(Path(folder) / "amplifier.txt")
+    input_time, inputs = read_inputs(Path(folder) / "comparators.txt")
     result = {}
     windows = {"2x": (HOLD, timing["t_10x"]), "10x": (timing["t_10x"], timing["window_end"])}
     for name, (start, stop) in windows.items():
@@ -110,8 +110,8 @@ def brightness_margins(folder, timing, vdd=VDD):
     off_end = timing["reset_2"] + timing["reset_width"]
     shares = {}
     for index, channel in enumerate(("rg", "bg")):
-        amplifier = amplifiers[:, index]
-        reset_level = value_at(amp_time, amplifier, HOLD - 1e-6)
+        signal = inputs[:, index]
+        reset_level = value_at(input_time, signal, HOLD - 1e-6)
         trips = {}
         for kind, base_at, ramp_at, stop in (
                 ("on", on_end - 1e-6, timing["margin_up"], timing["reset_2"]),
@@ -120,13 +120,13 @@ def brightness_margins(folder, timing, vdd=VDD):
                            if seen == f"{kind}_{channel}" and ramp_at <= t < stop), None)
             if moment is None:
                 raise RecordsError(f"no {kind.upper()} request on the {channel} trip ramp")
-            base = value_at(amp_time, amplifier, base_at)
-            trips[kind] = abs(value_at(amp_time, amplifier, moment) - base)
+            base = value_at(input_time, signal, base_at)
+            trips[kind] = abs(value_at(input_time, signal, moment) - base)
         for name, (start, stop) in windows.items():
-            inside = (amp_time >= start) & (amp_time <= stop)
+            inside = (input_time >= start) & (input_time <= stop)
             if not np.any(inside):
-                raise RecordsError(f"no amplifier samples in window {name}")
-            share = nearer_margin(reset_level, amplifier[inside].max(), amplifier[inside].min(),
+                raise RecordsError(f"no comparator-input samples in window {name}")
+            share = nearer_margin(reset_level, signal[inside].max(), signal[inside].min(),
                                   trips["on"], trips["off"])
             shares[(name, channel)] = share
             result[f"margin_{name}_{channel}"] = share

@@ -115,7 +115,7 @@ class Model:
         if not RUN:
             return folder
         folder.mkdir(parents=True, exist_ok=True)
-        for name in ("requests.txt", "amplifier.txt", "run.log"):
+        for name in ("requests.txt", "comparators.txt", "run.log"):
             (folder / name).unlink(missing_ok=True)
         body = model_deck(text, deck_folder)
         title, rest = body.split("\n", 1)
@@ -227,7 +227,7 @@ def record_brightness(model, out, jobs, copy):
             model.write(run, brightness_deck(split, level, dwell, rate,
                                              ROOT / "benches" / "pixel_bench.inc", step), ROOT)
             points.append((split, level_name, run))
-    for name in ("brightness_625_1n", "brightness_460_1n"):
+    for name in ("brightness_625_1n", "brightness_525_1n", "brightness_460_1n"):
         point = COMPARISONS[name]
         deck = ROOT / point["deck"]
         run = folder / f"compare_{name}"
@@ -248,8 +248,8 @@ def record_brightness(model, out, jobs, copy):
                 ["split_nm", "level", "run", "events_2x", "events_10x", "margin_2x", "margin_10x",
                  "on_trip_rg_mv", "off_trip_rg_mv", "on_trip_bg_mv", "off_trip_bg_mv"], rows,
                 "Requests and margins under 2x and 10x common steps, model",
-                [f"Model fitted by the run whose log is {model.fit}. A margin is the amplifier's "
-                 "largest move from its level at the release over the nearer trip level, worse "
+                [f"Model fitted by the run whose log is {model.fit}. A margin is the comparators' "
+                 "input's largest move from its level at the release over the nearer trip level, worse "
                  "channel; 1 or more means a request."])
 
     brightness_plot(rows, {}, folder / "brightness_steps.png", copy)

@@ -133,9 +133,9 @@ def test_missing_margin_fails():
         record_figures.nearer_margin(1.0, 1.01, 0.99, 0.05, -0.04)
 
 
-def write_amplifiers(path, time, rg, bg):
+def write_inputs(path, time, rg, bg):
     with open(path, "w") as handle:
-        handle.write(" time  v(xdut.xchannel_rg_amplifier)  v(xdut.xchannel_bg_amplifier)\n")
+        handle.write(" time  v(xdut.xchannel_rg_filtered)  v(xdut.xchannel_bg_filtered)\n")
         for row in zip(time, rg, bg):
             handle.write(" " + "  ".join(f"{value:.10e}" for value in row) + "\n")
 
@@ -155,7 +155,7 @@ def test_brightness_margins_known(tmp_path):
     bg[(time >= on_at - 1e-4) & (time < timing["reset_2"])] = 1.050
     rg[time >= off_at - 1e-4] = 0.960
     bg[time >= off_at - 1e-4] = 0.970
-    write_amplifiers(tmp_path / "amplifier.txt", time, rg, bg)
+    write_inputs(tmp_path / "comparators.txt", time, rg, bg)
     write_requests(tmp_path / "requests.txt", {"on_rg": [on_at], "on_bg": [on_at],
                                                "off_rg": [off_at], "off_bg": [off_at]},
                    timing["stop"])
@@ -171,7 +171,7 @@ def test_brightness_margins_known(tmp_path):
 def test_brightness_without_trip_fails(tmp_path):
     timing = record_decks.brightness_timing(2e-3, 100.0)
     time = np.linspace(0, timing["stop"], 2001)
-    write_amplifiers(tmp_path / "amplifier.txt", time, np.ones_like(time), np.ones_like(time))
+    write_inputs(tmp_path / "comparators.txt", time, np.ones_like(time), np.ones_like(time))
     write_requests(tmp_path / "requests.txt", {}, timing["stop"])
     with pytest.raises(records.RecordsError, match="trip ramp"):
         record_figures.brightness_margins(tmp_path, timing, VDD)
@@ -196,13 +196,13 @@ def test_garbled_requests_fail(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     (" time v(a) v(b)\n 0 1 1\n 1 1 1\n", "header"),
-    (" time v(x_amplifier) v(y_amplifier)\n 0 1 1\n 1 1 nan\n", "not finite"),
-    (" time v(x_amplifier) v(y_amplifier)\n 0 1 1\n 1 1\n", "three values"),
+    (" time v(x_filtered) v(y_filtered)\n 0 1 1\n 1 1 nan\n", "not finite"),
+    (" time v(x_filtered) v(y_filtered)\n 0 1 1\n 1 1\n", "three values"),
 ])
-def test_garbled_amplifiers_fail(tmp_path, text, message):
-    (tmp_path / "amplifier.txt").write_text(text)
+def test_garbled_inputs_fail(tmp_path, text, message):
+    (tmp_path / "comparators.txt").write_text(text)
     with pytest.raises(records.RecordsError, match=message):
-        record_figures.read_amplifiers(tmp_path / "amplifier.txt")
+        record_figures.read_inputs(tmp_path / "comparators.txt")
 
 
 # the fit's printed lines
@@ -250,10 +250,10 @@ def test_missing_fit_fails(tmp_path):
 
 def test_model_deck_swaps_probes_and_includes(tmp_path):
     text = ("* title\n.include ../benches/pixel_bench.inc\n"
-            "save v(xdut.xchannel_rg.amplifier) v(xdut.xchannel_bg.amplifier)\n")
+            "save v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)\n")
     deck = record_decks.model_deck(text, tmp_path / "records")
     assert f".include {(tmp_path / 'benches' / 'pixel_bench.inc').resolve()}" in deck
-    assert "v(n.xdut.ncaber#amplifier_rg) v(n.xdut.ncaber#amplifier_bg)" in deck
+    assert "v(n.xdut.ncaber#filtered_rg) v(n.xdut.ncaber#filtered_bg)" in deck
     assert "xchannel" not in deck
 
 
