@@ -18,9 +18,12 @@
 //                     amplifier of finite gain A with output level amplifier_level at its input
 //                     balance, transconductance gm into C_L; reset switch a conductance closed
 //                     by ACK above vdd/2
-//   filter            tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and
-//                     offset *_filter_tau and *_filter_offset while ACK is low; while ACK is
-//                     high the filter follows the amplifier within filter_reset_tau
+//   filter            tau dV_filtered/dt = range tanh(u / range), u = V_amplifier + offset
+//                     - V_filtered, while ACK is low: a pole of *_filter_tau for small moves and
+//                     a slew of range / tau for large ones, as the transconductor's tail current
+//                     limits it; range is *_filter_rise for u > 0 and *_filter_fall below, as
+//                     the pixel's filter rises faster than it falls; while ACK is high the
+//                     filter follows the amplifier within filter_reset_tau
 //   release step      charge delivered to the summing node as ACK falls through vdd/4, after the
 //                     reset has opened, sized so that the amplifier output moves by *_release_step
 //   comparators       stages that integrate the tanh-limited overdrive of the filter past
@@ -38,7 +41,8 @@
 //   amplifier_gain V/V, amplifier_level V, amplifier_transconductance S,
 //   amplifier_capacitance F
 //   reset_conductance S, reset_leakage S, reset_edge V
-//   ch_filter_tau s, ch_filter_offset V, filter_reset_tau s
+//   ch_filter_tau s, ch_filter_offset V, ch_filter_rise V, ch_filter_fall V,
+//   filter_reset_tau s
 //   comparator_width V, clamp_rate 1/s, clamp_edge V, request_conductance S
 //   injector_resistance ohm, injector_gain A/A
 //
@@ -121,6 +125,10 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real bg_filter_tau = 1e-9 from (0:inf);               // s, ACK low
     parameter real rg_filter_offset = 0;                            // V, ACK low
     parameter real bg_filter_offset = 0;                            // V, ACK low
+    parameter real rg_filter_rise = 1 from (0:inf);                 // V, range rising
+    parameter real rg_filter_fall = 1 from (0:inf);                 // V, range falling
+    parameter real bg_filter_rise = 1 from (0:inf);                 // V, range rising
+    parameter real bg_filter_fall = 1 from (0:inf);                 // V, range falling
     parameter real filter_reset_tau = 0.1e-6 from (0:inf);          // s, ACK high
 
     // comparators and request drivers
@@ -140,7 +148,8 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     real vdd, test_on, red_select, blue_select, base_current, step_current;
     real current_r, current_g, current_b;
     real light_r, light_g, light_b, settled_r, settled_g, settled_b, tau_r, tau_g, tau_b;
-    real divisor_rg, divisor_bg, closed_rg, closed_bg, rate_rg, rate_bg;
+    real divisor_rg, divisor_bg, closed_rg, closed_bg;
+    real drive_rg, drive_bg, pull_rg, pull_bg;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -211,15 +220,27 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         I(summing_rg, amplifier_rg) <+ (reset_leakage + reset_conductance * closed_rg) * V(summing_rg, amplifier_rg);
         I(summing_bg, amplifier_bg) <+ (reset_leakage + reset_conductance * closed_bg) * V(summing_bg, amplifier_bg);
 
-        // Filters: tau dV_filtered/dt = V_amplifier + offset - V_filtered, with tau and offset
-        // *_filter_tau and *_filter_offset while ACK is low; while it is high the reset gate ties
-        // the filter to the amplifier within filter_reset_tau. The node is scaled to 1 pF.
-        rate_rg = (1 - closed_rg) / rg_filter_tau + closed_rg / filter_reset_tau;
-        rate_bg = (1 - closed_bg) / bg_filter_tau + closed_bg / filter_reset_tau;
-        I(filtered_rg, VSS) <+ 1e-12 * (ddt(V(filtered_rg, VSS)) + rate_rg
-            * (V(filtered_rg, amplifier_rg) - (1 - closed_rg) * rg_filter_offset));
-        I(filtered_bg, VSS) <+ 1e-12 * (ddt(V(filtered_bg, VSS)) + rate_bg
-            * (V(filtered_bg, amplifier_bg) - (1 - closed_bg) * bg_filter_offset));
+        // Filters: tau dV_filtered/dt = range tanh(u / range), u = V_amplifier + offset
+        // - V_filtered, range rise or fall by the sign of u, while ACK is low; while it is high
+        // the reset gate ties the filter to the amplifier within filter_reset_tau. Both ranges
+        // give the slope 1 at u = 0, so the pole is the same either way. The node is scaled
+        // to 1 pF.
+        drive_rg = V(amplifier_rg, filtered_rg) + rg_filter_offset;
+        drive_bg = V(amplifier_bg, filtered_bg) + bg_filter_offset;
+        if (drive_rg > 0)
+            pull_rg = rg_filter_rise * tanh(drive_rg / rg_filter_rise);
+        else
+            pull_rg = rg_filter_fall * tanh(drive_rg / rg_filter_fall);
+        if (drive_bg > 0)
+            pull_bg = bg_filter_rise * tanh(drive_bg / bg_filter_rise);
+        else
+            pull_bg = bg_filter_fall * tanh(drive_bg / bg_filter_fall);
+        I(filtered_rg, VSS) <+ 1e-12 * (ddt(V(filtered_rg, VSS))
+            - (1 - closed_rg) / rg_filter_tau * pull_rg
+            - closed_rg / filter_reset_tau * V(amplifier_rg, filtered_rg));
+        I(filtered_bg, VSS) <+ 1e-12 * (ddt(V(filtered_bg, VSS))
+            - (1 - closed_bg) / bg_filter_tau * pull_bg
+            - closed_bg / filter_reset_tau * V(amplifier_bg, filtered_bg));
 
         // Release step: a charge that follows ACK through vdd/4, where the switch is already
         // open, so the charge lands on C_F whole. As ACK rises the opposite charge comes first

@@ -36,6 +36,13 @@ CHANNEL_RAMPS = tuple((kind, rate, CHANNEL_STEPS["green"] + CHANNEL_SPAN + CHANN
                       for kind, rate, start in (("on", 160.0, 0.0), ("off", 160.0, 2e-3),
                                                 ("on", 40.0, 4e-3), ("off", 40.0, 11.6e-3)))
 
+# Slew steps after the ramps: green halves and comes back, each 0.3 ms after a forced reset's
+# release. The amplifier then moves about 0.2 V within a few microseconds, several times the
+# filter transconductor's linear range, and the filter slews until the comparator trips.
+CHANNEL_SLEW_STEP = 2.0
+CHANNEL_SLEW_SETTLE = 0.3e-3
+CHANNEL_SLEW_SPAN = 0.6e-3
+
 # Comparison ramps, the threshold bench's form at 1 nA, with red and blue moving in opposite
 # directions: red up and blue down from RAMP_UP, and back after a forced reset. Each channel
 # then gives ON in one phase and OFF in the other, and the colours move independently, as the
@@ -126,9 +133,25 @@ def channel_light(colour):
     return pwl([(0.0, 1.0), (step, 1.0), (step + 1e-9, CHANNEL_STEP)])
 
 
-def channel_end():
+def ramps_end():
     _, rate, start = CHANNEL_RAMPS[-1]
     return start + CHANNEL_TRAVEL / rate + 20e-6
+
+
+def slew_resets():
+    """Forced resets before the two slew steps."""
+    first = ramps_end() + 0.1e-3
+    return first, first + CHANNEL_SLEW_SPAN
+
+
+def slew_steps():
+    """Green's slew steps, down (both channels toward ON) and back up (toward OFF)."""
+    return tuple((kind, reset + CHANNEL_RESET_WIDTH + CHANNEL_SLEW_SETTLE)
+                 for kind, reset in zip(("on", "off"), slew_resets()))
+
+
+def channel_end():
+    return slew_resets()[-1] + CHANNEL_SLEW_SPAN
 
 
 def green_ramps():
@@ -145,16 +168,20 @@ def channel_deck(header, netlist, probes):
             probes["follower_r"], probes["follower_g"], probes["follower_b"],
             probes["amplifier_rg"], probes["amplifier_bg"], probes["filtered_rg"],
             probes["filtered_bg"]]
-    lines = deck_head("channel gains, filter, release step and trip points at 1 nA", header,
+    lines = deck_head("channel gains, filter, release step, trip points and filter slew at 1 nA", header,
                       netlist)
-    resets = " ".join(f"reset_{number}={start - CHANNEL_RESET_LEAD:.9g}"
-                      for number, (_, _, start) in enumerate(CHANNEL_RAMPS, 1))
+    moments = [start - CHANNEL_RESET_LEAD for _, _, start in CHANNEL_RAMPS] + list(slew_resets())
+    resets = " ".join(f"reset_{number}={moment:.9g}" for number, moment in enumerate(moments, 1))
+    (_, down), (_, up) = slew_steps()
+    slew = pwl([(0.0, 1.0), (down, 1.0), (down + 1e-9, 1 / CHANNEL_SLEW_STEP),
+                (up, 1 / CHANNEL_SLEW_STEP), (up + 1e-9, 1.0)])
     lines += [f".param hold={CHANNEL_RELEASE:.9g} reset_width={CHANNEL_RESET_WIDTH:.9g}",
               f".param {resets}",
               f"vctrl_r CTRL_R 0 {channel_light('red')}",
               f"vctrl_b CTRL_B 0 {channel_light('blue')}",
               f"vstep_g green_step 0 {channel_light('green')}",
-              f"bctrl_g CTRL_G 0 v={{v(green_step)*exp({green_ramps()})}}"]
+              f"vslew_g green_slew 0 {slew}",
+              f"bctrl_g CTRL_G 0 v={{v(green_step)*v(green_slew)*exp({green_ramps()})}}"]
     return transient(lines, "1u", channel_end(), nets, "channel.txt")
 
 

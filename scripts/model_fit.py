@@ -12,10 +12,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_decks import (CHANNEL_RAMPS, CHANNEL_RELEASE, CHANNEL_RESET_LEAD,  # noqa: E402
-                         CHANNEL_RESET_WIDTH, CHANNEL_SPAN, CHANNEL_STEPS, CHANNEL_TRAVEL,
-                         CHANNELS, COLOURS, FRONTEND_LEVELS, FRONTEND_STEP, FRONTEND_TIMES,
-                         RAMP_RATE, RAMP_UP, RAMP_WITHIN, Probes, channel_deck, frontend_deck,
-                         leakage_deck, model_lines, ramp_deck, ramp_down)
+                         CHANNEL_RESET_WIDTH, CHANNEL_SPAN, CHANNEL_STEPS,
+                         CHANNEL_TRAVEL, CHANNELS, COLOURS, FRONTEND_LEVELS, FRONTEND_STEP,
+                         FRONTEND_TIMES, RAMP_RATE, RAMP_UP, RAMP_WITHIN, Probes, channel_deck,
+                         frontend_deck, leakage_deck, model_lines, ramp_deck, ramp_down,
+                         slew_steps)
 from ngspice import (END_TOLERANCE, ScriptError, echoed, read_wrdata, run_deck,  # noqa: E402
                      value_at)
 
@@ -39,6 +40,13 @@ FILTER_TAU_FLOOR = 1e-9
 # comparator's speed comes from the filter's slope over CHANNEL_SLOPE_SPAN before its request.
 CHANNEL_SETTLE = 50e-6
 CHANNEL_SLOPE_SPAN = 100e-6
+
+# The filter's slew is searched between these rates (V/s), the upper one a filter that stays
+# linear; its response is integrated in steps of tau / FILTER_STEPS.
+SLEW_LOW = 10.0
+SLEW_HIGH = 1e5
+FILTER_STEPS = 100
+SLEW_WITHIN = 0.2e-3
 
 # One kind of failure from deck to fit, shared with the ngspice module.
 FitError = ScriptError
@@ -93,6 +101,54 @@ def filter_offset(time, amplifier, filtered, reset, settled):
     that its reset gate leaves."""
     return (value_at(time, filtered, settled) - value_at(time, amplifier, settled)
             - value_at(time, filtered, reset) + value_at(time, amplifier, reset))
+
+
+def filter_response(time, amplifier, begin, stop, slew, tau):
+    """The filter's law driven by the amplifier's waveform from begin to stop, from its level at
+    begin: tau dV/dt = range tanh((V_amplifier + offset - V) / range), range = slew tau, with the
+    offset that holds it at begin. Returns the grid and the response on it."""
+    step = tau / FILTER_STEPS
+    grid = np.arange(begin, stop, step)
+    drive = np.interp(grid, time, amplifier)
+    response = np.empty_like(grid)
+    response[0] = value_at(time, amplifier, begin)
+    reach = slew * tau
+    for index in range(len(grid) - 1):
+        # midpoint step, the drive taken at the interval's centre
+        middle = 0.5 * (drive[index] + drive[index + 1])
+        half = response[index] + 0.5 * step * slew * math.tanh((drive[index] - response[index]) / reach)
+        response[index + 1] = response[index] + step * slew * math.tanh((middle - half) / reach)
+    return grid, response
+
+
+def slew_rate(time, amplifier, filtered, begin, stop, tau):
+    """The filter's slew (V/s) that best gives its output from begin to stop, after a large step
+    of the amplifier from a settled filter, with the filter's own small-signal tau."""
+    grid = np.arange(begin, stop, tau / FILTER_STEPS)
+    target = np.interp(grid, time, filtered) - value_at(time, filtered, begin)
+    moved = amplifier - value_at(time, amplifier, begin)
+
+    def error(slew):
+        _, response = filter_response(time, moved, begin, stop, slew, tau)
+        return float(np.sum((response[:len(target)] - target) ** 2))
+
+    candidates = np.geomspace(SLEW_LOW, SLEW_HIGH, 41)
+    errors = [error(slew) for slew in candidates]
+    best = int(np.argmin(errors))
+    if best == 0:
+        raise FitError(f"filter slew below {SLEW_LOW:g} V/s")
+    if best == len(candidates) - 1:
+        return SLEW_HIGH
+    # golden section in log rate between the neighbours
+    low, high = math.log(candidates[best - 1]), math.log(candidates[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if error(math.exp(left)) < error(math.exp(right)):
+            high = right
+        else:
+            low = left
+    return math.exp(0.5 * (low + high))
 
 
 def trip_point(time, amplifier, request, level, reset_level, start, stop):
@@ -262,11 +318,12 @@ def measure_channel(time, signals, probes, vdd):
         released = value_at(time, amplifier, CHANNEL_RELEASE + 20e-6)
         offset = filter_offset(time, amplifier, filtered, CHANNEL_RELEASE - before,
                                CHANNEL_STEPS[colour] - before)
-        gains, delays = {}, []
+        gains, delays, own = {}, [], []
         for input_colour in (colour, "green"):
             step = CHANNEL_STEPS[input_colour]
             delays.append(output_delay(time, filtered, followers[input_colour], step,
                                        step + CHANNEL_SPAN - before))
+            own.append(output_delay(time, filtered, amplifier, step, step + CHANNEL_SPAN - before))
             moved = (value_at(time, amplifier, step + CHANNEL_SETTLE)
                      - value_at(time, amplifier, step - before))
             driven = (value_at(time, followers[input_colour], step + CHANNEL_SETTLE)
@@ -280,8 +337,19 @@ def measure_channel(time, signals, probes, vdd):
             request = signals[f"v(req_{kind}_{channel})"]
             trips[kind].append(trip_point(time, filtered, request, vdd / 2, level, start,
                                           start + CHANNEL_TRAVEL / CHANNEL_RAMPS[number][1]))
+        # The filter rises toward ON and falls toward OFF, each from a large step to its
+        # request, less the readout's delay.
+        slews = {}
+        for kind, step in slew_steps():
+            request = signals[f"v(req_{kind}_{channel})"]
+            moment = crossing(time, request, vdd / 2, step, step + SLEW_WITHIN)
+            if moment is None:
+                raise FitError(f"no {kind} request after the {channel} slew step at {step:g} s")
+            slews[kind] = slew_rate(time, amplifier, filtered, step - before, moment - 0.5e-6,
+                                    sum(own) / len(own))
         result[channel] = {"reset_level": reset_level, "release_step": released - reset_level,
-                           "filter_offset": offset,
+                           "filter_offset": offset, "filter_rise_slew": slews["on"],
+                           "filter_fall_slew": slews["off"],
                            "gain_colour": gains[colour], "gain_green": gains["green"],
                            "delay": sum(delays) / len(delays),
                            "trips_on": trips["on"], "trips_off": trips["off"]}
@@ -336,6 +404,8 @@ def fit(frontend, leakage, channel):
         parameters[f"{name}_filter_tau"] = filter_tau(block["delay"], colour_capacitor,
                                                       green_capacitor)
         parameters[f"{name}_filter_offset"] = block["filter_offset"]
+        for way in ("rise", "fall"):
+            parameters[f"{name}_filter_{way}"] = block[f"filter_{way}_slew"] * parameters[f"{name}_filter_tau"]
         for kind in ("on", "off"):
             trip, speed = comparator(block[f"trips_{kind}"])
             parameters[f"{name}_trip_{kind}"] = trip
@@ -351,7 +421,7 @@ SCALES = (("_capacitance", "_ff", 1e15), ("_capacitor_colour", "_ff", 1e15),
           ("_capacitor_green", "_ff", 1e15), ("capacitor_feedback", "_ff", 1e15),
           ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
           ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3),
-          ("_filter_offset", "_mv", 1e3), ("_tau", "_us", 1e6))
+          ("_filter_offset", "_mv", 1e3), ("_filter_rise", "_mv", 1e3), ("_filter_fall", "_mv", 1e3), ("_tau", "_us", 1e6))
 
 
 def printed(name, value):
@@ -430,6 +500,9 @@ def main(argv=None):
         for colour in COLOURS:
             for level, tau in zip(("20p", "1n", "200n"), frontend[colour]["taus"]):
                 figure(f"receptor_{colour}_tau_{level}_us", tau * 1e6)
+        for name in CHANNELS:
+            for way in ("rise", "fall"):
+                figure(f"{name}_filter_{way}_slew_mv_per_us", channel[name][f"filter_{way}_slew"] * 1e-3)
         for name in sorted(parameters):
             figure(*printed(name, parameters[name]))
         error, kind = worst_error(model, pixel)

@@ -57,7 +57,7 @@ def read_fit(path, parameters):
     except OSError as error:
         raise RecordsError(f"cannot read {path}: {error.strerror}")
     values, thresholds = {}, {"pixel": {}, "model": {}}
-    reported = re.compile(r"receptor_\w+_tau_\w+_us$|firing_error$")
+    reported = re.compile(r"receptor_\w+_tau_\w+_us$|\w+_filter_\w+_slew_mv_per_us$|firing_error$")
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if not match:
