@@ -132,20 +132,25 @@ wafer-sort-wrong: | $(READY)
 	cd $(WRONG) && signoff sim signoff/caber.toml wafer_sort --corner tt | tee wafer_sort.log
 	grep -q 'pass = 0' $(WRONG)/build/signoff/caber.sim.wafer_sort/spec/wafer_sort/tt/run.log
 
+# PIXEL=schematic fits the model and runs the comparison decks on the
+# schematic, for when the layout does not match it.
+PIXEL ?= extracted
+PIXEL_FLAG := $(if $(filter schematic,$(PIXEL)),--schematic)
+
 # Records outside CI, on the model fitted at tt by the model bench. The fit's printed lines are
 # in the bench's command.log; the comparison decks run on the extracted pixel by records-pixel.
 RECORDS := build/records
 RECORDS_FIT := $(RECORDS)/fit/spec/model/tt/command.log
 RECORDS_ARGS := --fit $(RECORDS_FIT) --out $(RECORDS) --jobs $(JOBS)
-COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p brightness_625_1n brightness_525_1n \
-    brightness_460_1n
+BRIGHTNESS := $(foreach split,625 525 460,$(foreach level,20p 1n 200n,brightness_$(split)_$(level)))
+COMPARISONS := swing swing_fast swing_50k colour_1n common_625_20p $(BRIGHTNESS)
 
 .PHONY: records records-fit records-frequency records-colour records-brightness records-pixel
 
 records: records-frequency records-colour records-brightness
 
-records-fit: layout model | $(READY)
-	signoff sim signoff/caber.toml model --corner tt --out $(RECORDS)/fit
+records-fit: $(if $(PIXEL_FLAG),,layout) model | $(READY)
+	signoff sim signoff/caber.toml model --corner tt $(PIXEL_FLAG) --out $(RECORDS)/fit
 
 records-frequency: records-fit
 	$(PYTHON) scripts/records.py frequency $(RECORDS_ARGS) --copy doc/plots/events_frequency.png
@@ -157,12 +162,12 @@ records-brightness: records-fit
 	$(PYTHON) scripts/records.py brightness $(RECORDS_ARGS) --copy doc/plots/brightness_steps.png
 
 # The same decks on the extracted pixel at tt, one at a time.
-records-pixel: layout records | $(READY)
+records-pixel: $(if $(PIXEL_FLAG),,layout) records | $(READY)
 	$(PYTHON) scripts/records.py decks --check
 	@for bench in $(COMPARISONS); do \
-	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 --out $(RECORDS)/pixel/$$bench || exit 1; \
+	    signoff sim records/caber_records.toml $$bench --corner tt -j 1 $(PIXEL_FLAG) --out $(RECORDS)/pixel/$$bench || exit 1; \
 	done
-	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots
+	$(PYTHON) scripts/records.py compare --out $(RECORDS) --fit $(RECORDS_FIT) --plots doc/plots --source $(PIXEL)
 
 # The datasheet's tables and curves from the last `make signoff` (outside CI): the rows, the
 # brightness-under-colour table from the colour benches' run folders, and the curves. RUN names

@@ -1,5 +1,5 @@
 """Caber record decks: swings, colour sweeps and common steps of light for the fitted model,
-and the comparison decks in records/ that run them on the extracted pixel."""
+and the comparison decks in records/ that run them on the pixel."""
 
 import math
 import re
@@ -188,7 +188,7 @@ bctrl_b CTRL_B 0 v={{3*level*share_b*v(COMMON)}}
 
 
 # ---------------------------------------------------------------------------------------------
-# comparison points: decks in records/, run on the extracted pixel by signoff and on the model
+# comparison points: decks in records/, run on the pixel by signoff and on the model
 
 COMPARISONS = {
     "swing": {"kind": "swing", "deck": "benches/swing.sp", "frequency": 70.0,
@@ -199,13 +199,11 @@ COMPARISONS = {
                   "path": (625, 525, 460), "leg": 7e-3, "tail": 1e-3, "step": 5e-6},
     "common_625_20p": {"kind": "common", "deck": "records/common_625_20p.sp", "split": 625,
                        "level_name": "20p", "factor": 2, "dwell": 8e-3, "step": 20e-6},
-    "brightness_625_1n": {"kind": "brightness", "deck": "records/brightness_625_1n.sp",
-                          "split": 625, "level_name": "1n"},
-    "brightness_525_1n": {"kind": "brightness", "deck": "records/brightness_525_1n.sp",
-                          "split": 525, "level_name": "1n"},
-    "brightness_460_1n": {"kind": "brightness", "deck": "records/brightness_460_1n.sp",
-                          "split": 460, "level_name": "1n"},
 }
+# The brightness record's every split and level.
+COMPARISONS.update({f"brightness_{split}_{level_name}": {
+    "kind": "brightness", "deck": f"records/brightness_{split}_{level_name}.sp", "split": split,
+    "level_name": level_name} for split in SPLITS for level_name in LEVELS})
 
 
 def comparison_deck(name):

@@ -48,8 +48,9 @@ def save_plot(figure, path, copy):
         figure.savefig(copy, dpi=90)
 
 
-def frequency_plot(curves, pixel, path, copy):
-    """Model curves and, where given, the extracted pixel's points, as (frequency, figures)."""
+def frequency_plot(curves, pixel, path, copy, source="extracted pixel"):
+    """Model curves and, where given, the pixel's points, as (frequency, figures); source names
+    the pixel's netlist."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     frequencies = [frequency for frequency, _ in curves]
@@ -62,7 +63,7 @@ def frequency_plot(curves, pixel, path, copy):
             axes.semilogx([frequency for frequency, _ in pixel],
                           [figures[key] for _, figures in pixel], style[0], color=colour,
                           markersize=9, markerfacecolor="none",
-                          label=f"{label}, extracted pixel")
+                          label=f"{label}, {source}")
     axes.set_xlabel("swing frequency (Hz)")
     axes.set_ylabel("requests per cycle")
     axes.set_title("R and G at 1 nA ±40 %, out of phase (lines: model; tt)", fontsize=10)
@@ -98,9 +99,9 @@ def colour_plot(traces, thresholds, path, copy):
     save_plot(figure, path, copy)
 
 
-def brightness_plot(rows, pixel, path, copy):
+def brightness_plot(rows, pixel, path, copy, source="extracted pixel"):
     """Margins of the model's sweep rows, with the requests of each bar above it, and the
-    extracted pixel's margins, keyed by (split, level), where given."""
+    pixel's margins, keyed by (split, level), where given; source names the pixel's netlist."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     sweeps = [row for row in rows if str(row[2]).startswith("steps")]
@@ -115,7 +116,7 @@ def brightness_plot(rows, pixel, path, copy):
                   for position, row in zip(positions, sweeps) if (int(row[0]), row[1]) in pixel]
         if marked:
             axes.plot(*zip(*marked), "kD", markersize=5, markerfacecolor="none",
-                      label="extracted pixel" if label == "2x" else None)
+                      label=source if label == "2x" else None)
     axes.axhline(1, color="k", linewidth=0.8, linestyle="--")
     axes.set_xticks(positions, [f"{row[0]} nm\n{row[1]}A" for row in sweeps], fontsize=7)
     axes.set_ylabel("largest move / nearer trip")

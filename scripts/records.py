@@ -227,7 +227,7 @@ def record_brightness(model, out, jobs, copy):
             model.write(run, brightness_deck(split, level, dwell, rate,
                                              ROOT / "benches" / "pixel_bench.inc", step), ROOT)
             points.append((split, level_name, run))
-    for name in ("brightness_625_1n", "brightness_525_1n", "brightness_460_1n"):
+    for name in [name for name, point in COMPARISONS.items() if point["kind"] == "brightness"]:
         point = COMPARISONS[name]
         deck = ROOT / point["deck"]
         run = folder / f"compare_{name}"
@@ -260,9 +260,10 @@ MODEL_FOLDERS = {"swing": "frequency", "colour": "colour", "brightness": "bright
                  "common": "brightness"}
 
 
-def compare(out, fit, plots):
-    """The comparison decks' figures on the extracted pixel beside the model's, and the
-    frequency record's plot with the pixel's points."""
+def compare(out, fit, plots, source="extracted"):
+    """The comparison decks' figures on the pixel beside the model's, and the frequency and
+    brightness records' plots with the pixel's points. source names the pixel's netlist,
+    extracted or schematic."""
     rows, swings, margins = [], [], {}
     for name, point in COMPARISONS.items():
         pixel = comparison_figures(name, Path(out) / "pixel" / name / "spec" / name / "tt")
@@ -289,18 +290,19 @@ def compare(out, fit, plots):
     if not curves:
         raise RecordsError("the frequency record's table holds no sweep")
     frequency_plot(curves, sorted(swings), Path(out) / "frequency" / "events_frequency.png",
-                   plots and Path(plots) / "events_frequency.png")
+                   plots and Path(plots) / "events_frequency.png", f"{source} pixel")
     try:
         with open(Path(out) / "brightness" / "brightness_steps.csv") as handle:
             sweeps = list(csv.reader(handle))[1:]
     except OSError as error:
         raise RecordsError(f"cannot read the brightness record's table: {error}")
     brightness_plot(sweeps, margins, Path(out) / "brightness" / "brightness_steps.png",
-                    plots and Path(plots) / "brightness_steps.png")
-    write_table(Path(out) / "comparison", ["deck", "figure", "extracted_pixel", "model"], rows,
-                "Comparison decks, extracted pixel and model at tt",
-                [f"Pixel runs by `signoff sim records/caber_records.toml DECK --corner tt`; model "
-                 f"fitted by the run whose log is {fit}."])
+                    plots and Path(plots) / "brightness_steps.png", f"{source} pixel")
+    flag = " --schematic" if source == "schematic" else ""
+    write_table(Path(out) / "comparison", ["deck", "figure", f"{source}_pixel", "model"], rows,
+                f"Comparison decks, {source} pixel and model at tt",
+                [f"Pixel runs by `signoff sim records/caber_records.toml DECK --corner tt{flag}`; "
+                 f"model fitted by the run whose log is {fit}."])
     return rows
 
 
@@ -329,6 +331,8 @@ def main(argv=None):
     table.add_argument("--out", default=str(ROOT / "build" / "records"))
     table.add_argument("--fit", required=True)
     table.add_argument("--plots", help="also save the frequency and brightness plots here")
+    table.add_argument("--source", choices=("extracted", "schematic"), default="extracted",
+                       help="the pixel netlist that the comparison runs simulated")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "decks":
@@ -349,7 +353,7 @@ def main(argv=None):
             for key, value in comparison_figures(arguments.name, arguments.folder, vdd).items():
                 events.figure(key, value)
         elif arguments.command == "compare":
-            compare(arguments.out, arguments.fit, arguments.plots)
+            compare(arguments.out, arguments.fit, arguments.plots, arguments.source)
         else:
             global RUN
             RUN = not arguments.no_run

@@ -315,3 +315,61 @@ def test_channel_deck_waits_a_span_for_the_filter():
     first_reset = model_decks.CHANNEL_RAMPS[0][2] - model_decks.CHANNEL_RESET_LEAD
     assert first_reset == pytest.approx(moments[-1] + model_decks.CHANNEL_SPAN)
     assert f"reset_1={first_reset:.9g}" in deck
+
+
+# filter slew
+
+def slewing_filter(slew, tau, size, rise=2e-6):
+    """An amplifier ramping by size over rise from 10 us, and the filter's law integrated
+    finely behind it, on a 0.2 us grid."""
+    fine = np.arange(0, 80e-6, tau / 2000)
+    amplifier = 1.0 + size * np.clip((fine - 10e-6) / rise, 0, 1)
+    filtered = np.empty_like(fine)
+    filtered[0] = 1.0
+    reach = slew * tau
+    for index in range(len(fine) - 1):
+        filtered[index + 1] = filtered[index] + (fine[1] - fine[0]) * slew * math.tanh(
+            (amplifier[index] - filtered[index]) / reach)
+    grid = np.arange(0, 80e-6, 0.2e-6)
+    return grid, np.interp(grid, fine, amplifier), np.interp(grid, fine, filtered)
+
+
+@pytest.mark.parametrize("slew, size", [(2.8e3, 0.23), (1.7e3, -0.23), (2e3, 0.08)])
+def test_slew_rate_recovered(slew, size):
+    tau = 27e-6
+    time, amplifier, filtered = slewing_filter(slew, tau, size)
+    found = model_fit.slew_rate(time, amplifier, filtered, 9e-6, 50e-6, tau)
+    assert found == pytest.approx(slew, rel=0.02)
+
+
+def test_linear_filter_gives_the_upper_slew():
+    tau = 27e-6
+    time, amplifier, filtered = slewing_filter(1e7, tau, 0.23)
+    assert model_fit.slew_rate(time, amplifier, filtered, 9e-6, 50e-6, tau) == model_fit.SLEW_HIGH
+
+
+def test_filter_response_is_a_pole_for_small_steps():
+    tau = 27e-6
+    time = np.linspace(0, 200e-6, 2001)
+    # a 1 mV step between the samples at 10.0 and 10.1 us, from a settled filter
+    amplifier = np.where(time > 10.05e-6, 1e-3, 0.0)
+    grid, response = model_fit.filter_response(time, amplifier, 10e-6, 150e-6, 1e4, tau)
+    expected = 1e-3 * (1 - np.exp(-np.clip(grid - 10.05e-6, 0, None) / tau))
+    assert response == pytest.approx(expected, abs=2e-5)
+
+
+def test_channel_deck_ends_with_the_slew_steps():
+    deck, _ = model_decks.channel_deck("header.spice", "pixel.spice", model_fit.Probes(FLAT))
+    (on, down), (off, up) = model_decks.slew_steps()
+    assert (on, off) == ("on", "off")
+    assert down > model_decks.ramps_end() and up > down + model_fit.SLEW_WITHIN
+    assert model_decks.channel_end() > up + model_fit.SLEW_WITHIN
+    first, second = model_decks.slew_resets()
+    assert f"reset_5={first:.9g}" in deck and f"reset_6={second:.9g}" in deck
+    assert f"{down + 1e-9:.9g} {1 / model_decks.CHANNEL_SLEW_STEP:.9g}" in deck
+    assert "v(green_slew)" in deck
+
+
+def test_filter_ranges_print_in_millivolts():
+    assert model_fit.printed("rg_filter_rise", 0.0766) == ("rg_filter_rise_mv", pytest.approx(76.6))
+    assert model_fit.printed("bg_filter_fall", 0.048) == ("bg_filter_fall_mv", pytest.approx(48))

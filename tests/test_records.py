@@ -291,3 +291,21 @@ def test_plots_are_written(tmp_path):
                                  None)
     for name in ("colour.png", "copy/colour.png", "frequency.png", "brightness.png"):
         assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_brightness_comparisons_cover_every_split_and_level():
+    points = {(point["split"], point["level_name"]) for point in record_decks.COMPARISONS.values()
+              if point["kind"] == "brightness"}
+    assert points == {(split, level) for split in record_decks.SPLITS for level in record_decks.LEVELS}
+    config = (ROOT / "records" / "caber_records.toml").read_text()
+    for name, point in record_decks.COMPARISONS.items():
+        if point["deck"].startswith("records/"):
+            assert f'name = "{name}"' in config and f'deck = "{point["deck"]}"' in config
+
+
+def test_fit_reads_the_filter_figures(tmp_path):
+    (tmp_path / "fit.log").write_text(
+        THRESHOLDS + "rg_filter_rise_slew_mv_per_us = 2.8\nrg_filter_rise_mv = 76.6\n"
+        "rg_filter_fall_mv = 48\n")
+    values, _ = records.read_fit(tmp_path / "fit.log", {"rg_filter_rise", "rg_filter_fall"})
+    assert values == {"rg_filter_rise": pytest.approx(0.0766), "rg_filter_fall": pytest.approx(0.048)}

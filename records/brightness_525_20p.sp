@@ -1,0 +1,27 @@
+* Caber record: 2x and 10x steps of all three currents at 0.02 nA per junction, 525 nm split
+* Written by scripts/records.py decks; edit the generator, not this file.
+.include ../benches/pixel_bench.inc
+.param hold=0.0005 level=0.02 share_r=0.47 share_g=0.22 share_b=0.31
+
+* Both ratios then ramp up by 0.3 and down by 0.45 at 20 per second from forced
+* resets, which trips ON and OFF of each channel once for its trip levels.
+.param rate=20 travel_up=0.3 travel_down=0.45
+.param reset_1=0.0214 margin_up=0.0215
+.param reset_2=0.03655 margin_down=0.03665
+.func ramp_ln(t) {rate*min(max(t-margin_up, 0), travel_up/rate) - rate*min(max(t-margin_down, 0), travel_down/rate)}
+
+vcommon COMMON 0 pwl(0 1 0.001 1 0.001001 2 0.006 2 0.006001 1 0.011 1 0.011001 10 0.016 10 0.016001 1)
+bctrl_r CTRL_R 0 v={3*level*share_r*v(COMMON)*exp(ramp_ln(time))}
+bctrl_g CTRL_G 0 v={3*level*share_g*v(COMMON)}
+bctrl_b CTRL_B 0 v={3*level*share_b*v(COMMON)*exp(ramp_ln(time))}
+
+.tran 2e-05 0.0592 0 2e-05
+
+.control
+save v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg) v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata requests.txt v(req_on_rg) v(req_off_rg) v(req_on_bg) v(req_off_bg)
+wrdata comparators.txt v(xdut.xchannel_rg.filtered) v(xdut.xchannel_bg.filtered)
+.endc
