@@ -257,6 +257,17 @@ leakage, and at ff_hot gave the red receptor 8.2 pA of dark current of its own o
 junction's 5.4 pA. Each junction's leakage is now taken in its light's direction, and the red
 receptor's own dark current at ff_hot is 2.9 pA. The thresholds at 1 nA moved by less than 1 %.
 
+**Linear filter fired on a 10x step.** The model's filter was first a linear pole of the fitted
+tau (27 us at tt). The pixel's filter is a transconductor whose tail current limits it: after a
+2x green step, with the amplifier 0.23 V away within 10 us, its output rose 45 mV in the first
+20 us where the linear pole gives 83 mV. On the 10x common step under the 625 nm split at 1 nA,
+the linear model fired once, with a margin share of 1.27, while the schematic pixel stayed
+silent at 0.39. The filter is now tau dV/dt = range tanh(u / range), with range fitted from the
+pixel's slew after those steps: 2.81 mV/us rising and 1.76 mV/us falling at tt. The margin share
+is then 0.51 and the model silent. The firing error on the slow threshold ramps did not move.
+Figures from `signoff sim signoff/caber.toml model --corner tt --schematic` and
+`scripts/records.py brightness` on the model fitted there.
+
 ## Build
 
 **`make demo` failed on a fresh clone.** The swing bench runs on the extracted pixel, and nothing
