@@ -149,13 +149,15 @@ the receptor's light. A receptor is a pole about its log level, with slope n·U_
 tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
 summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
 and the step at reset release as a charge that follows ACK's fall once the reset is open. The
-channel's filter is a pole after the amplifier that settles to the amplifier's output plus an
-offset; while ACK is high it follows the amplifier within 0.1 us, as the pixel's reset gate
-ties it. The comparator stages integrate the filter's overdrive past their trip points, so a
-fast ramp trips them late, as it does the pixel's. The model has no drift, no supply current
-and no bias lines (VB_FILT among them): its parameters hold at the benches' bias and at the
-corner they were fitted at. The parameters, with their units, are listed at the top of the
-file.
+channel's filter follows tau·dV/dt = range·tanh(u/range), where u is the amplifier's output
+plus the filter's offset less its own output: a pole of tau for small moves and a slew of
+range/tau for large ones, with one range rising and another falling, as the pixel's
+transconductor rises faster than it falls. While ACK is high the filter follows the amplifier
+within 0.1 us, as the pixel's reset gate ties it. The comparator stages integrate the filter's
+overdrive past their trip points, so a fast ramp trips them late, as it does the pixel's. The
+model has no drift, no supply current and no bias lines (VB_FILT among them): its parameters
+hold at the benches' bias and at the corner they were fitted at. The parameters, with their
+units, are listed at the top of the file.
 
 The `model` bench (`scripts/model_fit.py`) fits the model at each corner from simulations of the
 pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at 20 pA, 1 nA
@@ -165,35 +167,42 @@ follower's gain. With ACK released at 1 nA, it reads the release step at the amp
 fire no comparator, the closed-loop gain at the amplifier and the filter's delay behind the
 follower (by settling areas, which add along a chain of stages; the filter's pole is that
 delay less the model loop's own); and the filter's level at each request on green ramps of 160
-and 40 per second in log ratio, which give each comparator's trip point and speed. It then runs
-the pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
+and 40 per second in log ratio, which give each comparator's trip point and speed. Last, green
+halves and comes back, each from a forced reset: the amplifier moves about 0.23 V within 10 us,
+and the filter's law, driven by the pixel's own amplifier waveform, is fitted to the filter's
+output up to the request, which gives its rising and falling slew. The bench then runs the
+pixel and the fitted model on the threshold bench's 1 nA ramps, with red and blue moving in
 opposite directions so that the colour paths move independently, and prints the largest
 relative error of the four thresholds in log ratio. The fitted model card is left in the run
 folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 `osdi build/caber_pixel.osdi` in its `.spiceinit` (or `pre_osdi` in `.control`).
 
-| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) | time of the run |
-|---|---|---|---|---|---|---|
-| tt | 0.197 / 0.165 | 0.193 / 0.162 | 0.197 / 0.165 | 0.195 / 0.163 | 0.020 (R/G OFF) | 1.1 min |
-| ss_cold | 0.205 / 0.166 | 0.205 / 0.166 | 0.206 / 0.166 | 0.203 / 0.164 | 0.012 (B/G ON) | 1.2 min |
-| ff_hot | 0.195 / 0.146 | 0.198 / 0.139 | 0.196 / 0.146 | 0.199 / 0.140 | 0.047 (R/G OFF) | 1.2 min |
+| Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) |
+|---|---|---|---|---|---|
+| tt | 0.181 / 0.168 | 0.178 / 0.166 | 0.181 / 0.169 | 0.179 / 0.167 | 0.014 (R/G OFF) |
+| ss_cold | 0.183 / 0.177 | 0.182 / 0.177 | 0.183 / 0.178 | 0.181 / 0.176 | 0.012 (B/G ON) |
+| ff_hot | 0.184 / 0.142 | 0.187 / 0.137 | 0.186 / 0.144 | 0.188 / 0.138 | 0.043 (B/G OFF) |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
 | Receptor slope, red / green, mV per e-fold | 33.3 / 34.5, 30.2 / 31.3, 38.4 / 39.6 |
 | Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 88 (2.7), 60 (2.3) |
-| Dark current beyond the bench junction's, red, pA | 0.17, 0.22, 1.1 |
-| Follower gain, red / green | 0.828 / 0.819, 0.831 / 0.825, 0.818 / 0.810 |
-| R/G C_P / C_N against C_F of 17 fF, fF | 206 / 204, 202 / 204, 205 / 204 |
-| R/G trip points ON / OFF from the reset level, mV | 58.9 / −54.8, 55.6 / −50.9, 61.5 / −59.4 |
-| R/G release step at the amplifier, mV | 6.4, 6.2, −0.04 |
-| R/G filter pole, us, and offset, mV | 95 and −9.1, 90 and −9.3, 100 and −9.4 |
+| Dark current beyond the bench junction's, red, pA | 0.17, 0.23, 1.1 |
+| Follower gain, red / green | 0.841 / 0.819, 0.842 / 0.825, 0.834 / 0.810 |
+| R/G C_P / C_N against C_F of 17 fF, fF | 205 / 204, 203 / 204, 205 / 204 |
+| R/G trip points ON / OFF from the reset level, mV | 58.9 / −54.7, 55.6 / −50.8, 61.7 / −59.5 |
+| R/G release step at the amplifier, mV | 5.5, 6.9, −2.5 |
+| R/G filter pole, us, and offset, mV | 27.3 and −5.0, 25.7 and −5.0, 26.8 and −5.4 |
+| R/G filter slew rising / falling, mV/us | 2.81 / 1.76, 2.76 / 1.71, 2.83 / 1.81 |
 
-The figures come from `signoff sim signoff/caber.toml model --corner CORNER --schematic`, on the
-pixel's schematic with the filter and the straightened receptors (pixel) and on the model fitted
-in the same run (model); the layout of that pixel is not drawn yet. The dark current is fitted
-from the fall of each receptor's slope between 1 nA and 20 pA, so it stands for that fall more
-than for leakage. At ff_hot the model's OFF thresholds sit 5 % below the pixel's.
+The figures come from `signoff sim signoff/caber.toml model --corner CORNER --schematic` on the
+pixel's schematic with the filter at its default 100 pA a unit (pixel), and on the model fitted
+in the same run (model); they were not repeated on the extracted layout. A corner's run takes
+about 1.1 minutes. B/G matches R/G within 0.1 mV and 0.1 us. The dark current is fitted from
+the fall of each receptor's slope between 1 nA and 20 pA, so it stands for that fall more than
+for leakage. At ff_hot the model's OFF thresholds sit 4 % below the pixel's. With the planted
+fault `blue_finger_on_red` applied to the schematic, the same bench at tt gives
+firing_error = 1.62 (B/G ON, 0.068 on the pixel against 0.179 on the model).
 
 ## Wafer sort
 
