@@ -11,8 +11,12 @@
 // Signal chain, per colour and channel:
 //   photodiode node   held at photodiode_*_level through photodiode_conductance; the current
 //                     taken there, plus the injector's and the dark current, is the receptor's I
-//   receptor          C dV/dt = (I / slope) (V_settled - V), V_settled = level -+ slope ln(I / 1 nA)
-//                     (falls with light for red and blue, rises for green), so tau = C slope / I
+//   receptor          C dV/dt = (I / slope) (V_settled - V),
+//                     V_settled = level -+ slope (inversion(I) - inversion(1 nA)) (falls with
+//                     light for red and blue, rises for green), so tau = C slope / I;
+//                     inversion(I) = 2 ln(exp(sqrt(I / I_s)) - 1), the feedback device's law,
+//                     is ln(I / I_s) in weak inversion, and its slope per e-fold rises by about
+//                     sqrt(I / I_s) / 2 toward strong inversion
 //   follower          level + gain (V_receptor - receptor level at 1 nA)
 //   channel           C_colour and C_green from the followers, C_F and C_S on the summing node;
 //                     amplifier of finite gain A with output level amplifier_level at its input
@@ -34,7 +38,7 @@
 // Parameters and units (* is red, green or blue; ch is rg or bg):
 //   photodiode_*_level V, photodiode_conductance S
 //   receptor_*_slope V per e-fold, receptor_*_level V, receptor_*_capacitance F,
-//   receptor_*_dark A
+//   receptor_*_dark A, receptor_*_specific A
 //   follower_*_gain V/V, follower_*_level V
 //   capacitor_feedback F, capacitor_summing F, ch_capacitor_colour F, ch_capacitor_green F
 //   ch_trip_on V, ch_trip_off V, ch_release_step V, ch_speed_on 1/(V s), ch_speed_off 1/(V s)
@@ -80,14 +84,17 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real receptor_red_level = 1.0;                        // V
     parameter real receptor_red_capacitance = 60e-15 from (0:inf);  // F
     parameter real receptor_red_dark = 1e-15 from (0:inf);          // A
+    parameter real receptor_red_specific = 1 from (0:inf);          // A, I_s
     parameter real receptor_green_slope = 0.035 from (0:inf);       // V
     parameter real receptor_green_level = 0.8;                      // V
     parameter real receptor_green_capacitance = 60e-15 from (0:inf);// F
     parameter real receptor_green_dark = 1e-15 from (0:inf);        // A
+    parameter real receptor_green_specific = 1 from (0:inf);        // A, I_s
     parameter real receptor_blue_slope = 0.035 from (0:inf);        // V
     parameter real receptor_blue_level = 1.0;                       // V
     parameter real receptor_blue_capacitance = 60e-15 from (0:inf); // F
     parameter real receptor_blue_dark = 1e-15 from (0:inf);         // A
+    parameter real receptor_blue_specific = 1 from (0:inf);         // A, I_s
 
     // followers: small-signal gain and output at 1 nA
     parameter real follower_red_gain = 0.85;                        // V/V
@@ -145,6 +152,15 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
     parameter real injector_resistance = 1e6 from (0:inf);          // ohm, IBASE and ISTEP loads
     parameter real injector_gain = 1.0 from [0:inf);                // A/A
 
+    // the feedback device's law: ln(I / I_s) in weak inversion, 2 sqrt(I / I_s) in strong
+    analog function real inversion;
+        input current, specific;
+        real current, specific;
+        begin
+            inversion = 2 * ln(exp(sqrt(current / specific)) - 1);
+        end
+    endfunction
+
     real vdd, test_on, red_select, blue_select, base_current, step_current;
     real current_r, current_g, current_b;
     real light_r, light_g, light_b, settled_r, settled_g, settled_b, tau_r, tau_g, tau_b;
@@ -182,9 +198,12 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         // Receptors: the feedback device's transconductance I/slope pulls the output toward
         // its log level against C, so tau = C slope / I. The node is scaled to 1 pF, which
         // keeps its conductance above the pivot tolerance in the dark.
-        settled_r = receptor_red_level - receptor_red_slope * ln(current_r / 1e-9);
-        settled_g = receptor_green_level + receptor_green_slope * ln(current_g / 1e-9);
-        settled_b = receptor_blue_level - receptor_blue_slope * ln(current_b / 1e-9);
+        settled_r = receptor_red_level - receptor_red_slope * (inversion(current_r, receptor_red_specific)
+            - inversion(1e-9, receptor_red_specific));
+        settled_g = receptor_green_level + receptor_green_slope * (inversion(current_g, receptor_green_specific)
+            - inversion(1e-9, receptor_green_specific));
+        settled_b = receptor_blue_level - receptor_blue_slope * (inversion(current_b, receptor_blue_specific)
+            - inversion(1e-9, receptor_blue_specific));
         tau_r = receptor_red_capacitance * receptor_red_slope / current_r;
         tau_g = receptor_green_capacitance * receptor_green_slope / current_g;
         tau_b = receptor_blue_capacitance * receptor_blue_slope / current_b;

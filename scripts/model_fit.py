@@ -48,6 +48,11 @@ SLEW_HIGH = 1e5
 FILTER_STEPS = 100
 SLEW_WITHIN = 0.2e-3
 
+# The receptors' specific current is searched between these (A); the ceiling leaves the law
+# logarithmic over the whole light range.
+SPECIFIC_FLOOR = 1e-12
+SPECIFIC_CEILING = 1.0
+
 # One kind of failure from deck to fit, shared with the ngspice module.
 FitError = ScriptError
 
@@ -212,6 +217,32 @@ def worst_error(model, pixel):
 # ---------------------------------------------------------------------------------------------
 # fit arithmetic
 
+def inversion_slope(current, specific):
+    """The feedback device's slope per e-fold at current, over its weak-inversion slope, for the
+    model's law 2 ln(exp(sqrt(I / I_s)) - 1): sqrt(x) / (1 - exp(-sqrt(x))), x = I / I_s."""
+    root = math.sqrt(current / specific)
+    return root / -math.expm1(-root)
+
+
+def specific_current(ratio, current_low, current_high):
+    """I_s at which the model's slope at current_high is ratio times that at current_low. A
+    ratio of 1 or less leaves the law logarithmic (SPECIFIC_CEILING)."""
+    def ratio_at(specific):
+        return inversion_slope(current_high, specific) / inversion_slope(current_low, specific)
+    if ratio <= ratio_at(SPECIFIC_CEILING):
+        return SPECIFIC_CEILING
+    if ratio >= ratio_at(SPECIFIC_FLOOR):
+        raise FitError(f"slope ratio {ratio:g} is above what the law gives")
+    low, high = math.log(SPECIFIC_FLOOR), math.log(SPECIFIC_CEILING)
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if ratio_at(math.exp(middle)) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
+
+
 def dark_current(slope_low, slope_high, current_low, current_high):
     """Dark current from the local log slopes at two photocurrents, slope = s I / (I + I_dark)."""
     ratio = slope_low / slope_high
@@ -282,18 +313,20 @@ def measure_frontend(time, signals, probes):
         receptor = signals[f"v({probes['receptor_' + letter]})"]
         follower = signals[f"v({probes['follower_' + letter]})"]
         pd = signals[f"v(pd_{letter})"]
-        slopes, taus = [], []
+        slopes, paths, taus = [], [], []
         for (step, end), level in zip(((t[0], t[1]), (t[2], t[3]), (t[4], t[5])), FRONTEND_LEVELS):
             start = value_at(time, receptor, step - before)
             final = value_at(time, receptor, end - before)
             slopes.append(abs(final - start) / math.log(FRONTEND_STEP))
+            paths.append(abs(value_at(time, follower, end - before)
+                             - value_at(time, follower, step - before)) / math.log(FRONTEND_STEP))
             taus.append(time_constant(time, receptor, step, end - before))
         start_r = value_at(time, receptor, t[2] - before)
         final_r = value_at(time, receptor, t[3] - before)
         start_f = value_at(time, follower, t[2] - before)
         final_f = value_at(time, follower, t[3] - before)
         result[colour] = {
-            "slopes": slopes, "taus": taus,
+            "slopes": slopes, "paths": paths, "taus": taus,
             "sign": math.copysign(1, final_r - start_r),
             "receptor_level": start_r,
             "follower_level": start_f,
@@ -374,13 +407,18 @@ def fit(frontend, leakage, channel):
                   "amplifier_gain": AMPLIFIER_GAIN,
                   "amplifier_transconductance": AMPLIFIER_TRANSCONDUCTANCE,
                   "amplifier_capacitance": AMPLIFIER_CAPACITANCE}
-    low, middle, _ = (level * NANOAMP for level in FRONTEND_LEVELS)
+    low, middle, high = (level * NANOAMP for level in FRONTEND_LEVELS)
     for colour in COLOURS:
         front = frontend[colour]
         expected = 1 if colour == "green" else -1
         if front["sign"] != expected:
             raise FitError(f"{colour} receptor moves the wrong way with light")
-        slope_low, slope_middle, _ = front["slopes"]
+        # The slope's rise from 1 nA to 200 nA, at the follower's output, which the channels
+        # see, gives I_s; the slopes at 20 pA and 1 nA, without that rise, give the dark current.
+        _, path_middle, path_high = front["paths"]
+        specific = specific_current(path_high / path_middle, middle, high)
+        slope_low = front["slopes"][0] / inversion_slope(low, specific)
+        slope_middle = front["slopes"][1] / inversion_slope(middle, specific)
         dark_total = dark_current(slope_low, slope_middle, low, middle)
         slope = slope_middle * (middle + dark_total) / middle
         shift = slope * math.log((middle + dark_total) / middle)
@@ -391,6 +429,7 @@ def fit(frontend, leakage, channel):
         parameters[f"receptor_{colour}_level"] = front["receptor_level"] - expected * shift
         parameters[f"receptor_{colour}_capacitance"] = capacitance
         parameters[f"receptor_{colour}_dark"] = max(dark_total - leakage[colour], 1e-18)
+        parameters[f"receptor_{colour}_specific"] = specific
         parameters[f"follower_{colour}_gain"] = front["follower_gain"]
         parameters[f"follower_{colour}_level"] = front["follower_level"]
     levels = []
@@ -419,7 +458,7 @@ def fit(frontend, leakage, channel):
 # Printed names and scales: parameters in SI go out in the units of their names.
 SCALES = (("_capacitance", "_ff", 1e15), ("_capacitor_colour", "_ff", 1e15),
           ("_capacitor_green", "_ff", 1e15), ("capacitor_feedback", "_ff", 1e15),
-          ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_slope", "_mv", 1e3),
+          ("capacitor_summing", "_ff", 1e15), ("_dark", "_pa", 1e12), ("_specific", "_na", 1e9), ("_slope", "_mv", 1e3),
           ("_trip_on", "_mv", 1e3), ("_trip_off", "_mv", 1e3), ("_release_step", "_mv", 1e3),
           ("_filter_offset", "_mv", 1e3), ("_filter_rise", "_mv", 1e3), ("_filter_fall", "_mv", 1e3), ("_tau", "_us", 1e6))
 

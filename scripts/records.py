@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 
 # Printed units of the fit's names, back to SI.
-UNITS = {"_ff": 1e-15, "_pa": 1e-12, "_mv": 1e-3, "_v": 1.0, "_us": 1e-6}
+UNITS = {"_ff": 1e-15, "_pa": 1e-12, "_na": 1e-9, "_mv": 1e-3, "_v": 1.0, "_us": 1e-6}
 THRESHOLD_KINDS = events.KINDS
 
 # One kind of failure, shared with the ngspice module.

@@ -373,3 +373,32 @@ def test_channel_deck_ends_with_the_slew_steps():
 def test_filter_ranges_print_in_millivolts():
     assert model_fit.printed("rg_filter_rise", 0.0766) == ("rg_filter_rise_mv", pytest.approx(76.6))
     assert model_fit.printed("bg_filter_fall", 0.048) == ("bg_filter_fall_mv", pytest.approx(48))
+
+
+# receptor law toward strong inversion
+
+def test_inversion_slope_is_one_in_weak_inversion():
+    assert model_fit.inversion_slope(1e-12, 1e-6) == pytest.approx(1.0, abs=1e-3)
+    # about 1 + sqrt(I / I_s) / 2 while I is well below I_s
+    assert model_fit.inversion_slope(1e-8, 1e-6) == pytest.approx(1.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("specific", [3.6e-6, 200e-9, 50e-6])
+def test_specific_current_round_trip(specific):
+    ratio = model_fit.inversion_slope(200e-9, specific) / model_fit.inversion_slope(1e-9, specific)
+    assert model_fit.specific_current(ratio, 1e-9, 200e-9) == pytest.approx(specific, rel=1e-6)
+
+
+def test_level_slope_leaves_the_law_logarithmic():
+    assert model_fit.specific_current(1.0, 1e-9, 200e-9) == model_fit.SPECIFIC_CEILING
+    assert model_fit.specific_current(0.97, 1e-9, 200e-9) == model_fit.SPECIFIC_CEILING
+
+
+def test_impossible_slope_rise_fails():
+    with pytest.raises(FitError, match="above what the law gives"):
+        model_fit.specific_current(20.0, 1e-9, 200e-9)
+
+
+def test_specific_current_prints_in_nanoamps():
+    assert model_fit.printed("receptor_red_specific", 3.6e-6) == ("receptor_red_specific_na",
+                                                                   pytest.approx(3600))
