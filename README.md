@@ -145,8 +145,10 @@ The main curve is `doc/plots/swing.png`, made by `make demo` from the swing benc
 `model/caber_pixel.va` is a continuous-time Verilog-A model of the pixel with the pixel's 27
 ports, compiled by OpenVAF (`make model` writes `build/caber_pixel.osdi`). Each photodiode node
 is held at its level, and the current taken there, with the injector's and a dark current, is
-the receptor's light. A receptor is a pole about its log level, with slope n·U_T and
-tau = C·n·U_T/I. The followers are gains. Each channel has its input capacitors, C_F and the
+the receptor's light. A receptor is a pole about its settled level, with tau = C·n·U_T/I; the
+level follows the feedback device's law 2·ln(exp(√(I/I_s)) − 1), which is ln(I/I_s) in weak
+inversion, so that its slope of n·U_T per e-fold rises by about √(I/I_s)/2 toward strong
+inversion. The followers are gains. Each channel has its input capacitors, C_F and the
 summing node's own capacitance, an amplifier of finite gain, a reset conductance closed by ACK,
 and the step at reset release as a charge that follows ACK's fall once the reset is open. The
 channel's filter follows tau·dV/dt = range·tanh(u/range), where u is the amplifier's output
@@ -162,7 +164,8 @@ units, are listed at the top of the file.
 The `model` bench (`scripts/model_fit.py`) fits the model at each corner from simulations of the
 pixel, never from its thresholds. With ACK held, all three colours step by 1.1x at 20 pA, 1 nA
 and 200 nA, which gives each receptor's slope, level, pole and dark current, and each
-follower's gain. With ACK released at 1 nA, it reads the release step at the amplifier and,
+follower's gain; the rise of the follower's slope from 1 nA to 200 nA gives I_s. With ACK
+released at 1 nA, it reads the release step at the amplifier and,
 2.5 ms later, the filter's offset; then, from 1.05x steps of each colour 2.5 ms apart, which
 fire no comparator, the closed-loop gain at the amplifier and the filter's delay behind the
 follower (by settling areas, which add along a chain of stages; the filter's pole is that
@@ -179,15 +182,16 @@ folder as `caber_pixel_fitted.inc`. A deck loads the model with the line
 
 | Corner | R/G ON / OFF, pixel | model | B/G ON / OFF, pixel | model | firing_error (max 0.2) |
 |---|---|---|---|---|---|
-| tt | 0.181 / 0.168 | 0.178 / 0.166 | 0.181 / 0.169 | 0.179 / 0.167 | 0.014 (R/G OFF) |
-| ss_cold | 0.183 / 0.177 | 0.182 / 0.177 | 0.183 / 0.178 | 0.181 / 0.176 | 0.012 (B/G ON) |
+| tt | 0.181 / 0.168 | 0.178 / 0.166 | 0.181 / 0.169 | 0.179 / 0.167 | 0.015 (R/G OFF) |
+| ss_cold | 0.183 / 0.177 | 0.182 / 0.176 | 0.183 / 0.178 | 0.181 / 0.176 | 0.011 (B/G ON) |
 | ff_hot | 0.184 / 0.142 | 0.187 / 0.137 | 0.186 / 0.144 | 0.188 / 0.138 | 0.043 (B/G OFF) |
 
 | Fitted at tt / ss_cold / ff_hot | Value |
 |---|---|
-| Receptor slope, red / green, mV per e-fold | 33.3 / 34.5, 30.2 / 31.3, 38.4 / 39.6 |
-| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 88 (2.7), 60 (2.3) |
-| Dark current beyond the bench junction's, red, pA | 0.17, 0.23, 1.1 |
+| Receptor slope in weak inversion, red / green, mV per e-fold | 33.1 / 34.2, 29.9 / 31.0, 38.1 / 39.3 |
+| Receptor I_s, red / green, uA | 3.6 / 3.4, 2.2 / 2.8, 5.2 / 3.6 |
+| Receptor pole capacitance, red, fF (tau at 1 nA, us) | 73 (2.5), 89 (2.7), 60 (2.3) |
+| Dark current beyond the bench junction's, red, pA | 0.03, 0.04, 0.93 |
 | Follower gain, red / green | 0.841 / 0.819, 0.842 / 0.825, 0.834 / 0.810 |
 | R/G C_P / C_N against C_F of 17 fF, fF | 205 / 204, 203 / 204, 205 / 204 |
 | R/G trip points ON / OFF from the reset level, mV | 58.9 / −54.7, 55.6 / −50.8, 61.7 / −59.5 |
@@ -202,7 +206,7 @@ about 1.1 minutes. B/G matches R/G within 0.1 mV and 0.1 us. The dark current is
 the fall of each receptor's slope between 1 nA and 20 pA, so it stands for that fall more than
 for leakage. At ff_hot the model's OFF thresholds sit 4 % below the pixel's. With the planted
 fault `blue_finger_on_red` applied to the schematic, the same bench at tt gives
-firing_error = 1.62 (B/G ON, 0.068 on the pixel against 0.179 on the model).
+firing_error = 1.63 (B/G ON, 0.068 on the pixel against 0.179 on the model).
 
 ## Wafer sort
 
