@@ -30,15 +30,15 @@ for each record. A model deck holds the kit's tt models, the bench parts of `ben
 lines, photodiodes, readout and the sources of `benches/pixel_bench.inc`) and the model in place
 of the pixel, loaded from `build/caber_pixel.osdi`. A comparison deck in `records/` is written by
 `scripts/records.py decks`; the model runs the very same file, with its includes made absolute
-and the comparators' input probes (the filters' outputs) renamed to the model's inner nodes. `records/caber_records.toml` is a
-sign-off configuration of its own, with the pixel's cell and SPICE settings and these benches
-only, and no rows.
+and the comparators' input probes (the filters' outputs) renamed to the model's inner nodes.
+`records/caber_records.toml` is a sign-off configuration of its own, with the pixel's cell and
+SPICE settings and these benches only, and no rows.
 
 The model figures below come from one fit on the schematic, `make records PIXEL=schematic
 JOBS=2` (its fit is `signoff sim signoff/caber.toml model --corner tt --schematic --out
 build/records/fit`), with the model and fit of commit d7ff90a: the filter that slews and the
-receptor law toward strong inversion. The layout of the pixel with the filter did not match its
-schematic when these were run, so the pixel's side of every comparison is the schematic, run by
+receptor law toward strong inversion. The layout with the filter was not yet in this tree when
+these were run, so the pixel's side of every comparison is the schematic, run by
 the loop of `make records-pixel PIXEL=schematic` and then `python3 scripts/records.py compare
 --out build/records --fit build/records/fit/spec/model/tt/command.log --plots doc/plots --source
 schematic`. None of the comparisons was repeated on the extracted pixel. The fit printed
