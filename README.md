@@ -227,8 +227,9 @@ The sequencer's ACK lasts at least one 10 us clock, not the 2 us of the first pl
 
 `make records` runs the fitted model through a swing from 1 Hz to 100 kHz, colour sweeps through
 the 625, 525 and 460 nm splits at 20 pA, 1 nA and 200 nA, and common steps of 2x and 10x under
-each split; `make records-pixel` runs the comparison decks on the extracted pixel. The Records
-document holds the tables, the comparisons and what failed, and the datasheet shows the curves.
+each split; `make records-pixel` runs the comparison decks on the extracted pixel, and with
+`PIXEL=schematic` both fit and compare on the schematic. The Records document holds the tables,
+the comparisons (on the schematic for now) and what failed, and the datasheet shows the curves.
 Neither runs in CI.
 
 ## Layout
@@ -327,7 +328,7 @@ Bias lines are gate lines, as an array's bias generator drives them. The benches
 | `scripts/flow_report.py` | reads the flow's reports and prints violations and worst slack |
 | `tb/caber_sequencer_cosim.sv` | the sequencer with one input and one output vector, as the wafer-sort deck's d_cosim loads it (`make cosim`) |
 | `scripts/plot_wafer_sort.py` | draws the wafer-sort run (`make wafer-sort`) |
-| `records/`, `scripts/records.py` | the model's records and their comparison decks for the extracted pixel (`make records`, `make records-pixel`) |
+| `records/`, `scripts/records.py` | the model's records and their comparison decks for the pixel (`make records`, `make records-pixel`) |
 | `scripts/record_decks.py`, `record_figures.py`, `record_plots.py` | the records' decks, their figures from the runs, and their tables and plots |
 | `scripts/datasheet_table.py`, `scripts/brightness_table.py`, `scripts/plot_datasheet.py` | the datasheet's table of rows, its brightness-under-colour table and its curves from a sign-off run (`make datasheet`) |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults' patches |

@@ -268,6 +268,17 @@ is then 0.51 and the model silent. The firing error on the slow threshold ramps 
 Figures from `signoff sim signoff/caber.toml model --corner tt --schematic` and
 `scripts/records.py brightness` on the model fitted there.
 
+**Model silent where the pixel fires at 200 nA.** The model's receptor had one slope per e-fold
+at every current. Under the 625 nm split at 200 nA, red at 0.4 to 0.8 uA and green at 0.1 to
+0.2 uA, the schematic's R/G input sat 21 mV above its reset level through a 2x step, and a 10x
+step fired once each way; the model stayed at 0.10 of the nearer trip. The front ends' own
+slopes rise about 11 % from 1 nA to 200 nA at tt (follower output 28.1 to 31.2 mV per e-fold
+for red, 28.3 to 31.6 for green), as the feedback devices leave weak inversion, and the fit had
+measured that rise and not used it. The receptor's level now follows 2 ln(exp(sqrt(I / I_s)) - 1),
+with I_s (3.4 to 3.6 uA at tt) fitted from that rise, and the model fires twice under every split
+at 200 nA, as the schematic does. Figures from `make records PIXEL=schematic JOBS=2` and the
+schematic's brightness decks.
+
 ## Build
 
 **`make demo` failed on a fresh clone.** The swing bench runs on the extracted pixel, and nothing
