@@ -196,14 +196,14 @@ module caber_pixel(VDD, VSS, PD_R, PD_G, PD_B, VB_PRN, VB_CASN, VB_PRP, VB_CASP,
         current_b = receptor_blue_dark + 0.5 * (light_b + sqrt(light_b * light_b + 1e-32));
 
         // Receptors: the feedback device's transconductance I/slope pulls the output toward
-        // its log level against C, so tau = C slope / I. The node is scaled to 1 pF, which
+        // its settled level against C, so tau = C slope / I. The node is scaled to 1 pF, which
         // keeps its conductance above the pivot tolerance in the dark.
-        settled_r = receptor_red_level - receptor_red_slope * (inversion(current_r, receptor_red_specific)
-            - inversion(1e-9, receptor_red_specific));
-        settled_g = receptor_green_level + receptor_green_slope * (inversion(current_g, receptor_green_specific)
-            - inversion(1e-9, receptor_green_specific));
-        settled_b = receptor_blue_level - receptor_blue_slope * (inversion(current_b, receptor_blue_specific)
-            - inversion(1e-9, receptor_blue_specific));
+        settled_r = receptor_red_level - receptor_red_slope
+            * (inversion(current_r, receptor_red_specific) - inversion(1e-9, receptor_red_specific));
+        settled_g = receptor_green_level + receptor_green_slope
+            * (inversion(current_g, receptor_green_specific) - inversion(1e-9, receptor_green_specific));
+        settled_b = receptor_blue_level - receptor_blue_slope
+            * (inversion(current_b, receptor_blue_specific) - inversion(1e-9, receptor_blue_specific));
         tau_r = receptor_red_capacitance * receptor_red_slope / current_r;
         tau_g = receptor_green_capacitance * receptor_green_slope / current_g;
         tau_b = receptor_blue_capacitance * receptor_blue_slope / current_b;
