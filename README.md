@@ -32,8 +32,9 @@ gives the design, its budget and its rows. A test injector mirrors bench current
 
 ## Results
 
-The circuit has since gained the filter, straighter receptor slopes and the VB_FILT port, and
-the layout does not draw them yet, so the tables below describe the circuit of commit 97fc7c7.
+The circuit has since gained the filter, straighter receptor slopes and the VB_FILT port. The
+layout now draws them (see Layout), but no full sign-off run has been made on it yet, so the
+tables below describe the circuit of commit 97fc7c7.
 The new circuit's figures, on the schematic at three corners, are in the document Brightness
 under colour; the next sign-off run on the redrawn pixel replaces these tables.
 
@@ -221,32 +222,33 @@ Neither runs in CI.
 ## Layout
 
 `layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
-the kit's generated devices and MIM units, with straight wires and no router. The pixel has four
-tiers. The lowest holds the three front ends in a strip along the lower edge, each starting with
-the injector's output switch at its PD node, and the injector's mirrors and tees in the corner.
-Two middle tiers hold, on each side of the centre line, a row of the channel's devices (the
-amplifier's long loads, then the comparator stages), and in the corner two more rows of the
-injector. The highest holds each channel's logic and amplifier under its MIM array. Channel B/G
-is the mirror image of channel R/G. Each array's 24 C_P, 24 C_N and 2 C_F units stand in rows of
-shared plates inside a ring of 34 dummies (the map is in the channel's netlist). Supply and
-bias lines run edge to edge in the lowest and highest tiers, and metal3 bridges join the rows.
-`make plot-layout` draws the picture below and prints the size.
+the kit's generated devices and MIM units, with straight wires and no router. From the lower
+edge up: the three front ends in one row, each starting with the injector's output switch at
+its PD node, with its C_M block over it; the injector in a row of its own, its ports on the right
+edge; on each side of the centre line a tier of the channel's long loads and comparator stages,
+then a tier of its filter; at the top each channel's logic and amplifier, under its MIM array.
+Channel B/G is the mirror image of channel R/G. Each array's 24 C_P, 24 C_N and 2 C_F units
+stand in rows of shared plates inside a ring of 34 dummies (the map is in the channel's netlist).
+Supply and bias lines run edge to edge, and metal3 bridges join the rows. The script lays the
+rows out twice: the first pass draws nothing and measures how far each net's metal2 lane runs,
+and the second packs nets whose lanes do not overlap into one lane. `make plot-layout` draws
+the picture below and prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 203.8 um x 85.7 um, 17,464 um2 (aspect 2.4) | GDS bounding box |
-| DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml` in the CI run |
-| LVS | match, 309 devices and 26 ports | same run |
-| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.0123 / 0.0129 / 0.0119 ms | same run |
-| Largest digital-to-sensitive coupling | 0.0245 fF, test_bar to PD_R and PD_B | Magic extraction (capacitance) |
-| Wiring on PD_R / PD_G / PD_B, to ground and to the receptor output | 18.4 + 9.6 / 10.1 + 9.1 / 18.4 + 9.6 fF | same extraction |
-| Wiring on the follower outputs R / G / B | 65 / 135 / 67 fF | same extraction |
+| Size | 195.7 um x 103.1 um, 20,177 um2 (aspect 1.9) | GDS bounding box |
+| DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml --only drc,lvs` |
+| LVS | match, 329 devices and 27 ports | same run |
+| fire_1n on the extracted pixel, worst, tt | 0.091 ms | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` |
+| Largest digital-to-sensitive coupling | 0.0246 fF, test_bar to PD_R | `signoff sim signoff/caber.toml coupling --corner tt` |
+| Wiring on PD_R / PD_G / PD_B, to ground and to the receptor output | 36.6 + 12.6 / 13.4 + 9.9 / 36.6 + 12.6 fF | Magic extraction (capacitance), `benches/wire_loads.inc` |
+| Wiring on the follower outputs R / G / B | 81 / 125 / 80 fF | same extraction |
 
-Most of the largest coupling lies inside the injector's output switches themselves. The pixel
-is larger than it need be. Every device has a guard ring of its own, and every row has its own
-lanes of metal2 above and below it, which take more height than the devices; about 18 % of the
-area is empty. A smaller pixel needs rows that share their lanes, devices that share their rings
-and diffusion, or both.
+The plan's goal of 6,000 um2 is not met; the pixel is 3.4 times that. Every device has a guard
+ring of its own, 1.4 um from its neighbour's where the types differ, and each net has its own
+metal2 lane on each side of a row. The three attempts so far are in the failure notes. A pixel
+of that size needs devices of one type in shared rings and wells, multi-finger devices with
+shared diffusion, and the arrays over the transistor tiers.
 
 ![Layout](doc/plots/layout.png)
 

@@ -177,6 +177,43 @@ TEST rose at ss_cold, and test mode held ACK for 250 us. On the extracted pixel 
 nodes carry their real wiring and the start-up takes 154 to 177 us, so the settle row (half the
 hold) failed. Test mode now holds ACK for 400 us after TEST rises, 2.3 times the ss_cold figure.
 
+**Layout behind the schematic.** Once the channels gained the filter, `make layout wire-loads`
+stopped at "the port VB_FILT has no label on a drawn shape of the top cell": the script still drew
+the pixel without the filter and with the earlier front-end sizes. It now draws each channel's
+filter, the comparators' gates on the filter's output, VB_FILT edge to edge and the current
+front-end sizes (the 96 um P feedback as twelve 8 um fingers, the 16 um N feedback as two). LVS
+matches 329 devices and 27 ports.
+
+**Area goal of 6,000 um2 not reached.** Three attempts, each DRC clean and matching LVS:
+
+| Attempt | Size | What limited it |
+|---|---|---|
+| 1. The filter in a tier of its own, the P feedback as four 24 um fingers | 207.9 x 120.3 um, 25,017 um2 | the 24 um fingers made the front-end row 26 um tall; the front-end row, with the injector's mirrors at its end, 207 um long |
+| 2. The P feedback as 8 um fingers, the injector in a row of its own, loads and comparator stages in one tier, the arrays 4 um lower | 195.7 x 111.4 um, 21,797 um2 | one metal2 lane for each net on each side of a row; the arrays no lower (below) |
+| 3. Lanes packed in a second pass of the script | 195.7 x 103.1 um, 20,177 um2 | every device in its own guard ring, 1.4 um from the next where the types differ; the filter's tier and the front-end row 194 um long, row C 182 um |
+
+A 6,000 um2 pixel needs devices of one type in shared rings and wells, multi-finger devices with
+shared diffusion, and the arrays over the transistor tiers with the bridges taken around them.
+
+**ACK under the top plates.** Lowering the channel arrays 5 to 16 um over row C's lower lanes put
+the ACK and ack_bar lanes under the gaps between plate rows, where the top plates' metal4 columns
+pass: 0.037 to 0.09 fF from ACK or ack_bar to the summing node, against 0.03 fF allowed. Moving
+those lanes to the end, under the dummy ring, still left 0.031 to 0.09 fF. The arrays now reach
+down 4 um, and the largest coupling is 0.0246 fF.
+
+**Lane packing broke the mirror.** Packing each net into the first free lane on its own put a
+channel net and its mirror image in different lanes: 5.0 fF from the filter's mirror node to
+its output in R/G, 7.3 fF in B/G. It also put ACK beside the filter's output, 5.9 fF against
+3.1 fF before. Mirror pairs now move together, and the filter's gate lanes keep their order.
+
+**ON requests in a stream at 1.98 V.** With the arrays 4 um lower, the extracted pixel fired
+B/G ON (and, in one layout, R/G ON) again and again after each reset in step_1n at tt and
+1.98 V, while the layout before that change passed; the wiring differed by about 1 fF. ACK
+coupled 6.2 fF into the amplifier's output and 3.1 fF into the filter's, and ack_bar only
+0.4 and 0.5 fF, so each release kicked both nodes one way. The amplifier's lane and bridge now
+lie between ACK's and ack_bar's (6.1 and 6.3 fF; 3.0 and 1.7 fF on the filter's output), and
+step_1n at tt passes at 1.62, 1.8 and 1.98 V.
+
 ## Sequencer
 
 **Testbench cases ended before the verdict.** Each case first waited with join_any on the
