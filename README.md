@@ -246,9 +246,9 @@ the picture below and prints the size.
 
 The plan's goal of 6,000 um2 is not met; the pixel is 3.4 times that. Every device has a guard
 ring of its own, 1.4 um from its neighbour's where the types differ, and each net has its own
-metal2 lane on each side of a row. The three attempts so far are in the document Design failures, section Layout. A pixel
-of that size needs devices of one type in shared rings and wells, multi-finger devices with
-shared diffusion, and the arrays over the transistor tiers.
+metal2 lane on each side of a row. The three attempts so far are recorded under Design failures,
+Layout. A pixel of that size needs devices of one type in shared rings and wells, multi-finger
+devices with shared diffusion, and the arrays over the transistor tiers.
 
 ![Layout](doc/plots/layout.png)
 
