@@ -1,7 +1,7 @@
 # Caber pixel layout, drawn in batch by `make layout`.
 #
 # Every device is a cell from the kit's generators, each in its own guard ring. Devices
-# stand in rows, in four tiers (see the floorplan below). Each row has a channel of
+# stand in rows, in five tiers (see the floorplan below). Each row has a channel of
 # horizontal metal2 lanes above it (drains and sources, rings) and one below it (gates);
 # each terminal reaches its net's lane by a straight metal1 stub and one via1. A net on
 # both sides of a row crosses it by a metal1 riser in a free column. Metal3 bridges, each
@@ -544,18 +544,17 @@ proc chanarray {x0 y0 s} {
 
 # ---------------------------------------------------------------- floorplan
 #
-# Four tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower),
-# then the injector's mirrors and tees in the corner. Above it two middle tiers, each with a
-# row of channel devices on both sides of the centre line (row L: the amplifier's long
-# loads; row D: the comparator stages) and a row of the injector in the corner (rows I
-# and J). Highest: row C, each channel's logic and amplifier under its MIM array. Channel
-# B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge to edge
-# in rows F and C; metal3 bridges join the lanes of different rows.
+# Five tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower).
+# Row K: the whole injector, its ports on the right edge. Rows A and G hold channel devices
+# on both sides of the centre line: A the amplifier's long loads and the comparator stages,
+# G the filter. Highest: row C, each channel's logic and amplifier under its MIM array.
+# Channel B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge
+# to edge in rows F and C; metal3 bridges join the lanes of different rows.
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
-# switch, away from the PD and receptor lanes. The 96 um feedback pfet is drawn as four 24 um devices
-# side by side, in parallel.
+# switch, away from the PD and receptor lanes. The 96 um feedback pfet is drawn as twelve 8 um
+# devices side by side, in parallel, in four groups of three (the netlist's four fingers).
 proc frontend_p {c} {
     set C [string toupper $c]
     set colour [dict get {r red b blue} $c]
@@ -842,8 +841,9 @@ set ytopG [tier $ytopA G $rowG {
 
 # ---- row C, mirrored about the pixel's centre line
 # The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
-if {![info exists ARRAYDROP]} { set ARRAYDROP 4.0 }
-if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
+# Any lower, and the ACK lanes pass under the gaps between plate rows, where the top
+# plates' metal4 columns run: 0.037 fF or more from ACK to the summing node.
+set ARRAYDROP 4.0
 set Cbot {
     {summing_rg summing_bg}
     VSS
@@ -862,7 +862,6 @@ set Cbot {
     {follower_r follower_b} follower_g
 }
 set nCbot [nlanes C bottom $Cbot]
-if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
