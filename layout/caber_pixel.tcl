@@ -675,8 +675,6 @@ set rowL {
     {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
 }
 set rowD {
-    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
-    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
     {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
     {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
     {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
@@ -696,8 +694,8 @@ set rowC {
     {d off_first_p pfet_01v8 0.42 1 off_bar_rg off_stage_rg VDD}
     {d off_first_n nfet_01v8 0.42 1 off_bar_rg off_stage_rg VSS}
     {r off_stage_rg}
-    {r on_tap_rg}
-    {r off_tap_rg}
+    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
+    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
     {r load_1_rg}
     {r load_2_rg}
     {s 1.5}
@@ -740,7 +738,7 @@ set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follo
 
 set BODY {
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
-set rowA [concat $rowL [lrange $rowD 2 end] [lrange $rowD 0 1]]
+set rowA [concat $rowL $rowD]
 set rowKall [concat $rowI $rowJ $rowK]
 set wC [rowwidth $rowC X0]
 set wA [rowwidth $rowA]
@@ -822,8 +820,6 @@ set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
     {off_stage_rg off_stage_bg}
     {on_load_rg on_load_bg}
     {off_load_rg off_load_bg}
-    {on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
     VSS VDD
 } "" {} {} {}]
 
@@ -853,8 +849,6 @@ set Cbot {
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {off_bar_rg off_bar_bg}
-    {on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
     {filtered_rg filtered_bg}
@@ -977,7 +971,7 @@ proc chbridges {ch list} {
         set x [expr {$x + 1.0}]
     }
 }
-chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top} {on_tap top} {off_tap top}
+chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top}
              {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
 chbridges G {{ACK bottom} {amplifier bottom} {ack_bar bottom} {filtered bottom} {VB_FILT bottom}
              {VSS top} {VDD top}}
