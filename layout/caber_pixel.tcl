@@ -826,7 +826,7 @@ set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
 # ---- the filter's tier, channel rows only
 set ytopG [tier $ytopA G $rowG {
     VB_FILT {amplifier_rg amplifier_bg} {filtered_rg filtered_bg} {filter_mirror_rg filter_mirror_bg}
-    {ACK_RG ACK_BG} {ack_bar_rg ack_bar_bg}
+    {} {ack_bar_rg ack_bar_bg} {ACK_RG ACK_BG}
 } {
     {filter_mirror_rg filter_mirror_bg}
     {filter_tail_rg filter_tail_bg}
@@ -840,20 +840,23 @@ set ytopG [tier $ytopA G $rowG {
 # Any lower, and the ACK lanes pass under the gaps between plate rows, where the top
 # plates' metal4 columns run: 0.037 fF or more from ACK to the summing node.
 set ARRAYDROP 4.0
+# ACK's lane lies farthest from the amplifier's and the filter's: charge that ACK couples into
+# the amplifier's output while the reset switch is still closing stays on C_F (see the notes).
 set Cbot {
     {summing_rg summing_bg}
     VSS
-    {ACK_RG ACK_BG}
     {amplifier_rg amplifier_bg}
-    {ack_bar_rg ack_bar_bg}
+    {filtered_rg filtered_bg}
+    VDD
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
+    {follower_r follower_b} follower_g
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {off_bar_rg off_bar_bg}
-    {load_1_rg load_1_bg}
-    {load_2_rg load_2_bg}
-    {filtered_rg filtered_bg}
-    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
-    {follower_r follower_b} follower_g
+    {ack_bar_rg ack_bar_bg}
+    {ACK_RG ACK_BG}
 }
 set nCbot [nlanes C bottom $Cbot]
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
@@ -973,8 +976,8 @@ proc chbridges {ch list} {
 }
 chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top}
              {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
-chbridges G {{ACK bottom} {amplifier bottom} {ack_bar bottom} {filtered bottom} {VB_FILT bottom}
-             {VSS top} {VDD top}}
+chbridges G {{amplifier bottom} {filtered bottom} {VB_FILT bottom} {VSS top} {VDD top}
+             {ack_bar bottom} {ACK bottom}}
 # injector row to row F: {NET ROW SIDE ROW SIDE}, from the left end of the injector's row
 proc injbridges {from list} {
     global DX
@@ -1039,7 +1042,6 @@ foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
 # Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
 # Tier G's gate lanes keep their order: ACK beside the filter's output put 6 fF between them.
 foreach k {K,top K,bottom A,top A,bottom G,top} { set PACK($k) 0 }
-set PACK(C,bottom) 6
 set PASS 1
 eval $BODY
 array set PSPAN [array get SPAN]
