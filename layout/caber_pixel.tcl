@@ -1,7 +1,7 @@
 # Caber pixel layout, drawn in batch by `make layout`.
 #
 # Every device is a cell from the kit's generators, each in its own guard ring. Devices
-# stand in rows, in four tiers (see the floorplan below). Each row has a channel of
+# stand in rows, in five tiers (see the floorplan below). Each row has a channel of
 # horizontal metal2 lanes above it (drains and sources, rings) and one below it (gates);
 # each terminal reaches its net's lane by a straight metal1 stub and one via1. A net on
 # both sides of a row crosses it by a metal1 riser in a free column. Metal3 bridges, each
@@ -544,18 +544,17 @@ proc chanarray {x0 y0 s} {
 
 # ---------------------------------------------------------------- floorplan
 #
-# Four tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower),
-# then the injector's mirrors and tees in the corner. Above it two middle tiers, each with a
-# row of channel devices on both sides of the centre line (row L: the amplifier's long
-# loads; row D: the comparator stages) and a row of the injector in the corner (rows I
-# and J). Highest: row C, each channel's logic and amplifier under its MIM array. Channel
-# B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge to edge
-# in rows F and C; metal3 bridges join the lanes of different rows.
+# Five tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower).
+# Row K: the whole injector, its ports on the right edge. Rows A and G hold channel devices
+# on both sides of the centre line: A the amplifier's long loads and the comparator stages,
+# G the filter. Highest: row C, each channel's logic and amplifier under its MIM array.
+# Channel B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge
+# to edge in rows F and C; metal3 bridges join the lanes of different rows.
 
 # Each front end starts with its injector output switch, at the PD node. The switch's gate
 # line comes from the injector in an outer lane above the row and drops 2 um before the
-# switch, away from the PD and receptor lanes. The 96 um feedback pfet is drawn as four 24 um devices
-# side by side, in parallel.
+# switch, away from the PD and receptor lanes. The 96 um feedback pfet is drawn as twelve 8 um
+# devices side by side, in parallel, in four groups of three (the netlist's four fingers).
 proc frontend_p {c} {
     set C [string toupper $c]
     set colour [dict get {r red b blue} $c]
@@ -676,8 +675,6 @@ set rowL {
     {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
 }
 set rowD {
-    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
-    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
     {d on_load_upper nfet_01v8 4 0.5 on_stage_rg VB_ON on_load_rg}
     {d on_load nfet_01v8 1 16 on_load_rg VB_ON VSS}
     {d off_load_upper nfet_01v8 4 0.5 off_stage_rg VB_OFF off_load_rg}
@@ -697,8 +694,8 @@ set rowC {
     {d off_first_p pfet_01v8 0.42 1 off_bar_rg off_stage_rg VDD}
     {d off_first_n nfet_01v8 0.42 1 off_bar_rg off_stage_rg VSS}
     {r off_stage_rg}
-    {r on_tap_rg}
-    {r off_tap_rg}
+    {d on_cascode pfet_01v8 2 0.5 on_stage_rg VB_CASD on_tap_rg}
+    {d off_cascode pfet_01v8 2 0.5 off_stage_rg VB_CASD off_tap_rg}
     {r load_1_rg}
     {r load_2_rg}
     {s 1.5}
@@ -741,7 +738,7 @@ set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follo
 
 set BODY {
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
-set rowA [concat $rowL [lrange $rowD 2 end] [lrange $rowD 0 1]]
+set rowA [concat $rowL $rowD]
 set rowKall [concat $rowI $rowJ $rowK]
 set wC [rowwidth $rowC X0]
 set wA [rowwidth $rowA]
@@ -823,15 +820,13 @@ set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
     {off_stage_rg off_stage_bg}
     {on_load_rg on_load_bg}
     {off_load_rg off_load_bg}
-    {on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
     VSS VDD
 } "" {} {} {}]
 
 # ---- the filter's tier, channel rows only
 set ytopG [tier $ytopA G $rowG {
     VB_FILT {amplifier_rg amplifier_bg} {filtered_rg filtered_bg} {filter_mirror_rg filter_mirror_bg}
-    {ACK_RG ACK_BG} {ack_bar_rg ack_bar_bg}
+    {} {ack_bar_rg ack_bar_bg} {ACK_RG ACK_BG}
 } {
     {filter_mirror_rg filter_mirror_bg}
     {filter_tail_rg filter_tail_bg}
@@ -842,27 +837,28 @@ set ytopG [tier $ytopA G $rowG {
 
 # ---- row C, mirrored about the pixel's centre line
 # The arrays reach down over row C's lower lanes by ARRAYDROP; lanes keep clear of their tabs.
-if {![info exists ARRAYDROP]} { set ARRAYDROP 4.0 }
-if {[info exists env(CABER_DROP)]} { set ARRAYDROP $env(CABER_DROP) }
+# Any lower, and the ACK lanes pass under the gaps between plate rows, where the top
+# plates' metal4 columns run: 0.037 fF or more from ACK to the summing node.
+set ARRAYDROP 4.0
+# ACK's lane lies farthest from the amplifier's and the filter's: charge that ACK couples into
+# the amplifier's output while the reset switch is still closing stays on C_F (see the notes).
 set Cbot {
     {summing_rg summing_bg}
     VSS
-    {ACK_RG ACK_BG}
     {amplifier_rg amplifier_bg}
-    {ack_bar_rg ack_bar_bg}
+    {filtered_rg filtered_bg}
+    VDD
+    {load_1_rg load_1_bg}
+    {load_2_rg load_2_bg}
+    VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
+    {follower_r follower_b} follower_g
     {on_stage_rg on_stage_bg}
     {off_stage_rg off_stage_bg}
     {off_bar_rg off_bar_bg}
-    {on_tap_rg on_tap_bg}
-    {off_tap_rg off_tap_bg}
-    {load_1_rg load_1_bg}
-    {load_2_rg load_2_bg}
-    {filtered_rg filtered_bg}
-    VDD VB_CASD VB_DIFF VB_ON VB_OFF VB_FILT
-    {follower_r follower_b} follower_g
+    {ack_bar_rg ack_bar_bg}
+    {ACK_RG ACK_BG}
 }
 set nCbot [nlanes C bottom $Cbot]
-if {[info exists env(CABER_NCBOT)]} { set nCbot $env(CABER_NCBOT) }
 set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
@@ -978,10 +974,10 @@ proc chbridges {ch list} {
         set x [expr {$x + 1.0}]
     }
 }
-chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top} {on_tap top} {off_tap top}
+chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top}
              {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
-chbridges G {{ACK bottom} {amplifier bottom} {ack_bar bottom} {filtered bottom} {VB_FILT bottom}
-             {VSS top} {VDD top}}
+chbridges G {{amplifier bottom} {filtered bottom} {VB_FILT bottom} {VSS top} {VDD top}
+             {ack_bar bottom} {ACK bottom}}
 # injector row to row F: {NET ROW SIDE ROW SIDE}, from the left end of the injector's row
 proc injbridges {from list} {
     global DX
@@ -1046,7 +1042,6 @@ foreach n {TEST SEL_R SEL_B ISTEP IBASE} { portlabel K bottom $n $XR }
 # Pass 1 measures the lanes' spans; pass 2 packs the lanes that PACK names and draws.
 # Tier G's gate lanes keep their order: ACK beside the filter's output put 6 fF between them.
 foreach k {K,top K,bottom A,top A,bottom G,top} { set PACK($k) 0 }
-set PACK(C,bottom) 6
 set PASS 1
 eval $BODY
 array set PSPAN [array get SPAN]
