@@ -116,7 +116,7 @@ pixel with a rippled supply. Parts of that plan that are not built yet stand in
        event leaves a late OFF in the next phase.
      - high
      - The sequencer holds ACK from TEST's rise for a settle time (entry 15 replaced five
-       time constants with a start-up transient: 400 us), waits for a quiet window, uses
+       time constants with a start-up transient: 400 us, later 800 us), waits for a quiet window, uses
        fixed SEL dwells, and accepts one to three requests of the expected kind in each phase.
      - ``sequencer_bench`` (two and three requests a dwell pass, four fail); ``wafer_sort`` at
        every corner; ``test_mode`` shows the kinds in order on the transistor pixel.
@@ -155,8 +155,10 @@ pixel with a rippled supply. Parts of that plan that are not built yet stand in
        with lighter photodiode wiring, gave 84, 94 and 62 us). ``test_mode`` raises TEST in the
        run and holds ACK for 400 us after it, 2.3 times the ss_cold figure, then a 1 ms quiet
        window. The sequencer (``rtl/caber_sequencer.sv``) takes the same hold, 40 clocks of
-       its 100 kHz clock.
-     - ``test_settle`` (``test_start.settle_us`` at most 200 us, half the hold) and
+       its 100 kHz clock. The straightened receptors and the redrawn front ends later took
+       the extracted start-up to 222, 292 and 247 us, and the hold grew to 800 us (80
+       clocks), twice the row's limit.
+     - ``test_settle`` (``test_start.settle_us`` at most 400 us, half the hold) and
        ``test_mode_order`` at every corner; ``wafer_sort``, the sequencer in Icarus on the
        extracted pixel, at every corner, with no request outside its dwell.
    * - 16

@@ -5,7 +5,7 @@
 // each answered by a four-phase handshake, and then stay quiet. We raise PASS after the
 // fourth dwell and FAIL at the first fault, and hold either until the next reset.
 module caber_sequencer #(
-    parameter int SETTLE = 40,
+    parameter int SETTLE = 80,
     parameter int QUIET = 100,
     parameter int DWELL = 300,
     parameter int ACK_MINIMUM = 1,

@@ -4,7 +4,7 @@
 module caber_sequencer_tb;
 
     localparam real CLOCK_NS = 10000.0;
-    localparam int  SETTLE = 40;
+    localparam int  SETTLE = 80;
     localparam int  QUIET = 100;
     localparam int  DWELL = 300;
     localparam real SORT_LIMIT_NS = 20.0e6;

@@ -239,12 +239,12 @@ they were fitted at.
 
 ## Wafer sort
 
-rtl/caber_sequencer.sv raises TEST with both ACK lines high for 400 us (the start-up from the
-dark settles in 177 us at ss_cold on the extracted pixel), requires a 1 ms quiet window, then
+rtl/caber_sequencer.sv raises TEST with both ACK lines high for 800 us (the start-up from the
+dark settles in SETTLE_SS us at ss_cold on the extracted pixel), requires a 1 ms quiet window, then
 raises SEL_R for 3 ms, drops it for 3 ms, and does the same with SEL_B. Each dwell accepts one to
 three requests of its kind (R/G ON, R/G OFF, B/G ON, B/G OFF), each answered by a four-phase
 handshake whose ACK lasts at least one 10 us clock and until the request falls, and ends on a
-1 ms quiet window. PASS rises 13.4 ms after TEST. The Wafer-sort sequencer document gives the
+1 ms quiet window. PASS rises 13.8 ms after TEST. The Wafer-sort sequencer document gives the
 timing, the faults that raise FAIL, and the OpenROAD flow's results.
 
 ## Known limits

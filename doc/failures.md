@@ -238,6 +238,16 @@ analog pin of the same name, and TEST sat at 3.27 V on a 1.8 V supply while PASS
 vdd/2. The digital nodes now carry a `_bit` suffix. The deck's own result vector had shadowed the
 PASS node in the same way, and it has another name too.
 
+**Start-up from the dark outgrew the hold's margin.** On the extracted pixel with the filter and
+the straightened receptors, test_start settled in 222 us at tt, 292 us at ss_cold and 247 us at
+ff_hot, past the 200 us that half of the 400 us hold allowed (it was 177 us before). The front
+ends slew for about 150 us from the dark, with the larger feedback devices and twice the
+photodiode wiring, and each late request restarts its channel. The last request also moved with
+the solver's settings and with the photodiode wiring: the tt deck gave 222 us as the sign-off
+runs it, 358 us in ngspice's default compatibility mode, and 640 us with half the photodiode
+wiring to the rails, so the start-up is not a figure to hold close. The hold grew to 800 us (SETTLE 80
+clocks), test_mode follows it, and the test_settle row stays at half the hold.
+
 ## Records
 
 Figures are from the fitted model and from the extracted pixel at tt, as the Records document

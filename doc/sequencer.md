@@ -39,27 +39,32 @@ mode bench (benches/test_mode.sp).
 
 | Parameter | Default | Time | Use |
 |---|---|---|---|
-| SETTLE | 40 | 400 us | start-up hold, TEST high and both ACK high |
+| SETTLE | 80 | 800 us | start-up hold, TEST high and both ACK high |
 | QUIET | 100 | 1 ms | quiet window after the hold, and the last part of each dwell |
 | DWELL | 300 | 3 ms | each of the four dwells |
 | ACK_MINIMUM | 1 | 10 us | least time ACK stays high |
 | ACK_TIMEOUT | 8 | 80 us | a request still high this long after its ACK fails the sort |
 | REQUESTS_MAXIMUM | 3 | | requests accepted in one dwell |
 
-The hold of 400 us comes from the test_start bench, in which TEST's rise on the dark extracted
-pixel settles in 177 us at ss_cold, 175 us at tt and 154 us at ff_hot. That is a margin of 2.3,
-and the hold is above the 200 us floor that the design review's finding on the settle time sets.
+The hold of 800 us comes from the test_start bench, in which TEST's rise on the dark extracted
+pixel settles in 292 us at ss_cold, 222 us at tt and 247 us at ff_hot (`signoff sim
+signoff/caber.toml test_start --corner CORNER` on the pixel with the filter and the straightened
+receptors, before the sign-off run). The test_settle row holds that start-up to half the hold.
+The hold was 400 us while the start-up took 177 us; the straightened receptors' larger feedback
+devices and the redrawn front ends' wiring made the start-up from the dark slower, and the hold
+grew with it. It stays above the 200 us floor that the design review's finding on the settle
+time sets.
 
 | Event | Time after TEST rises |
 |---|---|
-| ACK released, quiet window starts | 0.4 ms |
-| SEL_R rises, R/G ON dwell | 1.4 ms |
-| SEL_R falls, R/G OFF dwell | 4.4 ms |
-| SEL_B rises, B/G ON dwell | 7.4 ms |
-| SEL_B falls, B/G OFF dwell | 10.4 ms |
-| PASS | 13.4 ms |
+| ACK released, quiet window starts | 0.8 ms |
+| SEL_R rises, R/G ON dwell | 1.8 ms |
+| SEL_R falls, R/G OFF dwell | 4.8 ms |
+| SEL_B rises, B/G ON dwell | 7.8 ms |
+| SEL_B falls, B/G OFF dwell | 10.8 ms |
+| PASS | 13.8 ms |
 
-TEST rises on the third clock edge after reset is released, so the whole sort takes 13.43 ms at
+TEST rises on the third clock edge after reset is released, so the whole sort takes 13.83 ms at
 most, inside the 20 ms that the wafer-sort bench allows. A request must be seen by the logic in
 the first 2 ms of its dwell (DWELL less QUIET). Because of the synchronisers that means a raw
 request up to 1.98 ms into the dwell.
