@@ -141,7 +141,7 @@ firing_error = 1.63 (B/G ON, 0.068 on the pixel against 0.179 on the model).
 ## Wafer sort
 
 `rtl/caber_sequencer.sv` is the wafer-sort tester's logic: TEST with both ACK lines held for
-400 us, a 1 ms quiet window, then 3 ms dwells of SEL_R high and low and SEL_B high and low, each
+800 us, a 1 ms quiet window, then 3 ms dwells of SEL_R high and low and SEL_B high and low, each
 accepting one to three requests of its kind through a four-phase handshake, and PASS after the
 four in order. Its design, timing, testbench and OpenROAD flow are in the document Wafer-sort
 sequencer. The `wafer_sort` deck runs it in Icarus through ngspice's d_cosim against the
