@@ -236,15 +236,15 @@ the picture below and prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 195.7 um x 103.1 um, 20,177 um2 (aspect 1.9) | GDS bounding box |
+| Size | 195.7 um x 102.6 um, 20,087 um2 (aspect 1.9) | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml --only drc,lvs` |
 | LVS | match, 329 devices and 27 ports | same run |
-| fire_1n on the extracted pixel, worst, tt | 0.091 ms | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` |
+| fire_1n on the extracted pixel, worst, tt / ff_hot | 0.062 / 0.062 ms | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` (and `--corner ff_hot`) |
 | Largest digital-to-sensitive coupling | 0.0246 fF, test_bar to PD_R | `signoff sim signoff/caber.toml coupling --corner tt` |
 | Wiring on PD_R / PD_G / PD_B, to ground and to the receptor output | 36.6 + 12.6 / 13.4 + 9.9 / 36.6 + 12.6 fF | Magic extraction (capacitance), `benches/wire_loads.inc` |
-| Wiring on the follower outputs R / G / B | 81 / 125 / 80 fF | same extraction |
+| Wiring on the follower outputs R / G / B | 81 / 121 / 81 fF | same extraction |
 
-The plan's goal of 6,000 um2 is not met; the pixel is 3.4 times that. Every device has a guard
+The plan's goal of 6,000 um2 is not met; the pixel is 3.3 times that. Every device has a guard
 ring of its own, 1.4 um from its neighbour's where the types differ, and each net has its own
 metal2 lane on each side of a row. The three attempts so far are recorded under Design failures,
 Layout. A pixel of that size needs devices of one type in shared rings and wells, multi-finger

@@ -190,7 +190,7 @@ matches 329 devices and 27 ports.
 |---|---|---|
 | 1. The filter in a tier of its own, the P feedback as four 24 um fingers | 207.9 x 120.3 um, 25,017 um2 | the 24 um fingers made the front-end row 26 um tall; the front-end row, with the injector's mirrors at its end, 207 um long |
 | 2. The P feedback as 8 um fingers, the injector in a row of its own, loads and comparator stages in one tier, the arrays 4 um lower | 195.7 x 111.4 um, 21,797 um2 | one metal2 lane for each net on each side of a row; the arrays no lower (below) |
-| 3. Lanes packed in a second pass of the script | 195.7 x 103.1 um, 20,177 um2 | every device in its own guard ring, 1.4 um from the next where the types differ; the filter's tier and the front-end row 194 um long, row C 182 um |
+| 3. Lanes packed in a second pass of the script; the comparators' cascodes in row C | 195.7 x 102.6 um, 20,087 um2 | every device in its own guard ring, 1.4 um from the next where the types differ; the filter's tier and the front-end row 194 um long, row C 194 um |
 
 A 6,000 um2 pixel needs devices of one type in shared rings and wells, multi-finger devices with
 shared diffusion, and the arrays over the transistor tiers with the bridges taken around them.
@@ -206,13 +206,16 @@ channel net and its mirror image in different lanes: 5.0 fF from the filter's mi
 its output in R/G, 7.3 fF in B/G. It also put ACK beside the filter's output, 5.9 fF against
 3.1 fF before. Mirror pairs now move together, and the filter's gate lanes keep their order.
 
-**ON requests in a stream at 1.98 V.** With the arrays 4 um lower, the extracted pixel fired
-B/G ON (and, in one layout, R/G ON) again and again after each reset in step_1n at tt and
-1.98 V, while the layout before that change passed; the wiring differed by about 1 fF. ACK
-coupled 6.2 fF into the amplifier's output and 3.1 fF into the filter's, and ack_bar only
-0.4 and 0.5 fF, so each release kicked both nodes one way. The amplifier's lane and bridge now
-lie between ACK's and ack_bar's (6.1 and 6.3 fF; 3.0 and 1.7 fF on the filter's output), and
-step_1n at tt passes at 1.62, 1.8 and 1.98 V.
+**ON requests in a stream when drawn.** Each drawn pixel tried at ff_hot, the first one too,
+fired ON in both channels again and again in step_1n (and, after some changes, at tt and
+1.98 V), while the schematic passed. At each reset's release the amplifier's output stepped up
+70 to 175 mV, against the 1 to 6 mV that the filter's offset is set for, and the filter took it
+to the ON trip. ACK's lane ran beside the amplifier's, 5.6 to 6.4 fF between them, and 3.1 fF
+to the filter's output. Giving ack_bar an equal coupling did not help, which points to the
+charge that ACK couples in while the reset switch is still closing: it stays on C_F, and ack_bar
+rises one inverter later. ACK and ack_bar now run in the lanes and bridges farthest from the
+amplifier's and the filter's (0.4 and 0.3 fF from ACK), the release step is about 1 mV at
+ff_hot, and step_1n passes at tt and ff_hot.
 
 ## Sequencer
 
