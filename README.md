@@ -239,7 +239,7 @@ the picture below and prints the size.
 | Size | 195.7 um x 102.6 um, 20,087 um2 (aspect 1.9) | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml --only drc,lvs` |
 | LVS | match, 329 devices and 27 ports | same run |
-| fire_1n on the extracted pixel, worst, tt / ff_hot | 0.062 / 0.062 ms | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` (and `--corner ff_hot`) |
+| fire_1n on the extracted pixel, worst, tt / ss_cold / ff_hot | 0.062 / 0.066 / 0.062 ms | `signoff sim signoff/caber.toml step_1n --corner CORNER -j 1` |
 | Largest digital-to-sensitive coupling | 0.0246 fF, test_bar to PD_R | `signoff sim signoff/caber.toml coupling --corner tt` |
 | Wiring on PD_R / PD_G / PD_B, to ground and to the receptor output | 36.6 + 12.6 / 13.4 + 9.9 / 36.6 + 12.6 fF | Magic extraction (capacitance), `benches/wire_loads.inc` |
 | Wiring on the follower outputs R / G / B | 81 / 121 / 81 fF | same extraction |
