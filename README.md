@@ -221,7 +221,7 @@ Neither runs in CI.
 
 ## Layout
 
-`layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 3 s), from
+`layout/caber_pixel.tcl` draws the pixel in one Magic script (`make layout`, about 1 s), from
 the kit's generated devices and MIM units, with straight wires and no router. From the lower
 edge up: the three front ends in one row, each starting with the injector's output switch at
 its PD node, with its C_M block over it; the injector in a row of its own, its ports on the right
