@@ -41,6 +41,11 @@ FILTER_TAU_FLOOR = 1e-9
 CHANNEL_SETTLE = 50e-6
 CHANNEL_SLOPE_SPAN = 100e-6
 
+# A comparator whose two ramps show no delay gets this speed: its overshoot at the faster ramp
+# is then a fraction of a millivolt. A speed of 1e12 made the model's stage so stiff that
+# ngspice could not find the operating point.
+SPEED_UNRESOLVED = 1e9
+
 # The filter's slew is searched between these rates (V/s), the upper one a filter that stays
 # linear; its response is integrated in steps of tau / FILTER_STEPS.
 SLEW_LOW = 10.0
@@ -188,7 +193,7 @@ def comparator(trips):
     if overshoot <= 0:
         # no measurable delay: the slower ramp's level stands as the trip point
         slower = trips[0] if abs(rate_1) < abs(rate_2) else trips[1]
-        return slower[0], 1e12
+        return slower[0], SPEED_UNRESOLVED
     trip = level_1 - sign * overshoot * root_1
     return trip, 1 / overshoot ** 2
 

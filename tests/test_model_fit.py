@@ -161,6 +161,13 @@ def test_comparator_trip_and_speed(sign):
     assert fitted_trip == pytest.approx(trip, rel=1e-9)
 
 
+def test_comparator_without_delay_takes_the_slower_level():
+    trips = [(0.0586, 52.0), (0.0590, 13.0)]
+    fitted_trip, fitted_speed = model_fit.comparator(trips)
+    assert fitted_trip == 0.0590
+    assert fitted_speed == model_fit.SPEED_UNRESOLVED
+
+
 def test_comparator_with_rates_of_both_signs_fails():
     with pytest.raises(FitError, match="one sign"):
         model_fit.comparator([(0.06, 52.0), (0.06, -13.0)])

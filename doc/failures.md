@@ -329,6 +329,13 @@ with I_s (3.4 to 3.6 uA at tt) fitted from that rise, and the model fires twice 
 at 200 nA, as the schematic does. Figures from `make records PIXEL=schematic JOBS=2` and the
 schematic's brightness decks.
 
+**A comparator with no measurable delay stopped the model.** On the extracted pixel at ss_cold the
+B/G OFF comparator tripped at the same level on both ramps, and the fit gave it a speed of 1e12
+per volt-second. The model's stage was then so stiff that ngspice found no operating point
+("singular matrix" on the stage's node), and the model bench failed. Such a comparator now gets
+1e9, which still puts its overshoot at the faster ramp under a millivolt; the bench gives 0.017
+at ss_cold on the extraction.
+
 ## Build
 
 **`make demo` failed on a fresh clone.** The swing bench runs on the extracted pixel, and nothing
