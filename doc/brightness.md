@@ -15,8 +15,11 @@ changes make it quiet under every split:
   release, with the OFF trip moved out to match ON.
 
 Every figure below comes from the transistor schematic, loaded with the drawn pixel's front-end
-wiring, because the layout does not yet draw the new devices. Runs are `signoff sim
-signoff/caber.toml BENCH --corner CORNER --schematic` on commit bd3ad27.
+wiring, made while the layout did not yet draw the new devices. Runs are `signoff sim
+signoff/caber.toml BENCH --corner CORNER --schematic` on commit bd3ad27. The same rows on the
+extracted pixel, from the sign-off run, are in the datasheet (Results, Brightness under colour):
+all met, with margin shares at 3 nA and 140 nA at most 0.37 at the corners and 0.45 over the
+mismatch samples.
 
 ## How a common step reaches the comparators
 
@@ -182,9 +185,7 @@ each channel's reset level.
 
 ## Open
 
-- The layout does not draw the filter, the new port or the resized front-end devices, so no
-  figure here is from the extraction.
-- The Verilog-A model has no filter and no VB_FILT port; the model bench was not run on this
-  circuit.
-- threshold_light_spread (stretch) is missed at ff_hot by the dark current at 20 pA.
-- The dim mode's latencies were not run.
+- threshold_light_spread (stretch) is missed at ff_hot by the dark current at 20 pA (1.45 on
+  the extracted pixel in the sign-off run).
+- No row covers 10x steps at 140 nA and above, or steps at 20 pA a junction in the default
+  mode; the Records document shows both firing on the schematic and the model.

@@ -240,21 +240,18 @@ ISTEP 0.5 nA. The deck prints `pass = 1` only if PASS rose and FAIL never did.
 
 ### The pixel as drawn
 
-`signoff sim signoff/caber.toml wafer_sort --corner tt,ss_cold -j 2`, then the same with
-`--corner ff_hot`, on the extracted pixel:
+The sign-off run of `.ci/run` on a clean clone of commit 1cfa9a0 (the wafer_sort bench at each
+corner, on the extracted pixel with the filter, the sequencer holding ACK for 800 us):
 
 | Corner | pass | PASS rose (ms) | R/G ON | R/G OFF | B/G ON | B/G OFF |
 |---|---|---|---|---|---|---|
-| tt | 1 | 13.46 | 1 at 1.497 ms | 1 at 4.464 ms | 1 at 7.518 ms | 1 at 10.466 ms |
-| ss_cold | 1 | 13.46 | 1 at 1.503 ms | 1 at 4.465 ms | 1 at 7.523 ms | 1 at 10.466 ms |
-| ff_hot | 1 | 13.46 | 1 at 1.491 ms | 1 at 4.464 ms | 1 at 7.513 ms | 1 at 10.466 ms |
+| tt | 1 | 13.86 | 1 at 1.971 ms | 1 at 4.931 ms | 1 at 7.994 ms | 1 at 10.919 ms |
+| ss_cold | 1 | 13.86 | 1 at 1.983 ms | 1 at 4.930 ms | 1 at 8.005 ms | 1 at 10.916 ms |
+| ff_hot | 1 | 13.86 | 1 at 1.962 ms | 1 at 4.925 ms | 1 at 7.986 ms | 1 at 10.924 ms |
 
-TEST rises at 0.06 ms and both ACK lines are released at 0.46 ms. SEL_R is high from 1.46 to
-4.46 ms and SEL_B from 7.46 to 10.46 ms. Each request comes 4 to 63 us into its dwell (an OFF
-request 4 to 6 us after its select line falls), ACK answers it 22 to 26 us later at tt and holds
-for three clocks, and no other request arrives. tt and ss_cold took 10.1 minutes of CPU
-together, run side by side, and ff_hot 4.9 minutes. The plot is the tt run, drawn by
-`make wafer-sort` from that run's folder.
+TEST rises at 0.06 ms and both ACK lines are released at 0.86 ms. SEL_R is high from 1.86 to
+4.86 ms and SEL_B from 7.86 to 10.86 ms. Each request comes 56 to 145 us into its dwell, and no
+other request arrives. The plot is the tt run, drawn by `make wafer-sort`.
 
 ![Wafer sort at tt, extracted pixel](plots/wafer_sort.png)
 
