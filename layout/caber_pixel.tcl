@@ -60,6 +60,7 @@ proc via3 {x y} {
 
 set gap 1.4        ;# between device rings
 set gsame 0.0      ;# between rings of one device type
+set gshare 0.53    ;# overlap of rings sharing a side: 0.18 um well margin twice, 0.17 um tap
 set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
 set lanew 0.26     ;# lane width, as the via1 pad
 set stubw 0.26     ;# metal1 riser width
@@ -166,53 +167,104 @@ proc unit {x y s} {
 
 # The width of a row, without drawing it.
 set DRY 0
-proc rowwidth {items {markvar ""}} {
+proc rowwidth {items {markvar ""} {dry dry}} {
     global DRY XMAX MARK TERM RISE
     set DRY 1
-    row dry 0.0 $items
+    row $dry 0.0 $items
     set DRY 0
-    array unset TERM dry,*
-    array unset RISE dry
-    if {$markvar ne ""} { upvar $markvar m; set m $MARK(dry) }
-    return $XMAX(dry)
+    array unset TERM $dry,*
+    array unset RISE $dry
+    if {$markvar ne ""} { upvar $markvar m; set m $MARK($dry) }
+    return $XMAX($dry)
+}
+
+# Rows whose devices of one type do not share rings: row C keeps its spacing under the arrays.
+set NOMERGE {C dryC}
+
+# Does item i of a row share its ring with item j (the next or the one before)?
+proc merged {items netmap name i j} {
+    if {[lsearch -exact $::NOMERGE $name] >= 0} { return 0 }
+    if {$j < 0 || $j >= [llength $items]} { return 0 }
+    set a [string map $netmap [lindex $items $i]]
+    set b [string map $netmap [lindex $items $j]]
+    if {[lindex $a 0] ne "d" || [lindex $b 0] ne "d"} { return 0 }
+    return [expr {[lindex $a 2] eq [lindex $b 2]}]
+}
+
+# Is item j drawn flipped left to right ({flip 1} among its generator keys)?
+proc flipped {items j} {
+    if {$j < 0 || $j >= [llength $items]} { return 0 }
+    set it [lindex $items $j]
+    if {[lindex $it 0] ne "d"} { return 0 }
+    set extra [lindex $it 8]
+    return [expr {[dict exists $extra flip] && [dict get $extra flip]}]
 }
 
 proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
 
 proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
-    global gap gsame TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
+    global gap gsame gshare TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
     set MIRROR $mirror
     set cx $x0
     set prevdev 0
     set lastcol -1e9
     set lastedge -1e9
     set top $y0
+    set idx -1
     foreach it $items {
+        incr idx
         set it [string map $netmap $it]
         switch -- [lindex $it 0] {
             d {
                 lassign $it - dname type w l dn gn sn extra
+                # Devices of one type next to each other share one ring side: the right side,
+                # drawn without contacts, lies on the next device's left side. Only the
+                # leftmost device of such a group takes its ring to the supply lane.
+                # A flipped device has its contacted ring side on the right. Between a device
+                # and a flipped copy of it the shared side carries no contacts and their
+                # sources face each other; between a flipped device and an unflipped copy
+                # both contacted columns coincide.
+                set mprev [merged $items $netmap $name $idx [expr {$idx - 1}]]
+                set mnext [merged $items $netmap $name $idx [expr {$idx + 1}]]
+                set fl [flipped $items $idx]
+                if {$fl && $MIRROR ne ""} { error "$dname: no flipped devices in a mirrored row" }
+                if {$mprev || $mnext} { set extra [dict merge {grc 0} $extra] }
+                set extra [dict remove $extra flip]
                 set d [devcell $type $w $l $extra]
-                # Devices of one type stand ring against ring (their wells or taps merge).
-                if {$prevdev eq $type} { set cx [expr {$cx - $gap + $gsame}] }
+                set f [expr {$fl ? -1.0 : 1.0}]
+                if {$mprev} {
+                    set cx [expr {$cx - $gap - $gshare}]
+                } elseif {$prevdev eq $type} { set cx [expr {$cx - $gap + $gsame}] }
                 lassign [dict get $d bbox] bx1 by1 bx2 by2
                 set wd [expr {$bx2 - $bx1}]
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
-                set ox [expr {$cxm - ($bx1 + $bx2) / 2.0}]
+                set ox [expr {$cxm - $f * ($bx1 + $bx2) / 2.0}]
                 set oy [expr {$y0 - $by1}]
                 if {!$DRY && $::PASS == 2} {
                     box values [u $ox] [u $oy] [u $ox] [u $oy]
-                    getcell [dict get $d cell] child 0 0
+                    if {$fl} { getcell [dict get $d cell] child 0 0 h } else { getcell [dict get $d cell] child 0 0 }
                 }
                 set top [expr {max($top, $oy + $by2)}]
                 set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
                 # The drain stub sits on the outer edge of its contact column. The source stub
                 # steps 0.33 um out first, clear of the gate's end, so a net that must stay off
                 # the gate (a photodiode, a summing node) is put on the source.
-                lappend TERM($name,top) [list $dn [expr {$ox + [dict get $d dx] - 0.045}] [expr {$oy + [dict get $d dy]}]]
-                set sxx [expr {$ox + [dict get $d sx]}]
+                lappend TERM($name,top) [list $dn [expr {$ox + $f * ([dict get $d dx] - 0.045)}] [expr {$oy + [dict get $d dy]}]]
+                set sxx [expr {$ox + $f * [dict get $d sx]}]
                 set syy [expr {$oy + [dict get $d sy]}]
-                set step 0.4
+                # Where the source faces a neighbour's contacted ring column, its stub rises
+                # from the contact's own metal (0.25 um step), 0.2 um from that column.
+                set fprev [flipped $items [expr {$idx - 1}]]
+                set fnext [flipped $items [expr {$idx + 1}]]
+                if {$fl} {
+                    set near [expr {($mprev && $fprev) || ($mnext && $fnext)}]
+                } else {
+                    set near [expr {($mprev && !$fprev) || ($mnext && !$fnext)}]
+                }
+                set step [expr {$near ? 0.25 : 0.4}]
+                if {[dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
+                    if {$mprev || $mnext} { error "$dname: a device with its own source via shares a ring" }
+                }
                 if {!$DRY && [dict exists $extra viasrc] && [dict get $extra viasrc] == 0} {
                     # No metal1 on the source contact (the generator's would lie along the
                     # gate): li1 out to a via of our own, then metal1 out past the ring.
@@ -221,10 +273,16 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                     rect m1 [expr {$sxx + 0.115}] [expr {$syy - 0.145}] [expr {$sxx + 0.345}] [expr {$syy + 0.145}]
                     set step 1.0
                 }
-                if {!$DRY} { rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $step}] [expr {$syy + 0.07}] }
-                lappend TERM($name,top) [list $sn [expr {$sxx + $step - 0.07}] $syy]
-                lappend TERM($name,top) [list $bulk [expr {$ox + [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
-                set gxx [expr {$ox + [dict get $d gx]}]
+                if {!$DRY} { rect m1 $sxx [expr {$syy - 0.07}] [expr {$sxx + $f * $step}] [expr {$syy + 0.07}] }
+                lappend TERM($name,top) [list $sn [expr {$sxx + $f * ($step - 0.07)}] $syy]
+                if {$mprev && $MIRROR ne ""} {
+                    # mirrored: the device before stands to the right; its ring column is shared
+                    set TERM($name,top) [lreplace $TERM($name,top) end-2 end-2]
+                }
+                if {!($mprev && $MIRROR eq "")} {
+                    lappend TERM($name,top) [list $bulk [expr {$ox + $f * [dict get $d bx]}] [expr {$oy + [dict get $d by]}]]
+                }
+                set gxx [expr {$ox + $f * [dict get $d gx]}]
                 set gyy [expr {$oy + [dict get $d gy]}]
                 lappend TERM($name,bottom) [list $gn $gxx $gyy]
                 if {!$DRY && ![dict get $d gm1]} {
@@ -567,17 +625,17 @@ proc frontend_p {c} {
         [list d ${c}_input pfet_01v8 8 0.5 ${c}_cas PD_$C VDD] \
         [list r PD_$C] \
         [list d ${c}_feedback_1a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_1b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_1b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list d ${c}_feedback_1c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_2a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list d ${c}_feedback_2b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_2c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_2c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list d ${c}_feedback_3a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_3b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_3b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list d ${c}_feedback_3c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_4a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4a pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list d ${c}_feedback_4b pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
-        [list d ${c}_feedback_4c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C] \
+        [list d ${c}_feedback_4c pfet_01v8_lvt 8 0.5 VSS receptor_$c PD_$C {flip 1}] \
         [list r receptor_$c] \
         [list d ${c}_follower pfet_01v8_lvt 8 0.35 VSS receptor_$c follower_$c] \
         [list d ${c}_source pfet_01v8 1 4 follower_$c VB_SFP VDD] \
@@ -593,7 +651,7 @@ set rowF [concat {{f bridge_vss} {f bridge_vdd} {s 1}} [frontend_p r] {
     {d g_load pfet_01v8 1 4 receptor_g VB_PRN VDD}
     {r PD_G}
     {d g_feedback_a nfet_01v8 8 1 VDD receptor_g PD_G}
-    {d g_feedback_b nfet_01v8 8 1 VDD receptor_g PD_G}
+    {d g_feedback_b nfet_01v8 8 1 VDD receptor_g PD_G {flip 1}}
     {r receptor_g}
     {d g_follower nfet_01v8 2 2 VDD receptor_g follower_g}
     {d g_sink nfet_01v8 1 4 follower_g VB_SFN VSS}
@@ -740,7 +798,7 @@ set BODY {
 # ---- widths: the centre line leaves each channel's row C and each middle tier room
 set rowA [concat $rowL $rowD]
 set rowKall [concat $rowI $rowJ $rowK]
-set wC [rowwidth $rowC X0]
+set wC [rowwidth $rowC X0 dryC]
 set wA [rowwidth $rowA]
 set wG [rowwidth $rowG]
 set wK [rowwidth $rowKall]
