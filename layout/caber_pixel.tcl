@@ -60,6 +60,7 @@ proc via3 {x y} {
 
 set gap 1.4        ;# between device rings
 set gsame 0.0      ;# between rings of one device type
+set gdiff 0.6      ;# between rings of different types with no column between them
 set gshare 0.53    ;# overlap of rings sharing a side: 0.18 um well margin twice, 0.17 um tap
 set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
 set lanew 0.26     ;# lane width, as the via1 pad
@@ -203,7 +204,7 @@ proc flipped {items j} {
 proc mx {x} { global MIRROR; if {$MIRROR eq ""} { return $x }; return [expr {$MIRROR - $x}] }
 
 proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
-    global gap gsame gshare TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
+    global gap gsame gshare gdiff TERM RISE FREE MARK ROWTOP ROWBOT MIRROR XMAX DRY
     set MIRROR $mirror
     set cx $x0
     set prevdev 0
@@ -234,7 +235,12 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 set f [expr {$fl ? -1.0 : 1.0}]
                 if {$mprev} {
                     set cx [expr {$cx - $gap - $gshare}]
-                } elseif {$prevdev eq $type} { set cx [expr {$cx - $gap + $gsame}] }
+                } elseif {$prevdev eq $type} {
+                    set cx [expr {$cx - $gap + $gsame}]
+                } elseif {[string match *fet* $prevdev] && [string index $prevdev 0] ne [string index $type 0]} {
+                    # an nfet beside a pfet: the p tap keeps 0.13 um from the n-well
+                    set cx [expr {$cx - $gap + $gdiff}]
+                }
                 lassign [dict get $d bbox] bx1 by1 bx2 by2
                 set wd [expr {$bx2 - $bx1}]
                 set cxm [mx [expr {$cx + $wd / 2.0}]]
