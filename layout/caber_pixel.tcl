@@ -192,6 +192,17 @@ proc merged {items netmap name i j} {
     return [expr {[lindex $a 2] eq [lindex $b 2]}]
 }
 
+# Rows whose risers between an nfet and a pfet stand in a 0.6 um gap.
+set NARROW {C dryC}
+proc narrowok {items netmap i prevtype} {
+    set b [string map $netmap [lindex $items [expr {$i + 1}]]]
+    switch -- [lindex $b 0] {
+        d { return [expr {[string index [lindex $b 2] 0] ne [string index $prevtype 0]}] }
+        r { return 1 }
+    }
+    return 0
+}
+
 # Is item j drawn flipped left to right ({flip 1} among its generator keys)?
 proc flipped {items j} {
     if {$j < 0 || $j >= [llength $items]} { return 0 }
@@ -307,6 +318,12 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                     }
                     set x $want
                     set cx [expr {$want + 0.7}]
+                } elseif {[lindex $it 0] eq "r" && [lsearch -exact $::NARROW $name] >= 0 \
+                          && [string match *fet* $prevdev] && [narrowok $items $netmap $idx $prevdev]} {
+                    # a riser in a 0.6 um gap: 0.14 um from the source stub's via before it
+                    # and from the ring column after it
+                    set x [expr {$lastedge + 0.3}]
+                    set cx [expr {$lastedge + 0.6}]
                 } elseif {$prevdev ne "0"} {
                     set x [expr {$cx - 0.7}]
                 } else {
@@ -734,7 +751,10 @@ set rowJ {
 }
 
 # channel R/G; channel B/G is its mirror image with these names
+# The filter's MOS capacitors stand at the outer end of the loads' row, where it is free.
 set rowL {
+    {d filter_capacitor_1 pfet_01v8 8 3 VDD filtered_rg VDD}
+    {d filter_capacitor_2 pfet_01v8 8 3 VDD filtered_rg VDD}
     {d load_1 nfet_01v8 1 16 load_1_rg VB_DIFF VSS}
     {d load_2 nfet_01v8 1 16 load_2_rg VB_DIFF VSS}
 }
@@ -795,8 +815,7 @@ set rowG {
     {d filter_mirror_diode pfet_01v8 2 8 filter_mirror_rg filter_mirror_rg VDD}
     {r filter_mirror_rg}
     {r filtered_rg}
-    {d filter_capacitor_1 pfet_01v8 8 3 VDD filtered_rg VDD}
-    {d filter_capacitor_2 pfet_01v8 8 3 VDD filtered_rg VDD}
+    {s 1.5}
 }
 set bgmap {_rg _bg ACK_RG ACK_BG REQ_ON_RG REQ_ON_BG REQ_OFF_RG REQ_OFF_BG follower_r follower_b}
 
@@ -877,7 +896,7 @@ set ytopK [lanes K top {
 puts "row K from $DX(K) to $XMAX(K), M $M"
 
 # ---- the channels' tiers: loads and comparator stages, then the filter
-set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF} {
+set ytopA [tier $ytopK A $rowA {VB_DIFF VB_CASD VB_ON VB_OFF {filtered_rg filtered_bg}} {
     {load_1_rg load_1_bg}
     {load_2_rg load_2_bg}
     {on_stage_rg on_stage_bg}
@@ -1038,7 +1057,7 @@ proc chbridges {ch list} {
         set x [expr {$x + 1.0}]
     }
 }
-chbridges A {{load_1 top} {load_2 top} {on_stage top} {off_stage top}
+chbridges A {{filtered bottom} {load_1 top} {load_2 top} {on_stage top} {off_stage top}
              {VSS top} {VDD top} {VB_DIFF bottom} {VB_CASD bottom} {VB_ON bottom} {VB_OFF bottom}}
 chbridges G {{amplifier bottom} {filtered bottom} {VB_FILT bottom} {VSS top} {VDD top}
              {ack_bar bottom} {ACK bottom}}
