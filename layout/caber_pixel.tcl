@@ -1,7 +1,8 @@
 # Caber pixel layout, drawn in batch by `make layout`.
 #
-# Every device is a cell from the kit's generators, each in its own guard ring. Devices
-# stand in rows, in five tiers (see the floorplan below). Each row has a channel of
+# Every device is a cell from the kit's generators, in a guard ring that it shares with the
+# devices of its type beside it (one ring side each). Devices stand in rows, in five tiers
+# (see the floorplan below). Each row has a channel of
 # horizontal metal2 lanes above it (drains and sources, rings) and one below it (gates);
 # each terminal reaches its net's lane by a straight metal1 stub and one via1. A net on
 # both sides of a row crosses it by a metal1 riser in a free column. Metal3 bridges, each
@@ -179,26 +180,31 @@ proc rowwidth {items {markvar ""} {dry dry}} {
     return $XMAX($dry)
 }
 
-# Rows whose devices of one type do not share rings: row C keeps its spacing under the arrays.
+# Rows whose devices of one type do not share rings: row C keeps its spacing under the
+# arrays (past its mark).
 set NOMERGE {C dryC}
 
 # Does item i of a row share its ring with item j (the next or the one before)?
 proc merged {items netmap name i j} {
-    if {[lsearch -exact $::NOMERGE $name] >= 0} { return 0 }
     if {$j < 0 || $j >= [llength $items]} { return 0 }
+    if {[lsearch -exact $::NOMERGE $name] >= 0} {
+        # in row C only ahead of the mark
+        set mk [lsearch -exact $items {m}]
+        if {$mk < 0 || $i > $mk || $j > $mk} { return 0 }
+    }
     set a [string map $netmap [lindex $items $i]]
     set b [string map $netmap [lindex $items $j]]
     if {[lindex $a 0] ne "d" || [lindex $b 0] ne "d"} { return 0 }
     return [expr {[lindex $a 2] eq [lindex $b 2]}]
 }
 
-# Rows whose risers between an nfet and a pfet stand in a 0.6 um gap.
-set NARROW {C dryC}
+# Rows whose risers between two devices stand in a 0.6 um gap; between two pfets the gap is
+# filled with n-well.
+set NARROW {C dryC F}
 proc narrowok {items netmap i prevtype} {
     set b [string map $netmap [lindex $items [expr {$i + 1}]]]
     switch -- [lindex $b 0] {
-        d { return [expr {[string index [lindex $b 2] 0] ne [string index $prevtype 0]}] }
-        r { return 1 }
+        d - r { return 1 }
     }
     return 0
 }
@@ -226,6 +232,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
     foreach it $items {
         incr idx
         set it [string map $netmap $it]
+        if {[lindex $it 0] ni {d r}} { unset -nocomplain FILL }
         switch -- [lindex $it 0] {
             d {
                 lassign $it - dname type w l dn gn sn extra
@@ -262,6 +269,13 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                     if {$fl} { getcell [dict get $d cell] child 0 0 h } else { getcell [dict get $d cell] child 0 0 }
                 }
                 set top [expr {max($top, $oy + $by2)}]
+                if {[info exists FILL]} {
+                    lassign $FILL fx fh
+                    if {[string match p* $type] && !$DRY} {
+                        rect nwell [mx $fx] $y0 [mx $cx] [expr {$y0 + min($fh, $by2 - $by1)}]
+                    }
+                    unset FILL
+                }
                 set bulk [expr {[string match n* $type] ? "VSS" : "VDD"}]
                 # The drain stub sits on the outer edge of its contact column. The source stub
                 # steps 0.33 um out first, clear of the gate's end, so a net that must stay off
@@ -307,6 +321,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                 }
                 if {!$DRY && [info exists ::env(CABER_ROWS)]} { puts [format "device %s %-24s x %7.2f..%7.2f" $name $dname $cx [expr {$cx + $wd}]] }
                 set lastedge [expr {$cx + $wd}]
+                set lasth [expr {$by2 - $by1}]
                 set cx [expr {$cx + $wd + $gap}]
                 set prevdev $type
             }
@@ -324,6 +339,7 @@ proc row {name y0 items {mirror ""} {netmap {}} {x0 0.0}} {
                     # and from the ring column after it
                     set x [expr {$lastedge + 0.3}]
                     set cx [expr {$lastedge + 0.6}]
+                    if {[string match p* $prevdev]} { set FILL [list $lastedge $lasth] }
                 } elseif {$prevdev ne "0"} {
                     set x [expr {$cx - 0.7}]
                 } else {
@@ -627,8 +643,8 @@ proc chanarray {x0 y0 s} {
 #
 # Five tiers. Lowest: row F, the three front ends (receptor, C_M block over it, follower).
 # Row K: the whole injector, its ports on the right edge. Rows A and G hold channel devices
-# on both sides of the centre line: A the amplifier's long loads and the comparator stages,
-# G the filter. Highest: row C, each channel's logic and amplifier under its MIM array.
+# on both sides of the centre line: A the filter's MOS capacitors, the amplifier's long loads
+# and the comparator stages, G the rest of the filter. Highest: row C, each channel's logic and amplifier under its MIM array.
 # Channel B/G is the mirror image of channel R/G. Supplies and biases cross the pixel edge
 # to edge in rows F and C; metal3 bridges join the lanes of different rows.
 

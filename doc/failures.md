@@ -184,16 +184,36 @@ filter, the comparators' gates on the filter's output, VB_FILT edge to edge and 
 front-end sizes (the 96 um P feedback as twelve 8 um fingers, the 16 um N feedback as two). LVS
 matches 329 devices and 27 ports.
 
-**Area goal of 6,000 um2 not reached.** Three attempts, each DRC clean and matching LVS:
+**Area goal of 6,000 um2 not reached.** Four attempts, each DRC clean and matching LVS:
 
 | Attempt | Size | What limited it |
 |---|---|---|
 | 1. The filter in a tier of its own, the P feedback as four 24 um fingers | 207.9 x 120.3 um, 25,017 um2 | the 24 um fingers made the front-end row 26 um tall; the front-end row, with the injector's mirrors at its end, 207 um long |
 | 2. The P feedback as 8 um fingers, the injector in a row of its own, loads and comparator stages in one tier, the arrays 4 um lower | 195.7 x 111.4 um, 21,797 um2 | one metal2 lane for each net on each side of a row; the arrays no lower (below) |
 | 3. Lanes packed in a second pass of the script; the comparators' cascodes in row C | 195.7 x 102.6 um, 20,087 um2 | every device in its own guard ring, 1.4 um from the next where the types differ; the filter's tier and the front-end row 194 um long, row C 194 um |
+| 4. Devices of one type side by side share one ring side; an nfet beside a pfet 0.6 um from it; risers in 0.6 um gaps in rows C and F; the filter's MOS capacitors in the loads' row | 175.0 x 103.2 um, 18,065 um2 | the width: row C's logic ahead of its array (32.5 um) and the array (54.5 um) on each side, with the loads' row and the front-end row within 2 um of it; the height: five tiers, each with its own lanes above and below (the injector's row 43 lanes, row C 58), and the arrays over row C only |
 
-A 6,000 um2 pixel needs devices of one type in shared rings and wells, multi-finger devices with
-shared diffusion, and the arrays over the transistor tiers with the bridges taken around them.
+A 6,000 um2 pixel needs multi-finger devices with shared diffusion, long devices folded or
+turned, fewer tiers with shared lanes, and the arrays over the transistor tiers with the bridges
+taken around them.
+
+**Shared rings put VDD beside the photodiode.** With every device's contacted ring side on its
+left, the P feedback fingers' PD sources ran 0.2 um from the next finger's VDD ring column, and
+the extracted capacitance from PD_R to VSS and VDD rose from 35.6 to 37.2 fF. The fingers now
+alternate in orientation: two sources face each other across a ring side without contacts, and
+two contacted ring sides coincide. The figure is now 29.2 fF.
+
+**Source stub beside its contact.** Next to a shared ring side the source stub first stepped
+0.3 um instead of 0.4 um, and left a 0.045 um gap of metal1 above the contact's own metal (107
+m1.2 errors in the kit deck). It now steps 0.25 um and rises from the contact's metal.
+
+**Two kinds of pfet 0.6 um apart.** The narrow gap between different device types also put the
+low-threshold follower 0.6 um from the standard current source, two separate n-wells against
+1.27 um (nwell.2a). The narrow gap now applies only between an nfet and a pfet.
+
+**Filter lanes at the centre line.** With the MOS capacitors gone from the filter's row, its last
+risers stood at the centre line, and the R/G and B/G lanes of the filter's output, which share
+one lane, met there. The row ends with a 1.5 um space.
 
 **ACK under the top plates.** Lowering the channel arrays 5 to 16 um over row C's lower lanes put
 the ACK and ack_bar lanes under the gaps between plate rows, where the top plates' metal4 columns
