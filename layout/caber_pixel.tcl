@@ -65,6 +65,7 @@ set gdiff 0.6      ;# between rings of different types with no column between th
 set gshare 0.53    ;# overlap of rings sharing a side: 0.18 um well margin twice, 0.17 um tap
 set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
 set lanew 0.26     ;# lane width, as the via1 pad
+set tgap 0.0       ;# added between the lanes of two tiers, over one lane pitch
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
@@ -876,7 +877,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     set w [rowwidth $chitems]
     set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
     set DX($ch) $x
-    set y [expr {$ybase + 1.2 + 0.8 + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
+    set y [expr {$ybase + $::tgap + 0.8 + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
     row $ch $y $chitems "" {} $x
     row $ch $y $chitems $M $bgmap $x
     lanes $ch bottom $chbot
@@ -887,7 +888,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     }
     set xi [expr {$M - $x + 1.5}]
     set DX($inj) $xi
-    set y [expr {$ybase + 1.2 + 0.8 + ([llength $injbot] - 1) * $pitch}]
+    set y [expr {$ybase + $::tgap + 0.8 + ([llength $injbot] - 1) * $pitch}]
     row $inj $y $injitems "" {} $xi
     lanes $inj bottom $injbot
     set t2 [lanes $inj top $injtop]
@@ -900,7 +901,7 @@ set Kbot {
     step_r_bar step_r step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
     base_low IBASE step_low SEL_R SEL_B red_step_gate blue_step_gate base_pgate
 }
-set yK [expr {$ytopF + 1.2 + 0.8 + ([nlanes K bottom $Kbot] - 1) * $pitch}]
+set yK [expr {$ytopF + $tgap + 0.8 + ([nlanes K bottom $Kbot] - 1) * $pitch}]
 set DX(K) 1.5
 row K $yK $rowKall "" {} $DX(K)
 lanes K bottom $Kbot
@@ -958,7 +959,7 @@ set Cbot {
     {ACK_RG ACK_BG}
 }
 set nCbot [nlanes C bottom $Cbot]
-set yC [expr {$ytopG + 1.2 + 0.8 + ($nCbot - 1) * $pitch}]
+set yC [expr {$ytopG + $tgap + 0.8 + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2 - $ARRAYDROP}]
@@ -985,7 +986,7 @@ lanes C top {
     VDD
 }
 set ylastC [lanes C bottom $Cbot]
-if {$ylastC + $pitch < $ytopG + 0.7} { error "row C's lower lanes reach tier G: [expr {$ylastC + $pitch}] against $ytopG" }
+if {$ylastC + $pitch < $ytopG + $tgap - 0.001} { error "row C's lower lanes reach tier G: [expr {$ylastC + $pitch}] against $ytopG" }
 
 # ---------------------------------------------------------------- wiring
 
