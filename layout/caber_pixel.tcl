@@ -66,6 +66,9 @@ set gshare 0.53    ;# overlap of rings sharing a side: 0.18 um well margin twice
 set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
 set lanew 0.26     ;# lane width, as the via1 pad
 set tgap 0.0       ;# added between the lanes of two tiers, over one lane pitch
+# From a row's devices to its first lane: 0.4 um clears the rings' metal1 by 0.5 um. Rows F
+# and C keep 0.8 um, for the photodiode and summing lanes nearest them.
+proc lgap {rowname} { expr {$rowname in {F C} ? 0.8 : 0.4} }
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
@@ -431,7 +434,8 @@ proc lanes {rowname side table {step ""}} {
     if {$step eq ""} { set step $pitch }
     set table [packtable $rowname $side $table]
     set k 0
-    if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + 0.8}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - 0.8}]; set dir -1 }
+    set d [lgap $rowname]
+    if {$side eq "top"} { set y [expr {$ROWTOP($rowname) + $d}]; set dir 1 } else { set y [expr {$ROWBOT($rowname) - $d}]; set dir -1 }
     set excl {}
     if {[info exists EXCL($rowname,$side)]} { set excl $EXCL($rowname,$side) }
     foreach lane $table {
@@ -877,7 +881,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     set w [rowwidth $chitems]
     set x [expr {$M / 2.0 - 0.75 - ($w - 1.4)}]
     set DX($ch) $x
-    set y [expr {$ybase + $::tgap + 0.8 + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
+    set y [expr {$ybase + $::tgap + [lgap $ch] + ([nlanes $ch bottom $chbot] - 1) * $pitch}]
     row $ch $y $chitems "" {} $x
     row $ch $y $chitems $M $bgmap $x
     lanes $ch bottom $chbot
@@ -888,7 +892,7 @@ proc tier {ybase ch chitems chbot chtop inj injitems injbot injtop} {
     }
     set xi [expr {$M - $x + 1.5}]
     set DX($inj) $xi
-    set y [expr {$ybase + $::tgap + 0.8 + ([llength $injbot] - 1) * $pitch}]
+    set y [expr {$ybase + $::tgap + [lgap $inj] + ([llength $injbot] - 1) * $pitch}]
     row $inj $y $injitems "" {} $xi
     lanes $inj bottom $injbot
     set t2 [lanes $inj top $injtop]
@@ -901,7 +905,7 @@ set Kbot {
     step_r_bar step_r step_b_bar step_b step_pgate base_gate TEST ISTEP step_gate test_bar
     base_low IBASE step_low SEL_R SEL_B red_step_gate blue_step_gate base_pgate
 }
-set yK [expr {$ytopF + $tgap + 0.8 + ([nlanes K bottom $Kbot] - 1) * $pitch}]
+set yK [expr {$ytopF + $tgap + [lgap K] + ([nlanes K bottom $Kbot] - 1) * $pitch}]
 set DX(K) 1.5
 row K $yK $rowKall "" {} $DX(K)
 lanes K bottom $Kbot
@@ -959,7 +963,7 @@ set Cbot {
     {ACK_RG ACK_BG}
 }
 set nCbot [nlanes C bottom $Cbot]
-set yC [expr {$ytopG + $tgap + 0.8 + ($nCbot - 1) * $pitch}]
+set yC [expr {$ytopG + $tgap + [lgap C] + ($nCbot - 1) * $pitch}]
 row C $yC $rowC
 row C $yC $rowC $M $bgmap
 set Y0 [expr {$yC + 1.2 - $ARRAYDROP}]
