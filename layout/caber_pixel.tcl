@@ -66,9 +66,9 @@ set gshare 0.53    ;# overlap of rings sharing a side: 0.18 um well margin twice
 set pitch 0.46     ;# lane pitch: a via2 pad on one lane keeps 0.14 um from the next
 set lanew 0.26     ;# lane width, as the via1 pad
 set tgap 0.0       ;# added between the lanes of two tiers, over one lane pitch
-# From a row's devices to its first lane: 0.4 um clears the rings' metal1 by 0.5 um. Rows F
-# and C keep 0.8 um, for the photodiode and summing lanes nearest them.
-proc lgap {rowname} { expr {$rowname in {F C} ? 0.8 : 0.4} }
+# From a row's devices to its first lane: 0.4 um clears the rings' metal1 by 0.5 um. Row F
+# keeps 0.8 um, for the photodiode and gate lanes nearest it.
+proc lgap {rowname} { expr {$rowname eq "F" ? 0.8 : 0.4} }
 set stubw 0.26     ;# metal1 riser width
 set tstubw 0.14    ;# terminal stub width, minimum to keep it off the gate
 
@@ -861,12 +861,11 @@ set ytopF [lanes F top {
     {r_cas g_cas b_cas}
     {follower_r follower_g follower_b}
     red_mid green_mid blue_mid
-    {} {} {}
+    {}
     test_bar TEST
 } 0.6]
-# Row F's upper lanes keep 0.6 um, and three empty lanes lift the gate lines over the
-# front ends: without them the photodiode nets see 0.027 fF from test_bar and TEST, with
-# them 0.024 fF.
+# Row F's upper lanes keep 0.6 um, and an empty lane lifts the gate lines over the front
+# ends: without it the photodiode nets see 0.027 fF from test_bar and TEST, with it 0.025 fF.
 set ybotF [lanes F bottom {
     {test_bar_r TEST_g test_bar_b PD_R PD_G PD_B}
     {receptor_r receptor_g receptor_b}

@@ -257,16 +257,16 @@ the picture below and prints the size.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 175.0 um x 96.0 um, 16,805 um2 (aspect 1.8) | GDS bounding box |
+| Size | 175.0 um x 94.4 um, 16,525 um2 (aspect 1.9) | GDS bounding box |
 | DRC, kit KLayout deck and Magic full rules | no violation | `signoff run signoff/caber_drawn.toml --only drc,lvs` |
 | LVS | match, 329 devices and 27 ports | same run |
-| fire_1n on the extracted pixel, worst at tt, 1.8 / 1.98 / 1.62 V | 0.061 / 0.061 / 0.064 ms; ss_cold and ff_hot not rerun on this layout | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` |
+| fire_1n on the extracted pixel, worst at tt, 1.8 / 1.98 / 1.62 V | 0.060 / 0.059 / 0.062 ms; ss_cold and ff_hot not rerun on this layout | `signoff sim signoff/caber.toml step_1n --corner tt -j 1` |
 | Colour rows on the extracted pixel at tt (2x, 10x, 8 mismatch samples) | 0 events in each | `signoff sim signoff/caber.toml colour_3n --corner tt -j 2` |
-| test_settle on the extracted pixel at tt | 202 us | `signoff sim signoff/caber.toml test_start --corner tt` |
+| test_settle on the extracted pixel at tt | 203 us | `signoff sim signoff/caber.toml test_start --corner tt` |
 | model_agreement on the extracted pixel at tt | 0.016 | `signoff sim signoff/caber.toml model --corner tt` |
-| Largest digital-to-sensitive coupling | 0.0246 fF, test_bar to PD_R | `signoff sim signoff/caber.toml coupling --corner tt` |
+| Largest digital-to-sensitive coupling | 0.0250 fF, test_bar to PD_R | `signoff sim signoff/caber.toml coupling --corner tt` |
 | Wiring on PD_R / PD_G / PD_B, to ground and to the receptor output | 30.3 + 12.4 / 12.5 + 9.6 / 30.2 + 12.4 fF | Magic extraction (capacitance), `benches/wire_loads.inc` |
-| Wiring on the follower outputs R / G / B | 82 / 119 / 80 fF | same extraction |
+| Wiring on the follower outputs R / G / B | 79 / 122 / 77 fF | same extraction |
 
 The plan's goal of 6,000 um2 is not met; the pixel is 2.8 times that. Devices of one type side
 by side share one ring side, and an nfet stands 0.6 um from a pfet beside it, but each net still
@@ -296,7 +296,7 @@ signoff/pending lists what is not built or not met, and `make test` prints it:
 
 | Key | What is open |
 |---|---|
-| `caber_drawn:goals:caber_pixel.area_um2` | the pixel is 16,805 um2 against the goal of 6,000 um2, after four recorded attempts (Design failures, Layout) |
+| `caber_drawn:goals:caber_pixel.area_um2` | the pixel is 16,525 um2 against the goal of 6,000 um2, after four recorded attempts (Design failures, Layout) |
 | `tile` | the array tile: the pixel with its own handshake, a reserved light window, its own digital supply, LEF and abutment; the pixel supply's ripple tolerance (design review entries 20 and 24) |
 | `array` | the 16 x 16 array with its periphery, bias generator and quiet rail (design review entry 23) |
 | `stacked-photodiode` | receptors for the stacked photodiode (design review entries 19 and 20) |

@@ -161,7 +161,8 @@ column before it or 0.7 um from the device before it.
 **Gate lines nearer the front ends.** With fewer lanes above row F (and, on a first try, 0.46 um
 pitch there), the test_bar and TEST lanes, which run over all three front ends to their
 switches, came 1.8 um nearer, and the photodiode nets saw 0.0265 fF from them instead of
-0.0245 fF. Row F's upper lanes keep 0.6 um pitch, and three empty lanes lift the gate lines.
+0.0245 fF. Row F's upper lanes keep 0.6 um pitch, and three empty lanes lift the gate lines. In
+the fourth area attempt one empty lane is kept, and the largest coupling is 0.0250 fF.
 
 **Estimated wire loads ten times low.** The block benches (loop, noise, frontend, channel) loaded
 each photodiode node with 2 fF of wiring and each follower output with 4 or 8 fF. The extraction
@@ -191,7 +192,7 @@ matches 329 devices and 27 ports.
 | 1. The filter in a tier of its own, the P feedback as four 24 um fingers | 207.9 x 120.3 um, 25,017 um2 | the 24 um fingers made the front-end row 26 um tall; the front-end row, with the injector's mirrors at its end, 207 um long |
 | 2. The P feedback as 8 um fingers, the injector in a row of its own, loads and comparator stages in one tier, the arrays 4 um lower | 195.7 x 111.4 um, 21,797 um2 | one metal2 lane for each net on each side of a row; the arrays no lower (below) |
 | 3. Lanes packed in a second pass of the script; the comparators' cascodes in row C | 195.7 x 102.6 um, 20,087 um2 | every device in its own guard ring, 1.4 um from the next where the types differ; the filter's tier and the front-end row 194 um long, row C 194 um |
-| 4. Devices of one type side by side share one ring side; an nfet beside a pfet 0.6 um from it; risers in 0.6 um gaps in rows C and F; the filter's MOS capacitors in the loads' row; the lanes of two tiers one lane pitch apart, and 0.4 um from rows K, A and G | 175.0 x 96.0 um, 16,805 um2 | the width: row C's logic ahead of its array (32.5 um) and the array (54.5 um) on each side, with the loads' row and the front-end row within 2 um of it; the height: five tiers, each with its own lanes above and below (the injector's row 43 lanes, row C 19 below it), and the arrays over row C only |
+| 4. Devices of one type side by side share one ring side; an nfet beside a pfet 0.6 um from it; risers in 0.6 um gaps in rows C and F; the filter's MOS capacitors in the loads' row; the lanes of two tiers one lane pitch apart, and 0.4 um from every row but F; one empty lane under row F's gate lines instead of three | 175.0 x 94.4 um, 16,525 um2 | the width: row C's logic ahead of its array (32.5 um) and the array (54.5 um) on each side, with the loads' row and the front-end row within 2 um of it; the height: five tiers, each with its own lanes above and below (the injector's row 43 lanes, row C 19 below it), and the arrays over row C only |
 
 A 6,000 um2 pixel needs multi-finger devices with shared diffusion, long devices folded or
 turned, fewer tiers with shared lanes, and the arrays over the transistor tiers with the bridges
