@@ -247,8 +247,9 @@ the kit's generated devices and MIM units, with straight wires and no router. Fr
 edge up: the three front ends in one row, each starting with the injector's output switch at
 its PD node, with its C_M block over it; the injector in a row of its own, its ports on the right
 edge; on each side of the centre line a tier of the filter's MOS capacitors, the channel's long
-loads and comparator stages, then a tier of the rest of its filter; at the top each channel's logic and amplifier, under its MIM array.
-Channel B/G is the mirror image of channel R/G. Each array's 24 C_P, 24 C_N and 2 C_F units
+loads and comparator stages, then a tier of the rest of its filter; at the top each channel's
+logic and amplifier, under its MIM array. Devices of one type side by side share one side of
+their guard rings. Channel B/G is the mirror image of channel R/G. Each array's 24 C_P, 24 C_N and 2 C_F units
 stand in rows of shared plates inside a ring of 34 dummies (the map is in the channel's netlist).
 Supply and bias lines run edge to edge, and metal3 bridges join the rows. The script lays the
 rows out twice: the first pass draws nothing and measures how far each net's metal2 lane runs,

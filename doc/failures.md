@@ -212,6 +212,10 @@ m1.2 errors in the kit deck). It now steps 0.25 um and rises from the contact's 
 low-threshold follower 0.6 um from the standard current source, two separate n-wells against
 1.27 um (nwell.2a). The narrow gap now applies only between an nfet and a pfet.
 
+**Arrays lower, with the tiers closer.** Dropping the channel arrays 6 or 8 um instead of 4 um
+over row C's lower lanes moved those lanes down past the rows of via2 tabs, which they keep
+0.6 um from, and the lowest reached tier G's lanes; the script stops there. The drop stays 4 um.
+
 **Filter lanes at the centre line.** With the MOS capacitors gone from the filter's row, its last
 risers stood at the centre line, and the R/G and B/G lanes of the filter's output, which share
 one lane, met there. The row ends with a 1.5 um space.
