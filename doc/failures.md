@@ -216,6 +216,10 @@ low-threshold follower 0.6 um from the standard current source, two separate n-w
 over row C's lower lanes moved those lanes down past the rows of via2 tabs, which they keep
 0.6 um from, and the lowest reached tier G's lanes; the script stops there. The drop stays 4 um.
 
+**Gate lines over the front ends, again.** Without the empty lane under test_bar and TEST, or
+with row F's upper lanes 0.4 um from it instead of 0.8 um, the photodiode nets saw 0.0268 or
+0.0266 fF from test_bar instead of 0.0250 fF. Row F keeps the empty lane and the 0.8 um.
+
 **Filter lanes at the centre line.** With the MOS capacitors gone from the filter's row, its last
 risers stood at the centre line, and the R/G and B/G lanes of the filter's output, which share
 one lane, met there. The row ends with a 1.5 um space.
