@@ -18,7 +18,7 @@ Every figure below comes from the transistor schematic, loaded with the drawn pi
 wiring, made while the layout did not yet draw the new devices. Runs are `signoff sim
 signoff/caber.toml BENCH --corner CORNER --schematic` on commit bd3ad27. The same rows on the
 extracted pixel, from the sign-off run, are in the datasheet (Results, Brightness under colour):
-all met, with margin shares at 3 nA and 140 nA at most 0.37 at the corners and 0.45 over the
+all met, with margin shares at 3 nA and 140 nA at most 0.38 at the corners and 0.39 over the
 mismatch samples.
 
 ## How a common step reaches the comparators

@@ -240,17 +240,17 @@ ISTEP 0.5 nA. The deck prints `pass = 1` only if PASS rose and FAIL never did.
 
 ### The pixel as drawn
 
-The sign-off run of `.ci/run` on a clean clone of commit 1cfa9a0 (the wafer_sort bench at each
+The sign-off run of `.ci/run` on a clean clone of commit 9c6c843 (the wafer_sort bench at each
 corner, on the extracted pixel with the filter, the sequencer holding ACK for 800 us):
 
 | Corner | pass | PASS rose (ms) | R/G ON | R/G OFF | B/G ON | B/G OFF |
 |---|---|---|---|---|---|---|
-| tt | 1 | 13.86 | 1 at 1.971 ms | 1 at 4.931 ms | 1 at 7.994 ms | 1 at 10.919 ms |
-| ss_cold | 1 | 13.86 | 1 at 1.983 ms | 1 at 4.930 ms | 1 at 8.005 ms | 1 at 10.916 ms |
-| ff_hot | 1 | 13.86 | 1 at 1.962 ms | 1 at 4.925 ms | 1 at 7.986 ms | 1 at 10.924 ms |
+| tt | 1 | 13.86 | 1 at 1.967 ms | 1 at 4.927 ms | 1 at 7.987 ms | 1 at 10.917 ms |
+| ss_cold | 1 | 13.86 | 1 at 1.977 ms | 1 at 4.926 ms | 1 at 7.997 ms | 1 at 10.915 ms |
+| ff_hot | 1 | 13.86 | 1 at 1.961 ms | 1 at 4.923 ms | 1 at 7.982 ms | 1 at 10.921 ms |
 
 TEST rises at 0.06 ms and both ACK lines are released at 0.86 ms. SEL_R is high from 1.86 to
-4.86 ms and SEL_B from 7.86 to 10.86 ms. Each request comes 56 to 145 us into its dwell, and no
+4.86 ms and SEL_B from 7.86 to 10.86 ms. Each request comes 55 to 137 us into its dwell, and no
 other request arrives. The plot is the tt run, drawn by `make wafer-sort`.
 
 ![Wafer sort at tt, extracted pixel](plots/wafer_sort.png)

@@ -47,9 +47,8 @@ mode bench (benches/test_mode.sp).
 | REQUESTS_MAXIMUM | 3 | | requests accepted in one dwell |
 
 The hold of 800 us comes from the test_start bench, in which TEST's rise on the dark extracted
-pixel settles in 292 us at ss_cold, 222 us at tt and 247 us at ff_hot (`signoff sim
-signoff/caber.toml test_start --corner CORNER` on the pixel with the filter and the straightened
-receptors, before the sign-off run). The test_settle row holds that start-up to half the hold.
+pixel settles in 246 us at ss_cold, 203 us at tt and 185 us at ff_hot (the sign-off run of
+`.ci/run` on commit 9c6c843; a redraw before it gave 292 us at ss_cold). The test_settle row holds that start-up to half the hold.
 The hold was 400 us while the start-up took 177 us; the straightened receptors' larger feedback
 devices and the redrawn front ends' wiring made the start-up from the dark slower, and the hold
 grew with it. It stays above the 200 us floor that the design review's finding on the settle
