@@ -105,6 +105,13 @@ converge by gmin stepping.
 **Repeated time stamps.** wrdata prints ten significant digits, so close time points print equal
 in long runs. The event script rejects only a decreasing time.
 
+**Colour bench blind on the extraction.** The colour benches' budget loop built its node names from
+the loop variable (`v(xdut.xchannel_{$channel}.filtered)`). The sign-off rewrites the literal
+hierarchical names of a deck to the extracted netlist's flat ones, and a name built at run time
+escapes that, so every colour bench stopped at "no such vector" on the extracted pixel, the
+planted comparator fault with it. The loop now reads two vectors named before it with literal
+node names.
+
 ## Layout
 
 Figures are from Magic's extraction of the drawn pixel (capacitance only).
