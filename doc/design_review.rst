@@ -14,9 +14,10 @@ cases with short ngspice decks outside the project and by hand from the kit's te
 Entries 19 to 24 come from the third review, of the plan beyond the specification (the plan,
 section Beyond the specification); that reviewer worked its cases by hand and with short ngspice
 decks of the schematic cells outside the project, and found entry 24 by simulating the extracted
-pixel with a rippled supply. Entry 25 comes from simulations of the extracted pixel in steady
-light at ff_hot for longer than the rows' 20 ms. Parts of that plan that are not built yet stand in
-``signoff/pending`` under keys with no colon, and the entries name those keys.
+pixel with a rippled supply. Parts of that plan that are not built yet stand in
+``signoff/pending`` under keys with no colon, and the entries name those keys. Entry 25 comes
+from simulations of the extracted pixel in steady light at ff_hot for longer than the rows'
+20 ms.
 
 .. list-table::
    :header-rows: 1
@@ -279,4 +280,4 @@ light at ff_hot for longer than the rows' 20 ms. Parts of that plan that are not
        ff_hot a channel in steady light fires long after 20 ms.
      - medium
      - None yet.
-     - No row; the datasheet's Known limits state it.
+     - Pending key ``steady-light``; the datasheet's Known limits state the finding until then.

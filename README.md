@@ -297,6 +297,7 @@ signoff/pending lists what is not built or not met, and `make test` prints it:
 | `caber_drawn:goals:caber_pixel.area_um2` | the pixel is 16,525 um2 against the goal of 6,000 um2, after four recorded attempts (Design failures, Layout) |
 | `tile` | the array tile: the pixel with its own handshake, a reserved light window, its own digital supply, LEF and abutment; the pixel supply's ripple tolerance (design review entries 20 and 24) |
 | `array` | the 16 x 16 array with its periphery, bias generator and quiet rail (design review entry 23) |
+| `steady-light` | at ff_hot a channel in steady light fires long after the 20 ms that the rows bound; no fix or row yet (design review entry 25) |
 | `stacked-photodiode` | receptors for the stacked photodiode (design review entries 19 and 20) |
 
 Stretch rows that are missed do not gate the sign-off and are not on the list; the table above

@@ -274,13 +274,13 @@ parameters hold at the corner and bias they were fitted at, so it describes the 
 
 ## Wafer sort
 
-rtl/caber_sequencer.sv raises TEST with both ACK lines high for 800 us (when TEST rises in the
-dark, the extracted pixel is quiet within 246 us at ss_cold), requires a 1 ms quiet window, then
-raises SEL_R for 3 ms, drops it for 3 ms, and does the same with SEL_B. Each dwell accepts one to
-three requests of its kind (R/G ON, R/G OFF, B/G ON, B/G OFF), each answered by a four-phase
-handshake whose ACK lasts at least one 10 us clock and until the request falls, and ends on a
-1 ms quiet window. PASS rises 13.8 ms after TEST. The Wafer-sort sequencer document gives the
-timing, the faults that raise FAIL, and the OpenROAD flow's results.
+rtl/caber_sequencer.sv raises TEST with both ACK lines high for 800 us (Known limits, Start-up),
+requires a 1 ms quiet window, then raises SEL_R for 3 ms, drops it for 3 ms, and does the same
+with SEL_B. Each dwell accepts one to three requests of its kind (R/G ON, R/G OFF, B/G ON, B/G
+OFF), each answered by a four-phase handshake whose ACK lasts at least one 10 us clock and until
+the request falls, and ends on a 1 ms quiet window. PASS rises 13.8 ms after TEST. The
+Wafer-sort sequencer document gives the timing, the faults that raise FAIL, and the OpenROAD
+flow's results.
 
 ## Known limits
 
@@ -305,7 +305,7 @@ timing, the faults that raise FAIL, and the OpenROAD flow's results.
   No row covers that case.
 - **Steady light.** After each release, leakage at the floating summing node moves the
   comparators' input toward a trip (release_drift_20p in the table above: 0.19 of the nearer
-  trip within 20 ms at ff_hot), so at 70 C a channel in steady light fires with no change of
+  trip within 20 ms at ff_hot), so at ff_hot a channel in steady light fires with no change of
   light once the light has been steady for much longer than 20 ms. The specification's rows
   bound 20 ms only.
 - **Supply ripple.** The red and blue paths follow VDD and the green path VSS, so a change of
